@@ -20,11 +20,11 @@
 // next rising edge starts cycle 15, the first track begins at its falling edge, and valid first
 // rises after one whole conversion.
 //
-// Power: the decision flags sit in nine pairs, each clocked only on the two falling edges at which
-// it can change (its decision and the return), through a latch-and-gate clock gate
+// Each decision is stored once, in a latch open only in its own cycle; a flop a pair says when
+// the pair's plates may move. Power: those flops are clocked only on the two falling edges at
+// which they change (the decision and the return), through latch-and-gate clock gates
 // (sg13g2_lgcp_1 is dont_use in the flow's platform); the trim register is clocked once a
 // conversion, and the output code is held in latches loaded once a conversion.
-// The decision bits are the flags themselves: D9 = shift_n, D(k+1) = dn_p[k], D0 = d0.
 `timescale 1ns/1ps
 
 module sar_logic (
@@ -80,52 +80,72 @@ module sar_logic (
     // comp_en changes only while clk is low, so the AND cannot glitch.
     assign comp_clk = clk & comp_en;
 
-    // ---- decision flags (falling edge, gated) ------------------------------------------------
-    // Pair j (0..8) is decided on the falling edge of cycle 4 + j and cleared on that of cycle 14:
-    // j = 0 is the level shift after D9; j = 1..8 lower b[8 - j] after D(9 - j); the ninth
-    // register, d0, holds D0.
-    logic       clear;
-    assign clear = (cnt == 4'd14);
-
-    logic [9:0] gck;           // gated falling-edge clocks, as rising edges
+    // ---- decisions: one latch a decision (R20) ---------------------------------------------
+    // dec[j] holds decision D(9 - j). It is transparent only in the high half of its own decision
+    // cycle 4 + j, following the comparator's SR latch, and closes on that cycle's falling edge;
+    // it then holds until the same cycle of the next conversion. Every output that depends on a
+    // decision is taken from this one storage element, so a comparator that is still deciding at
+    // the falling edge cannot set both plates of a pair, or neither: the latch resolves to one
+    // value and the pair follows it and its complement.
+    logic [9:0] dec;
     genvar j;
     generate
-        for (j = 0; j < 10; j++) begin : g_gate
-            logic en;          // this group may change on this cycle's falling edge
-            logic en_q;        // held while clk is low, so the gated clock cannot glitch
-            assign en = (cnt == 4'(4 + j)) || clear;
-            always_latch if (clk) en_q = en;
-            assign gck[j] = ~clk & en_q;
+        for (j = 0; j < 10; j++) begin : g_dec
+            logic sel_q;       // "the next high half is decision cycle 4 + j", held while clk is high
+            logic open_d;
+            always_latch if (!clk) sel_q = (cnt == 4'(3 + j));
+            assign open_d = clk & sel_q;
+            always_latch
+                if (!rst_q)      dec[j] = 1'b0;
+                else if (open_d) dec[j] = decision;
         end
     endgenerate
 
-    // pair 0: the level shift of the side found lower in D9
-    always_ff @(posedge gck[0] or negedge rst_q)
-        if (!rst_q) {shift_p, shift_n} <= 2'b00;
-        else if (clear) {shift_p, shift_n} <= 2'b00;
-        else {shift_p, shift_n} <= {~decision, decision};
+    // ---- switch enables (falling edge, gated) -------------------------------------------------
+    // taken[j] (j = 0..8) rises on the falling edge that ends decision cycle 4 + j and falls on
+    // that of cycle 14 (the return to Vref/2). j = 0 enables the level shift after D9; j = 1..8
+    // enable b[8 - j] after D(9 - j). dec[j] is already steady when taken[j] rises or falls (it
+    // closed on the same edge and holds), so the AND gates below cannot glitch. Each flop is
+    // clocked only on its two edges, through a latch-and-gate clock gate (sg13g2_lgcp_1 is
+    // dont_use in the flow's platform).
+    logic clear;
+    assign clear = (cnt == 4'd14);
 
-    // pairs 1..8: b[k], k = 8 - j, on the side found higher in D(k+1)
+    logic [8:0] taken;
+    generate
+        for (j = 0; j < 9; j++) begin : g_taken
+            logic en_q;        // held while clk is low, so the gated clock cannot glitch
+            logic gck;         // the gated falling edge, as a rising one
+            always_latch if (clk) en_q = (cnt == 4'(4 + j)) || clear;
+            assign gck = ~clk & en_q;
+            always_ff @(posedge gck or negedge rst_q)
+                if (!rst_q) taken[j] <= 1'b0;
+                else        taken[j] <= ~clear;
+        end
+    endgenerate
+
+    // the level shift: the side found LOWER in D9 (dec[0] = 1: P higher, so N shifts)
+    assign shift_p = taken[0] & ~dec[0];
+    assign shift_n = taken[0] &  dec[0];
+    // b[k] (k = 8 - j) lowered on the side found HIGHER in D(k + 1) = dec[j]
     generate
         for (j = 1; j < 9; j++) begin : g_pair
-            always_ff @(posedge gck[j] or negedge rst_q)
-                if (!rst_q) {dn_p[8 - j], dn_n[8 - j]} <= 2'b00;
-                else if (clear) {dn_p[8 - j], dn_n[8 - j]} <= 2'b00;
-                else {dn_p[8 - j], dn_n[8 - j]} <= {decision, ~decision};
+            assign dn_p[8 - j] = taken[j] &  dec[j];
+            assign dn_n[8 - j] = taken[j] & ~dec[j];
         end
     endgenerate
 
-    logic d0;
-    always_ff @(posedge gck[9] or negedge rst_q)
-        if (!rst_q)     d0 <= 1'b0;
-        else if (clear) d0 <= 1'b0;
-        else            d0 <= decision;
-
     // ---- output code: latches open once a conversion, in the high half of cycle 14 ------------
+    // The decisions hold from their own cycle to the next conversion's, so the code is steady
+    // around the latches' close, whatever the flags do on that edge.
     logic       load;
-    logic [9:0] code;
+    logic [9:0] code;          // D9..D0, offset binary
     assign load = clk & load_en;
-    assign code = {shift_n, dn_p, d0};
+    generate
+        for (j = 0; j < 10; j++) begin : g_code
+            assign code[9 - j] = dec[j];
+        end
+    endgenerate
     always_latch
         if (!rst_q)    data = 10'd0;
         else if (load) data = code;

@@ -124,3 +124,48 @@ def test_reset_check_catches_flops_left_unreset(built_logic, tmp_path):
                          capture_output=True, text=True, timeout=300, check=True)
     unknown = re.search(r"^unknown_outputs (\d+)$", run.stdout, flags=re.M)
     assert unknown and int(unknown.group(1)) > 0
+
+
+def storage_fed_by(netlist, net):
+    """Storage cells (flops and latches) whose D input is `net` itself or the output of a gate
+    that reads `net` directly: the elements that sample it."""
+    cells = re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\((.*?)\);", netlist, flags=re.M | re.S)
+    gate_outs = set()
+    for kind, pins in cells:
+        conns = dict(re.findall(r"\.(\w+)\(([^()]*)\)", pins))
+        if not kind.startswith(("sg13g2_df", "sg13g2_dl", "sg13g2_sdf")) and \
+                net in (v.strip() for k, v in conns.items() if k not in ("X", "Y", "Q")):
+            gate_outs.update(conns.get(o, "").strip() for o in ("X", "Y"))
+    gate_outs.discard("")
+    return [kind for kind, pins in cells
+            if kind.startswith(("sg13g2_df", "sg13g2_dl", "sg13g2_sdf"))
+            and dict(re.findall(r"\.(\w+)\(([^()]*)\)", pins)).get("D", "").strip()
+            in gate_outs | {net}]
+
+
+def test_one_storage_element_a_decision(built_logic):
+    """R20: each of the ten decisions is sampled by one storage element, which drives both
+    plates of its pair; two elements sampling one comparator output could resolve apart."""
+    netlist = (built_logic / "sar_logic.v").read_text()
+    assert len(storage_fed_by(netlist, "comp_p")) == 10
+
+
+def test_storage_count_sees_a_pair_of_flops():
+    """The count on a small netlist in which one decision is sampled twice (Q and its
+    complement each from its own flop): two, not one."""
+    netlist = """
+  sg13g2_inv_1 _1_ (
+    .A(comp_p),
+    .Y(n1)
+  );
+  sg13g2_dfrbpq_1 _2_ (
+    .CLK(c), .D(comp_p), .Q(dn_p), .RESET_B(r)
+  );
+  sg13g2_dfrbpq_1 _3_ (
+    .CLK(c), .D(n1), .Q(dn_n), .RESET_B(r)
+  );
+  sg13g2_dfrbpq_1 _4_ (
+    .CLK(c), .D(other), .Q(q), .RESET_B(r)
+  );
+"""
+    assert len(storage_fed_by(netlist, "comp_p")) == 2
