@@ -1,7 +1,7 @@
 Elmtap agree: sixteen DC inputs converted on transistors at typical, part {part} of 4
-* The same converter and sources as benches/convert.sp (elmtap_core on transistors, the logic in
-* d_cosim through sg13g2 buffers, cold start, 1 kOhm inputs, 50 Ohm references, 100 Ohm clock
-* with 1 ns edges), all inputs at 0.45 V common mode. Sixteen differential inputs, +-0.80 V
+* The converter and sources of benches/converter_harness.sp (elmtap_core on transistors, the
+* logic in d_cosim through sg13g2 cells, cold start, 1 kOhm inputs, 50 Ohm references, 100 Ohm
+* clock with 1 ns edges), all inputs at 0.45 V common mode. Sixteen differential inputs, +-0.80 V
 * among them (near the converter's own full scale, where the top plate's nonlinear charge shows),
 * four a run:
 *   part 1: -0.80  0.25 -0.10  0.60      inputs 1..4
@@ -10,51 +10,18 @@ Elmtap agree: sixteen DC inputs converted on transistors at typical, part {part}
 *   part 4:  0.72 -0.20  0.02 -0.30      inputs 13..16
 * Writes conversions.txt; benches/agree_figures.py prints code_K for each input K. The model's
 * codes for the same inputs, and code_diff_lsb, come with the model (listed in signoff/pending).
-.include $ROOT/spice/elmtap_core.sp
-.include $ROOT/benches/elmtap_cosim.sp
-.include $ROOT/trim/trim_code.sp
+.include $ROOT/benches/converter_harness.sp
 .param vd1={part==1 ? -0.8 : part==2 ? 0.8 : part==3 ? -0.7 : 0.72}
 .param vd2={part==1 ? 0.25 : part==2 ? -0.4 : part==3 ? 0.45 : -0.2}
 .param vd3={part==1 ? -0.1 : part==2 ? 0.12 : part==3 ? -0.03 : 0.02}
 .param vd4={part==1 ? 0.6 : part==2 ? -0.55 : part==3 ? 0.35 : -0.3}
 .param tc2=1.66u tc3=3.66u tc4=5.66u tramp=20n cm=0.45
 
-Vdd vdd 0 {vdd}
-Vref vref_s 0 {vref}
-Rref vref_s vref 50
-Vrefh vrefh_s 0 {vref/2}
-Rrefh vrefh_s vrefh 50
 Vinp vinp_s 0 pwl(0 {cm+vd1/2} {tc2} {cm+vd1/2} {tc2+tramp} {cm+vd2/2} {tc3} {cm+vd2/2}
 + {tc3+tramp} {cm+vd3/2} {tc4} {cm+vd3/2} {tc4+tramp} {cm+vd4/2})
 Vinn vinn_s 0 pwl(0 {cm-vd1/2} {tc2} {cm-vd1/2} {tc2+tramp} {cm-vd2/2} {tc3} {cm-vd2/2}
 + {tc3+tramp} {cm-vd3/2} {tc4} {cm-vd3/2} {tc4+tramp} {cm-vd4/2})
-Rinp vinp_s vinp 1k
-Rinn vinn_s vinn 1k
-Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-Rclk clk_s clk 100
-Vrst rst_s 0 pwl(0 0 200n 0 201n {vdd})
-Vt3 t3 0 {vdd*floor(trim_code/8)}
-Vt2 t2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-Vt1 t1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-Vt0 t0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 
-* the converter, its logic in d_cosim
-xh vinp vinn vref vrefh clk rst_s t3 t2 t1 t0
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd 0 elmtap_cosim
-.model sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_logic_cosim.vvp"]
-.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-
-* The switched-capacitor nodes (top plates, LSB nodes, the sampler's stack) have no DC path in
-* reset but the off devices: the operating point ends in NaN without a shunt. 1 TOhm from every
-* node to ground draws at most 0.9 pA, under 1 % of the sampler's own leakage budget (0.15 nA).
-.option rshunt=1e12
-
-* cold start: both bootstrap capacitors empty when the run begins
-.ic v(xh.xcore.xsp.ct)=0 v(xh.xcore.xsp.cb)=0 v(xh.xcore.xsn.ct)=0 v(xh.xcore.xsn.cb)=0
-
-.save vdd xh.comp_clk xh.sample xh.xcore.topp xh.xcore.topn data9 data8 data7 data6 data5 data4 data3 data2
-+ data1 data0 valid
 * largest step 1 ns (ngspice's default is the print step); edges are resolved by the
 * truncation-error control
 .tran 1n 8.6u

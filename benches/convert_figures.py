@@ -4,14 +4,19 @@
     python3 benches/convert_figures.py [FILE]      (default: $SIGNOFF_DIR/conversions.txt)
 
 Prints, as "name = number":
-  fit_error_lsb  largest |code - endpoint line| over every conversion, the first included; the
-                 endpoint line runs through the codes of the lowest and the highest input:
-                     line(v) = c_lo + (c_hi - c_lo) (v - v_lo) / (v_hi - v_lo)
+  fit_error_lsb  largest |code - endpoint line| over every conversion, the first included. Each
+                 conversion n is judged against the endpoint line of the others, through the
+                 codes of the lowest and the highest input among them:
+                     line_n(v) = c_lo + (c_hi - c_lo) (v - v_lo) / (v_hi - v_lo)
+                 For a conversion between the extremes that is the endpoint line of the whole
+                 run; the two extreme conversions are judged too, against the line through the
+                 next ones (a plain endpoint line would pass them by construction).
   cm_swing_mv    largest excursion of the comparator's input common mode within one conversion:
                      max over conversions of (max_j cm_j - min_j cm_j), j its ten decisions
   cm_max_v       highest decision common mode among the conversions whose input common mode is
                  the highest of the run (0.475 V in convert.sp)
-  endpoint_gain  (c_hi - c_lo) / ((v_hi - v_lo) / LSB), and code_N for each conversion.
+  endpoint_gain  (c_hi - c_lo) / ((v_hi - v_lo) / LSB) over the whole run, and code_N for each
+                 conversion.
 It exits non-zero when the file is missing, garbled or incomplete (an input, a sample, a code and
 ten decisions for each conversion), or when the endpoint gain is not within 0.5 .. 1.5 code per
 LSB of input (a converter that does not convert would otherwise fit its own flat line).
@@ -40,12 +45,19 @@ def figures(data):
     if not 0.5 <= gain <= 1.5:
         raise FigureError(f"endpoint gain {gain:.3f} code/LSB: the converter does not convert")
 
-    def line(x):
-        return codes[lo] + (codes[hi] - codes[lo]) * (x - v[lo]) / (v[hi] - v[lo])
+    def error(n):
+        others = [k for k in inputs if k != n]
+        a = min(others, key=v.get)
+        b = max(others, key=v.get)
+        if v[b] <= v[a]:
+            raise FigureError("the inputs do not span a range without one of them")
+        return abs(codes[n] - codes[a] - (codes[b] - codes[a]) * (v[n] - v[a]) / (v[b] - v[a]))
 
+    if len(inputs) < 3:
+        raise FigureError(f"{len(inputs)} conversions: each must be judged by a line through others")
     top_cm = max(cm for _, cm in inputs.values())
     out = {
-        "fit_error_lsb": max(abs(codes[n] - line(v[n])) for n in inputs),
+        "fit_error_lsb": max(error(n) for n in inputs),
         "cm_swing_mv": 1e3 * max(max(c) - min(c) for c in per.values()),
         "cm_max_v": max(max(per[n]) for n in inputs if inputs[n][1] == top_cm),
         "endpoint_gain": gain,

@@ -3,10 +3,13 @@
 * the nconv conversions (.csparam nconv):
 *   sample n t        the n-th falling edge of the sampling signal (end of track), s
 *   code n t c        the n-th rising edge of valid, s, and the code read 20 ns later
-*   decision j t cm   the j-th rising edge of the comparator clock, s, and the comparator's input
-*                     common mode (top plates' mean) at that instant, V
+*   decision j t cm   the instant the comparator's latch splits in its j-th evaluation (the first
+*                     of its nodes lp, ln to fall through vdd/2 after the j-th rising edge of the
+*                     comparator clock, and within that high half), s, and the comparator's input
+*                     common mode (top plates' mean) at that instant, V: where the decision is made
 * ("gt", not ">", in a let: ngspice reads ">" there as an output redirect.)
-* Nodes: xh.sample, xh.comp_clk, xh.xcore.topp, xh.xcore.topn, data9..data0, valid. A measure
+* Nodes: xh.sample, xh.comp_clk, xh.xcore.topp, xh.xcore.topn, xh.xcore.xcmp.lp, xh.xcore.xcmp.ln,
+* data9..data0, valid (saved by benches/converter_harness.sp). A measure
 * that finds nothing writes no line; the figures scripts refuse an incomplete file.
 .control
 let half = v(vdd)[0]/2
@@ -53,13 +56,28 @@ while j <= 10*nconv
   let tk = -1
   meas tran tk when v(xh.comp_clk)=half rise=$&j
   if tk > 0
-    let vp = -1
-    let vn = -1
-    meas tran vp find v(xh.xcore.topp) at=$&tk
-    meas tran vn find v(xh.xcore.topn) at=$&tk
-    if (vp > 0) & (vn > 0)
-      let cmv = (vp + vn)/2
-      echo "decision $&j $&tk $&cmv" >> conversions.txt
+    let tl = -1
+    let tn = -1
+    meas tran tl when v(xh.xcore.xcmp.lp)=half fall=1 td=$&tk
+    meas tran tn when v(xh.xcore.xcmp.ln)=half fall=1 td=$&tk
+    let tsplit = -1
+    if (tl gt tk) & (tl lt tk + 62e-9)
+      let tsplit = tl
+    end
+    if (tn gt tk) & (tn lt tk + 62e-9)
+      if (tsplit lt 0) | (tn lt tsplit)
+        let tsplit = tn
+      end
+    end
+    if tsplit > 0
+      let vp = -1e3
+      let vn = -1e3
+      meas tran vp find v(xh.xcore.topp) at=$&tsplit
+      meas tran vn find v(xh.xcore.topn) at=$&tsplit
+      if (vp gt -1) & (vn gt -1)
+        let cmv = (vp + vn)/2
+        echo "decision $&j $&tsplit $&cmv" >> conversions.txt
+      end
     end
   end
   let j = j + 1

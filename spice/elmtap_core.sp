@@ -1,27 +1,5 @@
-* elmtap_core: the Elmtap converter's analog part, every block on transistors, without the SAR
-* logic (benches whose logic runs in d_cosim drive these ports through sg13g2 buffers; elmtap.sp
-* adds the logic as standard cells). Included by the benches, not a cell of its own.
-*
-*   vinp, vinn      inputs, 0..0.9 V each about Vref/2
-*   vref, vrefh     the reference (0.9 V) and its half (0.45 V), supplied from outside. The
-*                   converter takes vrefh as exactly half of vref: capacitors on the shifted side
-*                   move by vref - vrefh, those on the other side by vrefh, so an error e in
-*                   vrefh = (vref/2)(1 + e) gives codes 767/768 and 255/256 widths of 1 +- 255e LSB
-*                   (e = 0.1 % is 0.26 LSB of DNL); trim cannot correct it. The error allowed at
-*                   these ports, and its share of the DNL budget, is to be stated with the model
-*                   (listed in signoff/pending).
-*   sample .. trim_b the logic's outputs (full-swing, from sg13g2 cells); comp_p, comp_n the
-*                   comparator's decision to the logic.
-*
-* Bit map (architecture): P side plates bp7..bp0 and btp, driven from (shift_p, dn_p[k]); the
-* terminator's driver has dn tied low. Every plate sits at vrefh while tracking; the side found
-* lower in D9 shifts to vref; after D(k+1) b[k] on the side found higher drops by vref/2.
-* The comparator's outp is high when topp is above topn: D = 1, the P input was higher.
-*
-* Wire loads (kit cparasitic, estimates until the converter is drawn): each logic line to its
-* blocks ~100 um of Metal2 at ~0.1 fF/um (comp_clk, sample, sample_b run to both samplers or
-* the comparator: 15 fF); each comparator output to the logic 5 fF. The array's own nets carry
-* their loads in cdac.sp.
+* elmtap_core: the converter's analog part, without the SAR logic (design notes: docs/elmtap.md).
+* Not a cell: benches include it. vrefh must be exactly half of vref (docs/elmtap.md).
 .subckt elmtap_core vinp vinn vref vrefh sample sample_b comp_clk shift_p shift_n
 + dn_p7 dn_p6 dn_p5 dn_p4 dn_p3 dn_p2 dn_p1 dn_p0 dn_n7 dn_n6 dn_n5 dn_n4 dn_n3 dn_n2 dn_n1 dn_n0
 + trim3 trim2 trim1 trim0 trim_b3 trim_b2 trim_b1 trim_b0 comp_p comp_n vdd vss
@@ -58,7 +36,8 @@ xdnt shift_n vss btn vref vrefh vdd vss driver
 * comparator on the top plates
 xcmp topp topn comp_clk comp_p comp_n vdd vss comparator
 
-* wire loads of the logic lines and the decision lines (estimates, see the header)
+* wire loads, estimates until drawn: ~100 um of Metal2 a logic line at ~0.1 fF/um (15 fF to
+* both samplers or the comparator), 5 fF a decision line
 xw_sample sample vss cparasitic c=15f
 xw_sample_b sample_b vss cparasitic c=15f
 xw_comp_clk comp_clk vss cparasitic c=15f

@@ -53,14 +53,17 @@ def ideal(vd, gain=1.0):
 
 
 def test_convert_known_answer():
+    """A 3-code error on the first conversion (+0.30 V) is judged against the endpoint line
+    through -0.75 and +0.75 V (3); the extreme +0.75 V is judged against the line through
+    -0.75 and +0.30 V, which the error tilts: 3 (1.5 / 1.05) = 4.29."""
     vds = [0.30, -0.75, 0.75, -0.20]
     codes = [ideal(v, 0.93) for v in vds]
-    codes[0] += 3                                   # a 3-code error on the first conversion
+    codes[0] += 3
     cm_hi = [0.45, 0.70] + [0.50] * 8               # 250 mV swing, highest 0.70 V at 0.475 V cm
     cm_lo = [0.43, 0.60] + [0.47] * 8               # 170 mV swing, at 0.425 V cm
     text = convert_file(vds, [0.475, 0.425, 0.475, 0.425], codes, [cm_hi, cm_lo, cm_hi, cm_lo])
     f = convert.figures(conversions.read(text))
-    assert f["fit_error_lsb"] == pytest.approx(3, abs=1.0)
+    assert f["fit_error_lsb"] == pytest.approx(3 * 1.5 / 1.05, abs=1.0)
     assert f["cm_swing_mv"] == pytest.approx(250, abs=1e-6)
     assert f["cm_max_v"] == pytest.approx(0.70)
     assert f["endpoint_gain"] == pytest.approx(0.93, abs=0.01)
@@ -69,16 +72,65 @@ def test_convert_known_answer():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_convert_picks_worst_in_both_orders(order):
-    vds = [-0.75, 0.30, -0.20, 0.75]
+    vds = [-0.75, -0.70, -0.20, 0.30, 0.70, 0.75]
     codes = [ideal(v) for v in vds]
-    errors = [0, 5, -2, 0] if order == 0 else [0, 2, -5, 0]
+    errors = [0, 0, 5, -2, 0, 0] if order == 0 else [0, 0, 2, -5, 0, 0]
     codes = [c + e for c, e in zip(codes, errors)]
-    swing = [[0.45] * 9 + [0.45 + d] for d in ((0.1, 0.2, 0.05, 0.0) if order == 0 else (0.0, 0.05, 0.2, 0.1))]
-    text = convert_file(vds, [0.475] * 4, codes, swing)
+    swing = [[0.45] * 9 + [0.45 + d] for d in
+             ((0.1, 0.2, 0.05, 0.0, 0.0, 0.0) if order == 0 else (0.0, 0.0, 0.0, 0.05, 0.2, 0.1))]
+    text = convert_file(vds, [0.475] * 6, codes, swing)
     f = convert.figures(conversions.read(text))
     assert f["fit_error_lsb"] == pytest.approx(5, abs=1.0)
     assert f["cm_swing_mv"] == pytest.approx(200, abs=1e-6)
     assert f["cm_max_v"] == pytest.approx(0.65)
+
+
+def test_convert_judges_the_extreme_conversions():
+    """An error on the highest input alone: a plain endpoint line would run through it; here it
+    is judged against the line through the lowest and the next highest input."""
+    vds = [-0.75, -0.70, 0.30, 0.70, 0.75]
+    codes = [ideal(v) for v in vds]
+    codes[4] += 6
+    f = convert.figures(conversions.read(convert_file(vds, [0.475] * 5, codes, [FLAT] * 5)))
+    assert f["fit_error_lsb"] == pytest.approx(6, abs=1.0)
+
+
+def convert_deck_inputs():
+    deck = (ROOT / "benches/convert.sp").read_text()
+    vds = dict(re.findall(r"^\.param vd(\d+)=(\S+)", deck, flags=re.M))
+    cms = dict(re.findall(r"^\.param vd\d+=\S+\s+cm(\d+)=(\S+)", deck, flags=re.M))
+    n = sorted(int(k) for k in vds)
+    assert n == list(range(1, len(n) + 1)) and len(n) >= 4
+    return [float(vds[str(k)]) for k in n], [float(cms[str(k)]) for k in n]
+
+
+def test_convert_inputs_give_every_upper_bit_both_values():
+    vds, _ = convert_deck_inputs()
+    for gain in (0.90, 0.93, 0.96):
+        codes = [ideal(v, gain) for v in vds]
+        for bit in range(2, 10):
+            assert {(c >> bit) & 1 for c in codes} == {0, 1}, (gain, bit)
+
+
+@pytest.mark.parametrize("bit", range(2, 10))
+@pytest.mark.parametrize("value", [0, 1])
+def test_convert_catches_a_stuck_bit(bit, value):
+    """R16: the bench's own inputs, converted by an ideal converter of alpha 0.92 whose bit is
+    stuck, must fail the function_corners row (at most 2 LSB)."""
+    vds, cms = convert_deck_inputs()
+    codes = [ideal(v, 1 / 0.92) for v in vds]
+    stuck = [(c | (1 << bit)) if value else (c & ~(1 << bit)) for c in codes]
+    assert stuck != codes
+    f = convert.figures(conversions.read(convert_file(vds, cms, stuck, [FLAT] * len(vds))))
+    assert f["fit_error_lsb"] > 2
+
+
+def test_convert_deck_inputs_pass_when_nothing_is_stuck():
+    vds, cms = convert_deck_inputs()
+    for gain in (1 / 0.90, 1 / 0.92, 1 / 0.95):
+        codes = [ideal(v, gain) for v in vds]
+        f = convert.figures(conversions.read(convert_file(vds, cms, codes, [FLAT] * len(vds))))
+        assert f["fit_error_lsb"] < 1.0
 
 
 def test_convert_cm_max_only_from_the_high_common_mode():
@@ -210,3 +262,23 @@ def test_power_deck_wires_elmtap_as_the_top_does():
     b = instance_lines(power, {"xlogic", "xcore"})
     assert {"xlogic", "xcore"} <= set(a) and len(a) == 2 + 29   # 29 output buffers
     assert a == b
+
+
+def test_carry_deck_is_what_its_generator_writes():
+    subprocess.run([sys.executable, str(ROOT / "benches/gen_carry.py"), "--check"], check=True)
+
+
+def test_carry_paths_follow_the_bit_map():
+    """The forced paths move b[k] on the side found higher after D(k+1), and shift the side
+    found lower after D9 (architecture's bit map): code 64 = 0b0001000000."""
+    gen = module("gen_carry")
+    lines, reads = gen.schedule()
+    first = gen.START + gen.HALF                       # cycle 0's rising edge, conversion 1
+    fall = lambda m: first + m * gen.PERIOD + gen.HALF  # noqa: E731
+    ups = {name: [t for t, level in ev if level == 1 and first < t < first + gen.CONVERSION]
+           for name, ev in lines.items()}
+    assert ups["shift_p"] == [fall(4)] and ups["shift_n"] == []       # D9 = 0: P lower
+    assert ups["dn_n7"] == [fall(5)] and ups["dn_p7"] == []           # D8 = 0: N higher
+    assert ups["dn_p5"] == [fall(7)] and ups["dn_n5"] == []           # D6 = 1: P higher
+    assert ups["dn_n0"] == [fall(12)] and ups["dn_p0"] == []          # D1 = 0
+    assert reads[0][0] == first + 13 * gen.PERIOD                     # D0 in cycle 13
