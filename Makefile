@@ -2,6 +2,7 @@
 #   make build   synthesise the SAR logic, write its SPICE netlist and its d_cosim simulation
 #   make test    build, then pytest, then `signoff run` on each configuration in signoff/
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
+#   make crossings  each block's shortest bench at the six crossings, once, outside CI
 # Everything built goes into build/ (not committed).
 
 PDK_ROOT ?= /opt/pdk
@@ -10,7 +11,7 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build synth cosim tables pytest signoff test clean
+.PHONY: all build synth cosim tables crossings pytest signoff test clean
 
 all: build
 
@@ -42,6 +43,21 @@ $(LOGIC)/sar_logic_cosim.vvp: benches/cosim/sar_logic_cosim.v $(LOGIC)/sar_logic
 
 tables:
 	$(PYTHON) benches/sizing/tables.py
+
+# The crossings of the specification's ranges (docs/crossings.md): the slow and the fast process
+# at the other supply or temperature (the locked corners with --at), and each with the other
+# passives (benches/crossings.toml). Three crossings at a time on two cores each, every bench of
+# CROSSING_BENCHES, mismatch samples left out; logs and tables in build/crossings/NAME/.
+CROSSINGS := ss_hot_low:ss_cold:temp=105 ff_hot_low:ff_hot:vdd=1.08 ss_cold_high:ss_cold:vdd=1.32 \
+             ff_cold_high:ff_hot:temp=0 ss_bcs:ss_bcs: ff_wcs:ff_wcs:
+CROSSING_BENCHES := comparator sampler_stress sampler_droop kick carry
+
+crossings: build
+	mkdir -p build/crossings
+	echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c 'set -- $$(echo {} | tr : " "); \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$2 $${3:+--at $$3} \
+	    --samples 0 -j 2 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1; \
+	  echo "$$1: exit $$?"'
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
