@@ -80,38 +80,16 @@ module sar_logic (
     // comp_en changes only while clk is low, so the AND cannot glitch.
     assign comp_clk = clk & comp_en;
 
-    // ---- decisions: one latch a decision (R20) ---------------------------------------------
-    // dec[j] holds decision D(9 - j). It is transparent only in the high half of its own decision
-    // cycle 4 + j, following the comparator's SR latch, and closes on that cycle's falling edge;
-    // it then holds until the same cycle of the next conversion. Every output that depends on a
-    // decision is taken from this one storage element, so a comparator that is still deciding at
-    // the falling edge cannot set both plates of a pair, or neither: the latch resolves to one
-    // value and the pair follows it and its complement.
-    logic [9:0] dec;
-    genvar j;
-    generate
-        for (j = 0; j < 10; j++) begin : g_dec
-            logic sel_q;       // "the next high half is decision cycle 4 + j", held while clk is high
-            logic open_d;
-            always_latch if (!clk) sel_q = (cnt == 4'(3 + j));
-            assign open_d = clk & sel_q;
-            always_latch
-                if (!rst_q)      dec[j] = 1'b0;
-                else if (open_d) dec[j] = decision;
-        end
-    endgenerate
-
     // ---- switch enables (falling edge, gated) -------------------------------------------------
     // taken[j] (j = 0..8) rises on the falling edge that ends decision cycle 4 + j and falls on
     // that of cycle 14 (the return to Vref/2). j = 0 enables the level shift after D9; j = 1..8
-    // enable b[8 - j] after D(9 - j). dec[j] is already steady when taken[j] rises or falls (it
-    // closed on the same edge and holds), so the AND gates below cannot glitch. Each flop is
-    // clocked only on its two edges, through a latch-and-gate clock gate (sg13g2_lgcp_1 is
-    // dont_use in the flow's platform).
+    // enable b[8 - j] after D(9 - j). Each flop is clocked only on its two edges, through a
+    // latch-and-gate clock gate (sg13g2_lgcp_1 is dont_use in the flow's platform).
     logic clear;
     assign clear = (cnt == 4'd14);
 
     logic [8:0] taken;
+    genvar j;
     generate
         for (j = 0; j < 9; j++) begin : g_taken
             logic en_q;        // held while clk is low, so the gated clock cannot glitch
@@ -124,6 +102,38 @@ module sar_logic (
         end
     endgenerate
 
+    // ---- decisions: one latch a decision (R20) ---------------------------------------------
+    // dec[j] holds decision D(9 - j). It is transparent only in the high half of its own decision
+    // cycle 4 + j, following the comparator's SR latch, and closes on that cycle's falling edge;
+    // it then holds until the same cycle of the next conversion. Every output that depends on a
+    // decision is taken from this one storage element, so a comparator that is still deciding at
+    // the falling edge cannot set both plates of a pair, or neither: the latch resolves to one
+    // value and the pair follows it and its complement.
+    // Which high half is cycle 4 + j: the enables change only on falling edges, so each select
+    // below is steady through every high half and its AND with clk cannot glitch.
+    //   cycle 4:       comp_en, and taken[0] not yet set
+    //   cycle 4 + j:   taken[j - 1] set, taken[j] not yet (j = 1..8)
+    //   cycle 13:      comp_en, and taken[8] set
+    logic [9:0] sel, dec;
+    assign sel[0] = comp_en & ~taken[0];
+    generate
+        for (j = 1; j < 9; j++) begin : g_sel
+            assign sel[j] = taken[j - 1] & ~taken[j];
+        end
+    endgenerate
+    assign sel[9] = comp_en & taken[8];
+    generate
+        for (j = 0; j < 10; j++) begin : g_dec
+            logic open_d;
+            assign open_d = clk & sel[j];
+            always_latch
+                if (!rst_q)      dec[j] = 1'b0;
+                else if (open_d) dec[j] = decision;
+        end
+    endgenerate
+
+    // dec[j] is steady when taken[j] rises or falls (it closed on the same edge, or holds), so the
+    // AND gates below cannot glitch.
     // the level shift: the side found LOWER in D9 (dec[0] = 1: P higher, so N shifts)
     assign shift_p = taken[0] & ~dec[0];
     assign shift_n = taken[0] &  dec[0];

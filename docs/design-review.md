@@ -30,3 +30,12 @@ the run that made them.
 | 1 | The corner "3 sigma pattern" from threshold steps on the input pair gives no code dependence: a threshold step is a series voltage, equal at 0.45 and 0.70 V. The change comes from current-factor mismatch and from later-stage mismatch over a common-mode-dependent stage-1 gain. | Held: the comparator block runs found the input pair's threshold step moving the offset change by under 0.01 mV, the latch's and hold devices' by 0.2 to 30 mV. The rule for the model (not built): at each corner, 1-sigma steps of threshold and current factor on every matched pair of the comparator, latch included; each pair's offset change between decision common modes, combined root-sum-square, times 3. Written into model/README.md. | not built yet; listed in signoff/pending |
 | 2 | DNL depends on vrefh being exactly vref/2: widths of codes 767/768 are 1 +- 255e LSB for vrefh = (vref/2)(1 + e); trim cannot correct it; every bench supplies an exact half. | Held (the analysis follows from the bit map: the shifted side moves by vref - vrefh, the other by vrefh). Stated at the top-level ports (spice/elmtap_core.sp, spice/elmtap.sp); the permitted error, its share of the DNL budget and the model's DNL and INL at both limits come with the model and datasheet (model/README.md). | not built yet; listed in signoff/pending |
 | 3 | The highest common mode is measured with the inputs at 0.45 V, not at the 0.475 V the plan allows. | `convert` runs two of its four DC inputs at 0.475 V and two at 0.425 V common mode and judges `cm_max_v` on the 0.475 V ones; the `comparator` bench sits at 0.72 V, above the highest found. | fixed, in CI |
+
+## Review of the first landing (R14 to R29)
+
+Findings of the review held on the first landing (shared design review, its last table), each
+with what was done, the test or run that shows it, and its state. Figures are from the schematic
+unless a line says "extracted"; the runs are named in docs/benches.md.
+
+| id | finding, in short | what was done | test or run that shows it | state |
+|---|---|---|---|---|
