@@ -8,16 +8,15 @@ Elmtap power: the whole converter on transistors, logic included, at 500 kS/s
 * on the bootstrap capacitors (charged, as after a long reset) and the array's nodes (at vrefh).
 * One whole conversion is measured, from the start of the first track (the sampling signal's
 * first rise) to 2 us later (500 kS/s), input +0.30 V differential.
-* Integration: trapezoidal. With the logic on transistors, gear integration stopped with
-* 'timestep too small' at 0.4 to 3.6 us (at varying nodes: vref, vrefh, clk, the comparator's
-* well bias), also with gmin 1e-11, trtol 3 or no initial conditions; with trtol 1 it did not
-* finish in 25 minutes; trapezoidal ran to 4.1 us (docs/failures.md).
+* Integration: the configuration's (gear, reltol 1e-4). Which method gets through depends on the
+* logic's netlist: with the first logic gear stopped with 'timestep too small' and trapezoidal ran;
+* with the present one (a latch a decision) trapezoidal stops at 1.0 us at node vref and gear runs
+* (docs/failures.md).
 *   power_uw        sum over vdd (core and logic), vref and vrefh of |V * I_avg|
 *   logic_uw        the logic's share (with its output buffers), and logic_share_pct = 100 logic_uw / power_uw
 .include $ROOT/spice/elmtap_core.sp
 .include $ROOT/trim/trim_code.sp
 .option rshunt=1e12
-.option method=trap
 .param cm=0.45 vd=0.30
 
 Vdd vdd 0 {vdd}

@@ -58,6 +58,15 @@ schematic simulations in the work folders made while designing unless a bench is
   windows.
 
 ## Logic (rtl/sar_logic.sv)
+- **Two flops a decision (R20).** Each decision was sampled by two flops (dn_p[k] and dn_n[k]), so a
+  comparator still deciding at the falling edge could set both plates of a pair, or neither.
+  Fix: one latch a decision, open in the high half of its own cycle, and a flop a pair that
+  enables the pair's plates; both plates come from the one latch and its complement.
+- **Ten more latches on the clock.** The first cut of that fix opened each decision latch from a
+  latch of its own holding the cycle's count, transparent on every low half: ten more latches
+  on the clock, and the power bench gave 10.28 uW for the logic with its buffers (8.26 before).
+  Fix: the decision latches are opened by the pair enables themselves (taken[j-1] and not
+  taken[j]), which change only on falling edges: 30 latches instead of 40, the logic 7.88 uW.
 - **valid one cycle after reset.** Released in the clock's high half, the logic saw the first
   falling edge before the first rising one, with its counter still at its reset value 14, and
   raised valid 12 ns after the release, before any conversion (found in the first d_cosim run;
@@ -81,11 +90,14 @@ schematic simulations in the work folders made while designing unless a bench is
 - **Carry deck indices.** Reading the waveform by array index assumed a 0.1 ns grid while the
   run took 0.05 ns. Fix: measures at times.
 - **Power bench convergence.** The whole converter with the logic on transistors stopped with
-  'timestep too small' at 0.4 to 3.6 us under gear integration, each time at another node (vref,
-  vrefh, clk, the comparator's well bias); gmin 1e-11, trtol 3, no initial conditions or 1 pF on
-  the reference pins did not help, and trtol 1 did not finish in 25 minutes. Each half alone
-  (the analog with the logic in d_cosim, the logic alone) runs. Not found yet. Worked round in
-  the bench: trapezoidal integration (it ran to 4.1 us), one whole conversion measured.
+  'timestep too small' at 0.4 to 3.6 us under gear integration with the first logic, each time at
+  another node (vref, vrefh, clk, the comparator's well bias); gmin 1e-11, trtol 3, no initial
+  conditions or 1 pF on the reference pins did not help, and trtol 1 did not finish in 25
+  minutes; trapezoidal integration ran. With the logic of one latch a decision, trapezoidal
+  integration stopped at 1.0 us (node vref; with xmu 0.45 at 0.5 us, node clk; with reltol 1e-3
+  at 1.7 us, node clk) and gear ran to the end (power 9.75 uW at tt, signoff sim power --corner
+  tt and a copy of its deck, 2026-12-25). Cause not found: which method gets through depends on
+  the logic's netlist. The bench now uses the configuration's gear integration.
 - **Top-plate attenuation below its budget (open).** With the third comparator, the codes of the
   agree bench give alpha = 0.92 for the whole top node, against the plan's 0.93 (the cdac alone:
   0.9456). Cause: the comparator's input pair, 16/0.3 um, about 18 fF of input capacitance where
