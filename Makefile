@@ -2,6 +2,7 @@
 #   make build   synthesise the SAR logic, write its SPICE netlist and its d_cosim simulation
 #   make test    build, then pytest, then `signoff run` on each configuration in signoff/
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
+#   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
 # Everything built goes into build/ (not committed).
 
 PDK_ROOT ?= /opt/pdk
@@ -10,11 +11,11 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build synth cosim tables pytest signoff test clean
+.PHONY: all build synth cosim layout tables pytest signoff test clean
 
 all: build
 
-build: synth cosim
+build: synth cosim layout
 
 synth: $(LOGIC)/sar_logic.v $(LOGIC)/sar_logic.sp
 
@@ -39,6 +40,13 @@ cosim: $(LOGIC)/sar_logic_cosim.vvp
 # The gate-level logic in d_cosim (Icarus), as the convert, sine and agree benches load it.
 $(LOGIC)/sar_logic_cosim.vvp: benches/cosim/sar_logic_cosim.v $(LOGIC)/sar_logic.v $(CELLS_V)
 	iverilog -g2012 -s sar_logic_cosim -o $@ $^
+
+layout: build/layout/cdac.gds
+
+# The capacitor array, drawn by one gdstk script (docs/layout.md); the picture is committed.
+build/layout/cdac.gds: layout/cdac.py
+	mkdir -p build/layout
+	$(PYTHON) layout/cdac.py $@ docs/cdac_layout.png
 
 tables:
 	$(PYTHON) benches/sizing/tables.py

@@ -30,10 +30,14 @@
 xsp vinp topp lsbp sample sample_b vrefh vdd vss sampler
 xsn vinn topn lsbn sample sample_b vrefh vdd vss sampler
 
-* both sides' arrays, bridges and trim banks
+* both sides' arrays, bridges and trim shunts (capacitors only; fp/fn are the shunts' free plates)
 xdac topp topn lsbp lsbn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 btp
-+ bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 btn trim3 trim2 trim1 trim0 trim_b3 trim_b2 trim_b1 trim_b0
-+ vrefh vss vdd cdac
++ bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 btn fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 vss cdac
+
+* the trim shunts' switches, one set a side: an on shunt's free plate to vss, an off one's shorted
+* to its LSB node (no plate floats); both sides take the same registered code
+xtsp lsbp fp3 fp2 fp1 fp0 trim3 trim2 trim1 trim0 trim_b3 trim_b2 trim_b1 trim_b0 vdd vss trim_switches
+xtsn lsbn fn3 fn2 fn1 fn0 trim3 trim2 trim1 trim0 trim_b3 trim_b2 trim_b1 trim_b0 vdd vss trim_switches
 
 * three-level bottom-plate drivers, one a plate
 xdp7 shift_p dn_p7 bp7 vref vrefh vdd vss driver
