@@ -1,0 +1,142 @@
+Elmtap weights: one array's carry steps at trim codes 0, 15 and the committed code, and the code it needs
+* The (extracted) cdac with its two banks of trim switches, one copy, so that in a mismatch sample every figure comes from the
+* same draw of its capacitors (the kit draws cap_cmim's mismatch only in simulation: weights read
+* from the netlist would be nominal in every sample). One ngspice session: the same transient at
+* three trim codes (alterparam and reset keep the sample's mismatch).
+* The trim shunts' free plates go through their switches (spice/trim_switches.sp), gates at the
+* code's levels; every plate sits at vref/2, driven through 50 Ohm from a source with 1 ns edges;
+* the top plates and LSB nodes float (100 GOhm to vref/2 sets only their operating point).
+* Moves, each side alone as in a conversion, each from vref/2 to 0: 20 ns P b5, 60 ns P b4..b0
+* together, 100 ns N b5, 140 ns N b4..b0. A weight is the step of topp - topn from 1 ns before a
+* move to 25 ns after it.
+*   carry error = 32 (w(b5) - w(b4..b0)) / w(b5) - 1   (LSB; b5 is 32 LSB of the LSB sub-array)
+* With e0 and e15 the errors at codes 0 and 15 (the bank is linear within a few hundredths of an
+* LSB), the code a side needs is 15 e0 / (e0 - e15), the zero crossing of its error.
+* Prints each side's error at codes 0, 15 and the committed code (trim/trim_code.sp), the
+* committed code's larger |error| (carry_error_lsb), each side's needed code, and
+* needed_code_low / needed_code_high, the lower and higher of the two sides' (the project's rows:
+* within the bank with two codes to spare, 2 to 13).
+.include $ROOT/trim/trim_code.sp
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+.param code=8
+.param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+
+vh vh0 0 {vref/2}
+rh vh0 vh 50
+vp5 dp50 0 pwl(0 {vref/2} 20n {vref/2} 21n 0)
+vpl dpl0 0 pwl(0 {vref/2} 60n {vref/2} 61n 0)
+vn5 dn50 0 pwl(0 {vref/2} 100n {vref/2} 101n 0)
+vnl dnl0 0 pwl(0 {vref/2} 140n {vref/2} 141n 0)
+rdp5 dp50 dp5 50
+rdpl dpl0 dpl 50
+rdn5 dn50 dn5 50
+rdnl dnl0 dnl 50
+* plates: b7, b6 and the terminator stay at vref/2, b5 and b4..b0 move
+rp7 vh bp7 50
+rp6 vh bp6 50
+rp5 dp5 bp5 50
+rp4 dpl bp4 50
+rp3 dpl bp3 50
+rp2 dpl bp2 50
+rp1 dpl bp1 50
+rp0 dpl bp0 50
+rpt vh btp 50
+rn7 vh bn7 50
+rn6 vh bn6 50
+rn5 dn5 bn5 50
+rn4 dnl bn4 50
+rn3 dnl bn3 50
+rn2 dnl bn2 50
+rn1 dnl bn1 50
+rn0 dnl bn0 50
+rnt vh btn 50
+rtp topp vh 1e11
+rtn topn vh 1e11
+rlp lsbp vh 1e11
+rln lsbn vh 1e11
+xc topp topn lsbp lsbn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 btp bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 btn
++ fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 0 cdac
+* the trim shunts' switches (spice/trim_switches.sp), their gates at the code's levels: an on
+* shunt's free plate to ground, an off one's to its LSB node, the switches' junctions on it
+vdd vdd 0 {vdd}
+vt3 t3 0 {vdd*b3}
+vt2 t2 0 {vdd*b2}
+vt1 t1 0 {vdd*b1}
+vt0 t0 0 {vdd*b0}
+vtb3 tb3 0 {vdd*(1-b3)}
+vtb2 tb2 0 {vdd*(1-b2)}
+vtb1 tb1 0 {vdd*(1-b1)}
+vtb0 tb0 0 {vdd*(1-b0)}
+xtp lsbp fp3 fp2 fp1 fp0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd 0 trim_switches
+xtn lsbn fn3 fn2 fn1 fn0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd 0 trim_switches
+.save v(topp) v(topn)
+.csparam committed={trim_code}
+
+.control
+let ok = 1
+let cc = committed
+set ccs = "$&cc"
+set n = 0
+* runs 0, 1, 2: codes 0, 15 and the committed code
+foreach cd 0 15 $ccs
+  alterparam code = $cd
+  reset
+  tran 0.01n 170n
+  let d = vector(8)
+  let k = 0
+  foreach t 19 45 59 85 99 125 139 165
+    let vp = 1e3
+    let vn = 1e3
+    meas tran vp find v(topp) at={$t}n
+    meas tran vn find v(topn) at={$t}n
+    if (abs(vp) > 10) | (abs(vn) > 10)
+      let ok = 0
+    end
+    let d[k] = vp - vn
+    let k = k + 1
+  end
+  let ep = 32 * (d[0] - d[1] - d[2] + d[3]) / (d[0] - d[1]) - 1
+  let en = 32 * (d[5] - d[4] - d[7] + d[6]) / (d[5] - d[4]) - 1
+  set ep$n = "$&ep"
+  set en$n = "$&en"
+  set ok$n = "$&ok"
+  let nn = $n + 1
+  set n = "$&nn"
+end
+let ok = $ok0 * $ok1 * $ok2
+if ok > 0
+  let ep0 = $ep0
+  let en0 = $en0
+  let ep15 = $ep1
+  let en15 = $en1
+  let epc = $ep2
+  let enc = $en2
+  echo carry_p_code0_lsb = $&ep0
+  echo carry_n_code0_lsb = $&en0
+  echo carry_p_code15_lsb = $&ep15
+  echo carry_n_code15_lsb = $&en15
+  echo carry_p_committed_lsb = $&epc
+  echo carry_n_committed_lsb = $&enc
+  let worst = abs(epc)
+  if abs(enc) > worst
+    let worst = abs(enc)
+  end
+  echo carry_error_lsb = $&worst
+  let np = 15 * ep0 / (ep0 - ep15)
+  let nn = 15 * en0 / (en0 - en15)
+  echo needed_code_p = $&np
+  echo needed_code_n = $&nn
+  let lo = np
+  let hi = nn
+  if nn < np
+    let lo = nn
+    let hi = np
+  end
+  echo needed_code_low = $&lo
+  echo needed_code_high = $&hi
+else
+  echo a measure failed: no figures
+end
+.endc
+.end
