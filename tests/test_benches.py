@@ -210,3 +210,53 @@ def test_power_deck_wires_elmtap_as_the_top_does():
     b = instance_lines(power, {"xlogic", "xcore"})
     assert {"xlogic", "xcore"} <= set(a) and len(a) == 2 + 29   # 29 output buffers
     assert a == b
+
+
+def test_sampler_droop_deck_is_what_its_generator_writes():
+    subprocess.run([sys.executable, str(ROOT / "benches/gen_sampler_droop.py"), "--check"],
+                   check=True)
+
+
+def test_sampler_droop_deck_prints_nothing_on_a_failed_measure():
+    """Every measure starts from a sentinel that the deck checks before it prints any figure."""
+    deck = (ROOT / "benches/sampler_droop.sp").read_text()
+    control = deck.split(".control", 1)[1]
+    names = re.findall(r"^meas tran (\w+) ", control, flags=re.M)
+    assert len(names) == 6 * 6
+    for name in names:
+        assert re.search(rf"^let {name} = 1e3$", control, flags=re.M), name
+        assert f"(abs({name}) > 100)" in control, name
+        assert control.index(f"let {name} = 1e3") < control.index(f"meas tran {name} ")
+    printed = control.split("if ok > 0", 1)
+    assert len(printed) == 2 and "echo droop_" not in printed[0]
+    assert "echo droop_lsb" in printed[1].split("else", 1)[0]
+
+
+def cell_drivers(deck):
+    """{output node: (cell, input node)} for the deck's sg13g2 cell instances."""
+    out = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[5].startswith("sg13g2_"):
+            out[words[1]] = (words[5], words[2])
+    return out
+
+
+def follows_logic_order(drivers, sample, sample_b):
+    """sample is a buffer of a register node q, sample_b a buffer of an inverter of q."""
+    cell_s, q = drivers[sample]
+    cell_b, qb = drivers[sample_b]
+    cell_i, q_again = drivers[qb]
+    return (cell_s.startswith("sg13g2_buf") and cell_b.startswith("sg13g2_buf")
+            and cell_i.startswith("sg13g2_inv") and q_again == q)
+
+
+def test_sampler_stress_and_droop_decks_drive_sample_b_from_sample():
+    stress = (ROOT / "benches/sampler_stress.sp").read_text()
+    assert follows_logic_order(cell_drivers(stress), "sample", "sample_b")
+    droop = (ROOT / "benches/sampler_droop.sp").read_text()
+    drivers = cell_drivers(droop)
+    samplers = [l.split() for l in droop.splitlines() if l.split() and l.split()[-1] == "sampler"]
+    assert len(samplers) == 6
+    for words in samplers:
+        assert follows_logic_order(drivers, words[4], words[5])

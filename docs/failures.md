@@ -19,7 +19,7 @@ schematic simulations in the work folders made while designing unless a bench is
 - **Leakage.** A single 0.5 um switch leaked 1.2 nA at ff_hot with the top or the input at 0 V
   (2.2 mV of droop in the stress bench), against 0.15 nA. Cause: subthreshold current at
   Vgs = 0 at 105 C; a longer device leaks more in sg13_lv. Fix: three minimum devices in series
-  with their inner nodes held by 100 fF each.
+  with their inner nodes held by 100 fF each (since replaced by the T-switch: see below).
 - **Floating stack.** A stack of 4 or 5 devices without inner capacitors drooped 0.45 to 0.51 mV.
   Cause: the gate's fall kicks the inner nodes to about -0.25 V, and they recover from the top
   plate over microseconds. Fix: 100 fF on each inner node (20 fF still gave -0.66 mV).
@@ -32,6 +32,30 @@ schematic simulations in the work folders made while designing unless a bench is
   plate lagged the gate: 1.47 V at ff_hot. Fix: 1 um.
 - **A delay stage removed.** An inverter pair with a weak long NMOS, meant to delay that
   pull-down, bounced to -0.34 V (1.66 V across its PMOS). It was removed.
+- **Hold droop on the shifted side (R14).** With the three-device stack, a 5 mV input drooped
+  1.80 mV (1.09 LSB) after the level shift at ff_hot (sampler_droop bench, lo_sh). Cause: the shift
+  lifts the top about 0.42 V above the stack's inner node, which still holds the input, so the
+  top-side device has its source at 5 mV, Vgs about 0 and 0.42 V across it. Fix: a T-switch, two
+  devices with the middle node clamped to vrefh in hold; after the shift every top is at or above
+  about 0.42 V, so the top-side device's gate is 0.42 V or more under its source: 0.083 LSB, nearly
+  all of it in the 125 ns before the shift (docs/sampler.md).
+- **Clamp gate pushed over the limit.** The clamp's gate, pulled up by a 0.15/1 um PMOS with 1 fF
+  on it, took the sample edge's feedthrough: 1.51 V gate-bulk on the clamp at ff_hot, -0.19 V on
+  the gate (stress bench). Fix: 10 fF on the gate node (1.39 V, the bench's worst elsewhere).
+- **Stress bench in the wrong order (R17).** The bench drove sample_b ahead of sample, the reverse
+  of the logic, and read 1.458 V at ss, 1.32 V, 0 C (work run). Fix: sample and sample_b from the logic's
+  register through the cells spice/elmtap.sp uses; the crossing is a row (1.434 V).
+- **Droop bench: one case kicked another.** With one vref and vrefh for all six cases, the three
+  shifted cases' level shift dipped vrefh by 0.1 V and the unshifted tops by up to 6.4 mV through
+  their drivers. Fix: each case its own vref and vrefh through 50 Ohm.
+- **Droop bench: no operating point at tt.** The six-case deck's operating point ended in NaN at tt
+  (gmin and source stepping failed), each case alone converged. Fix: more DC iterations
+  (itl1=500, itl6=200).
+- **Carry over its design target at ff_hot (R15), partly open.** 0.239 LSB at trim code 8 against
+  0.2. Cause: mostly the R14 mechanism (the carry bench's 78 mV input under a shifted top); the
+  T-switch brings it to 0.134. The remaining 0.10 LSB between code pairs is the LSB nodes'
+  leakage to the cdac's trim switches, 3.3 nA at the shifted side's LSB node (0.88 V) against 0.6
+  to 2.3 nA on the other side (docs/sampler.md); not the sampler's.
 
 ## Comparator (spice/comparator.sp)
 - **Decided from the clock edge.** The first cut (0.5 um hold devices, 2 um latch tail) decided
