@@ -43,8 +43,8 @@ schematic simulations in the work folders made while designing unless a bench is
   on it, took the sample edge's feedthrough: 1.51 V gate-bulk on the clamp at ff_hot, -0.19 V on
   the gate (stress bench). Fix: 10 fF on the gate node (1.39 V, the bench's worst elsewhere).
 - **Stress bench in the wrong order (R17).** The bench drove sample_b ahead of sample, the reverse
-  of the logic, and read 1.458 V at ss, 1.32 V, 0 C (work run). Fix: sample and sample_b from the logic's
-  register through the cells spice/elmtap.sp uses; the crossing is a row (1.434 V).
+  of the logic, and read 1.458 V at ss, 1.32 V, 0 C (work run). Fix: sample and sample_b from the
+  logic's register through the cells spice/elmtap.sp uses; the crossing is a row (1.434 V).
 - **Droop bench: one case kicked another.** With one vref and vrefh for all six cases, the three
   shifted cases' level shift dipped vrefh by 0.1 V and the unshifted tops by up to 6.4 mV through
   their drivers. Fix: each case its own vref and vrefh through 50 Ohm.

@@ -60,13 +60,14 @@ then has its source at 5 mV (Vgs about 0) and 0.42 V across it, its whole subthr
 The T-switch mends it at that cause. With n1 at vrefh in hold, XM1a's lower terminal is the top or
 n1, whichever is lower. After the shift every top plate is at or above about 0.42 V: the shifted
 (lower) side starts at its input plus about 0.42 V, the other side at its input, at least 0.425 V
-with the common mode at 0.45 V +- 25 mV, and the conversion brings both tops down toward the
-common mode, not below it (each capacitor moves once, on one side, and together they take the
-level shift's 0.42 V back). So XM1a's gate is at least 0.42 V below its source: five decades of
-subthreshold current. What remains is the time between the end of track and the level shift
-(125 ns, the falling edge after D9), when the lower side's top sits at its input under n1 at
-vrefh: at 5 mV and ff_hot that leaks about 0.6 nA, 0.134 mV in the 103 ns the droop bench watches
-(0.16 mV over the whole 125 ns by the same rate, 0.10 LSB).
+with the common mode at 0.45 V +- 25 mV, and the conversion brings both tops down toward the common
+mode, not below it (each capacitor moves once, on one side, and together they take the level shift's
+0.42 V back). So XM1a's gate is at least 0.42 V below its source, and its leakage falls from 0.59 nA
+to the pA range (after the shift the 5 mV case drifts 3 uV in 1.35 us at ff_hot, about 1 pA). What
+remains is the time between the end of track and the level shift (125 ns, the falling edge after
+D9), when the lower side's top sits at its input under n1 at vrefh: at 5 mV and ff_hot that leaks
+about 0.6 nA, 0.134 mV in the 103 ns the droop bench watches (0.16 mV over the whole 125 ns by the
+same rate, 0.10 LSB).
 
 A top held low and unshifted through the whole hold is not a state of the converter (it would need
 both inputs near 0 V, outside the input common mode); there the T-switch leaks like one device
@@ -86,7 +87,8 @@ Row sampler_droop: at most 0.25 LSB at every corner.
 | ss_cold | 0.0032 | 0.0014 | 0.0029 | 0.0016 | 0.0032 | 0.00001 | 0.0044 |
 | ff_hot | 0.083 | 0.083 | 0.0052 | 0.0022 | 0.0057 | 1.13 | 0.012 |
 
-signoff sim sampler_droop at each corner, 2026-12-25, schematic. At ff_hot lo_sh is 0.134 mV
+signoff sim sampler_droop at each corner, 2026-12-25, schematic (about 11 s a run); at the crossing
+ff, 1.08 V, 105 C (`--corner ff_hot --at vdd=1.08`) droop_lsb is 0.081. At ff_hot lo_sh is 0.134 mV
 before the shift and -0.003 mV in the window after it. The first landing's three-device stack in
 the same bench (work run, ff_hot): lo_sh 1.09 LSB (-1.80 mV after the shift), mid_sh 0.005,
 hi_sh 0.013, lo_ns 0.12, mid_ns 0.002, hi_ns 0.006.
@@ -98,17 +100,17 @@ track): tau 4.3 ns (falling) and 6.1 ns (rising) at ss_cold, 3.0 and 3.9 ns at t
 0.18 mV (0.1 LSB) within 43 and 62 ns at ss_cold, against 500 ns of track. The three-device stack
 took 7.4 and 8.7 ns (65 and 85 ns) in the same run.
 
-Clamp timing at the end of track (work run, 5 mV input, the earliest case): g falls below 0.1 V
-0.42 ns (ff_hot), 0.67 ns (tt) and 1.04 ns (ss_cold) before k reaches 0.3 V; n1 reaches 0.4 V
-1.9 ns (ff_hot) to 4.7 ns (ss_cold) after the end of track. With 1 fF on k the sample edge's feedthrough lifted k to 1.51 V and pushed
-it to -0.19 V; with 10 fF k stays within -0.06 and vdd + 0.05 V.
+Clamp timing at the end of track (work run, 5 mV input, the earliest case): g falls below 0.1 V 0.42
+ns (ff_hot), 0.67 ns (tt) and 1.04 ns (ss_cold) before k reaches 0.3 V; n1 reaches 0.4 V 1.9 ns
+(ff_hot) to 4.7 ns (ss_cold) after the end of track. With 1 fF on k the sample edge's feedthrough
+lifted k to 1.51 V and pushed it to -0.19 V; with 10 fF k stays within -0.06 and vdd + 0.05 V.
 
-Charge at the end of track, top - input 20 ns after track (droop bench): -1.12 / -1.30 / -1.45 mV
-at tt for 5 mV / 0.45 V / 0.895 V, -0.70 / -0.87 / -1.01 mV at ss_cold, -1.70 / -1.81 / -1.97 mV
-at ff_hot. It is the same on both sides for equal inputs; with the input it changes by 0.28 to
-0.33 mV over 0.89 V, a gain change of 0.04 % at most, and departs from a line by at most 0.023 mV
-(0.014 LSB) at mid-scale. The three-device stack gave -0.80 / -0.94 / -1.12 mV at ff_hot (its inner 100 fF took
-part of the charge).
+Charge at the end of track, top - input 20 ns after track (droop bench): -1.12 / -1.30 / -1.45 mV at
+tt for 5 mV / 0.45 V / 0.895 V, -0.70 / -0.87 / -1.01 mV at ss_cold, -1.70 / -1.81 / -1.97 mV at
+ff_hot. It is the same on both sides for equal inputs; with the input it changes by 0.28 to 0.33 mV
+over 0.89 V, a gain change of 0.04 % at most, and departs from a line by at most 0.023 mV (0.014
+LSB) at mid-scale. The three-device stack gave -0.80 / -0.94 / -1.12 mV at ff_hot (its inner 100 fF
+took part of the charge).
 
 ## Voltage stress (R10, R17)
 
@@ -138,14 +140,14 @@ XMln and XMlp hold the LSB node at vrefh while tracking: at 0.45 V the NMOS carr
 1.09 nA at 0.02 V, 0.13 nA at 0.1 V, under 0.01 nA above 0.2 V; XMlp adds 0.01 to 0.05 nA
 (DC work run, ff_hot). An LSB-node charge reaches the top divided by about 32.
 
-Carry bench at ff_hot, trim code 8 (work run: a copy of benches/carry.sp as of commit c8fdd19,
-which has no comparator, with this sampler): carry_error_lsb 0.239 with the three-device stack
-(widths 1.239 / 1.239 / 0.924 / 0.925 for codes 64, 959, 63, 960), 0.134 with the T-switch (1.134
-/ 1.134 / 1.034 / 1.034). Same copy, this sampler: 0.034 at tt (1.034 / 1.034 / 1.030 / 1.030),
-0.022 at ss_cold (1.022 / 1.022 / 1.015 / 1.015); at ff_hot, trim code 0: 0.834 (0.277 / 0.277 /
-0.166 / 0.166), trim code 15: 0.829 (1.829 / 1.829 / 1.738 / 1.738). The codes 0 and 15 show the
-trim's reach at ff_hot; the difference between codes 64/959 and 63/960 is 0.11, 0.10 and 0.09 LSB
-at codes 0, 8 and 15.
+Carry bench at ff_hot, trim code 8 (work run: a copy of benches/carry.sp as of commit c8fdd19, which
+has no comparator, with this sampler): carry_error_lsb 0.239 with the three-device stack (widths
+1.239 / 1.239 / 0.924 / 0.925 for codes 64, 959, 63, 960), 0.134 with the T-switch (1.134 / 1.134 /
+1.034 / 1.034; also signoff sim carry --corner ff_hot at commit 50dff8d: 0.134). Same copy, this
+sampler: 0.034 at tt (1.034 / 1.034 / 1.030 / 1.030), 0.022 at ss_cold (1.022 / 1.022 / 1.015 /
+1.015); at ff_hot, trim code 0: 0.834 (0.277 / 0.277 / 0.166 / 0.166), trim code 15: 0.829 (1.829 /
+1.829 / 1.738 / 1.738). The codes 0 and 15 show the trim's reach at ff_hot; the difference between
+codes 64/959 and 63/960 is 0.11, 0.10 and 0.09 LSB at codes 0, 8 and 15.
 
 Where the rest comes from (probe copy of the same run at ff_hot, code 8, with zero-volt sources in
 the sampler's and the trim switches' connections to the LSB nodes; currents averaged over the
@@ -154,18 +156,26 @@ quiet 80 ns of each decision cycle from D6 to D0):
   of 78 mV sits under a top shifted to about 0.50 V);
 - the 1.034 of codes 63 and 960 is the array's own part (the cdac's weight bench gives +0.030 at
   ff_hot) with the two LSB nodes' leakage nearly equal;
-- codes 64 and 959 keep 0.10 LSB more: the shifted side's LSB node sits at 0.88 V and loses
-  3.3 nA to the trim switches (spice/cdac.sp: the off shunts' grounding NMOS and the on shunt's
+- codes 64 and 959 keep 0.10 LSB more: the shifted side's LSB node sits at 0.88 V and loses 3.3 nA
+  to the trim switches (spice/cdac.sp: the off shunts' grounding NMOS and the on shunt's
   transmission gate, each with 0.88 V across it at Vgs = 0), while the other side's LSB node falls
   from 0.44 to 0.03 V and loses 2.3 to 0.6 nA to them; the sampler's XMln puts 0.03 to 0.8 nA back
   into that node at its lowest. About 2.3 nA of difference over 750 ns, divided by 32 at the top:
-  0.1 LSB. The trim switches are the cdac's; the sampler's own share is XMln's, -0.01 LSB.
+  0.1 LSB. The trim switches are the cdac's; the sampler's own share, XMln's current, is about -0.01
+  LSB by the same estimate.
+
+## In the converter
+
+signoff sim convert --corner ff_hot at commit 50dff8d (2026-12-25, schematic, about 15 minutes):
+fit_error_lsb 0.70, codes 698, 47, 976, 387 for +0.30, -0.75, +0.75, -0.20 V, cm_max_v 0.6859,
+cm_swing_mv 212.9, the first conversion after a cold start included; the same codes as with the
+three-device stack (docs/benches.md). tt and ss_cold were not rerun with this sampler.
 
 ## Design history
 
-- Three 0.3/0.13 um in series with 100 fF on each inner node (first landing): droop at most
-  0.19 mV over the hold at ff_hot without the level shift, 1.80 mV after it at 5 mV (R14). A
-  single 0.5 um switch leaked 1.2 nA at ff_hot with the top or the input at 0 V. Replaced by the
+- Three 0.3/0.13 um in series with 100 fF on each inner node (first landing): droop at most 0.19 mV
+  over the hold at ff_hot without the level shift (its design runs), 1.80 mV after it at 5 mV (R14).
+  A single 0.5 um switch leaked 1.2 nA at ff_hot with the top or the input at 0 V. Replaced by the
   T-switch.
 - Clamp gate from a weak inverter: a 0.15/0.5 um pull-up left 0.08 ns (ff_hot) and 0.16 ns (tt)
   between g below 0.1 V and k at 0.3 V; 0.15/1 um leaves 0.42 and 0.67 ns.
