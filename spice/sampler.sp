@@ -11,9 +11,9 @@ XM1a top g   n1  cb  sg13_lv_nmos w=0.3u l=0.13u as=0.057p ps=0.38u
 * input side: its leakage in hold goes to the clamp, not to the top
 XM1b n1  g   vin cb  sg13_lv_nmos w=0.3u l=0.13u ad=0.057p pd=0.38u
 * clamp: n1 to vrefh in hold, so XM1a never has a low source under a high top; in the
-* substrate's p-well (vin may sit 0.45 V above vrefh in track). 0.3 um settles n1 in 2 ns
+* substrate's p-well (vin may sit 0.45 V above vrefh in track). 0.3 um settles n1 in 2 to 5 ns
 XMk  n1  k   vrefh vss sg13_lv_nmos w=0.3u l=0.13u
-* clamp gate k = !sample. Weak slow pull-up (0.15/1 um) so that the clamp turns on 0.4 to 0.7 ns
+* clamp gate k = !sample. Weak slow pull-up (0.15/1 um) so that the clamp turns on 0.4 to 1.0 ns
 * after g has fallen below 0.1 V: a clamp on while XM1a conducts would pull the top toward vrefh
 XMkp k   sample vdd vdd sg13_lv_pmos w=0.15u l=1u
 * turns the clamp off at the start of track
