@@ -14,6 +14,7 @@ both signs, from the opposite previous decision).
 | 1 | pair 8/0.3 um (2 fingers), tail 2/0.13, reset 0.3/0.13, hold 0.7/0.13, latch 1/0.13, latch tail 0.5 on clk | 4.36 ns | at least 26 mV at tt (first read as 3.1 mV: the +-20 mV search span clipped the latch steps) / at least 9 mV / not run | 0.39 to 1.14 mV rms |
 | 2 | as 1, the latch tail on a twice-inverted clock (opens after stage 1 starts), latch NMOS 2/0.8 um (sigma Vth 3.1 mV), 9.8 fF MIM on each integrating node | 4.80 ns | 2.15 / 4.89 / 123 mV | 0.28 to 0.72 mV rms |
 | 3 | latch released by the integrating nodes themselves (NMOS feet 2/0.4 um gated by d1/d2 under the latch NMOS 2/0.26 um); the pair 16/0.3 um (4 fingers) in a well held one PMOS diode drop below vdd (forward body bias: 0.44 V at ss_cold, 0.35 V at tt, 0.19 V at ff_hot; 0.22 to 0.34 uA static); tail a 0.4/0.3 um switch that degenerates the pair | 6.71 ns (signoff sim comparator: 6.73 ns) | 0.291 / 0.235 / 0.293 mV: within the 0.35 mV budget | 0.25 to 0.40 mV rms: over the 0.25 mV budget at tt and ff_hot |
+| 4 | as 3, with 2/0.3 um PMOS cascodes (gates at vss, wells at nb) between the pair and d1/d2, the pair's drains reset to vss by 0.15/0.5 um NMOS, d1/d2 reset by 0.15/0.13 um, tail 0.6/0.3 um (against the kick, R23, R24) | 7.72 ns (signoff sim comparator, 2026-12-25) | not rerun as steps; over the kit's mismatch (signoff sim comparator_offset --samples 10, tt, 2026-12-25): 0.006 to 0.124 LSB (at most 0.22 mV), offsets -2.66..+2.60 mV (sigma 1.8 mV); attempt 3 under seeds 1..3 of the same deck (scratch): 0.143, 0.095, 0.051 LSB | not rerun |
 
 Attempt 2 also tried, and dropped: a current-limiting stage-1 tail (5.3 to 17 ns at ss_cold, or
 the latch deciding on its own mismatch); stronger hold devices (15.3 ns); a StrongARM-like second
@@ -40,3 +41,47 @@ integration window is about 0.7 ns), not yet met; the input capacitance is 17.9 
 0 to 0.9 V (tt), whose quadratic part is about 0.1 LSB of bow on the 0.43 pF top plate (an
 estimate from the end points, not simulated with the array); the source-to-well junction current
 of the forward-biased pair was not measured.
+
+## Attempt 4: the kick (R23, R24)
+
+The first landing's comparator put 7 to 12 mV of common mode onto the top plates at each clock
+rise (tail node ts jumping by 0.2 to 0.4 V, then d1/d2 rising through the pair's gate-drain
+capacitance), and the plates' unequal hold resistance turned it into 0.2 to 0.5 LSB of offset at
+decisions near their thresholds (kick bench, tt). Tried, in a small bench (the comparator on two
+0.43 pF plates held through 2 kOhm and 0.5 kOhm: difference at the latch's split, zero input) and
+the delay bench at ss_cold, CM 0.72 V (scratch runs, 2026-12-25):
+
+| variant | kick, tt / ss_cold / ff_hot | delay ss_cold |
+|---|---|---|
+| attempt 3 | 1.44 / 0.21 / 3.62 mV | 6.73 ns |
+| cascodes 8/0.13 um, gates at vss | 0.22 / 0.05 / 0.56 mV | 10.6 ns |
+| cascodes 4/0.3 um | 0.17 mV (tt) | 8.59 ns |
+| cascodes 2/0.3 um, wells at nb | 0.22 / - / 0.95 mV | 7.70 ns |
+| cascodes 1/0.3 um, wells at their sources | 0.39 / - / 1.72 mV | 7.69 ns |
+| cascodes 2/0.3 um, pair's drains reset, tail 0.4/0.3 um | 0.22 mV (tt) | 8.98 ns |
+| the same, tail 0.6/0.3 um (kept) | 0.37 mV (tt) | 7.70 ns |
+
+Cascodes whose pair-side nodes float in reset were dropped: those nodes decayed to levels set by
+the previous decisions (0.06 V against 0.26 V after a conversion of code 1000) and the next D9
+read 1.5 LSB of offset at a residue of 0.03 LSB (kick bench, tt). A cancelling device on the
+inputs (a dummy PMOS pair whose source and drain fall when ts rises) was weighed and not built: it
+would add about 40 fF of input capacitance that switches off above vdd - |Vth|, within the input
+range, against the R9 limit and alpha.
+
+In the converter (kick bench, largest offset at decisions within 1 LSB of their threshold;
+schematic; tt run by signoff sim, ss_cold and ff_hot scratch runs of the same deck, 2026-12-25):
+
+| design | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| attempt 3, driver's vss switch 1 um | about 0.56 LSB (codes 20 and 1000, D0; this run's alpha was misread and the figure is rescaled with alpha = 0.92) | - | - |
+| attempt 3, vss switch 0.55 um | 0.28 LSB (D8 of code 255; code 768's D8 read -0.47 LSB at a residue of 1.05 LSB) | - | - |
+| cascodes 2/0.3 um floating, vss switch 0.55 um | 1.47 LSB (the memory above) | - | - |
+| attempt 4 with 0.3/0.13 um resets, vss switch 0.55 um | 0.107 LSB | 0.085 LSB | 0.206 LSB |
+| attempt 4 (kept), vss switch 0.55 um | 0.112 LSB | (not run) | 0.210 LSB |
+
+What is left: at ff_hot a decision splits about 1 ns after the clock, before the kick has
+returned through the plates, and the b7 pair (vref PMOS against vss NMOS, 1147 against 1363 Ohm
+there) leaves about 0.16 LSB at the codes next to 255/256 and 767/768; at tt the D8 decision,
+where the shifted side's plates are all on the vref PMOS and the other side's on the vrefh TG
+(1380 against 436 Ohm), leaves 0.11 LSB. The comparator's own response to a residue of r LSB adds
+about -0.1 r at tt (a compression, which never turns a decision), part of every judged figure.

@@ -4,6 +4,10 @@ Each failure met while designing Elmtap: what failed, its cause, its fix. Figure
 schematic simulations in the work folders made while designing unless a bench is named.
 
 ## Driver (spice/driver.sp)
+- **Unequal hold resistance (R23).** The vss NMOS (1 um) held its plate through half the vref
+  PMOS's resistance at tt and ss_cold, so the comparator's kick returned unequally through the two
+  plates of a pair split by a decision. Fix: 0.55 um (-3..+19 % of the PMOS at the three corners;
+  docs/driver.md).
 - **Too slow at ss_cold.** The first cut (vrefh transmission gate NMOS 2 um, vref PMOS 1 um, vss
   NMOS 0.5 um) took 56 / 34 / 16 ns to settle a 16 Cu plate to 0.1 LSB (vref->vrefh, vrefh->vref,
   vrefh->0) and 33.5 ns for 0->vrefh, against 30 ns. Cause: at ss_cold the transmission gate's
@@ -51,6 +55,21 @@ schematic simulations in the work folders made while designing unless a bench is
   and put a 6 fF step into the input capacitance where inp crosses inn. Removed.
 - **Model range.** The well-bias sink was drawn as 0.15/20 um devices, beyond the model's 10 um
   length. Fix: eight 0.15/10 um in series (the same total length).
+- **Code-dependent kick (R23, open).** At each clock rise the comparator put 7 to 12 mV of common
+  mode onto the top plates; plates held through unequal resistance (vref PMOS, vrefh TG, vss NMOS)
+  turned it into 0.3 to 0.6 LSB of offset near the ends of the range (kick bench, tt). Cause: the
+  pair's gate charge follows its tail node and its drains at the clock edge. Fix so far: PMOS
+  cascodes between the pair and the integrating nodes, and the driver's vss switch matched to the
+  vref switch: 0.11 LSB at tt, 0.21 LSB at ff_hot against 0.1 (docs/comparator-attempts.md).
+- **Memory in the cascodes.** With the cascodes' pair-side nodes floating in reset, they decayed to
+  levels set by the previous decisions (0.06 against 0.26 V) and the next D9 read 1.5 LSB of
+  offset. Fix: both nodes reset to vss.
+- **Top plate below ground at the level shift (R24, open).** A low top plate went to -0.20 to
+  -0.24 V for about 0.5 ns at the level shift (kick bench). Cause: the shifted side's plates float
+  for the drivers' break-before-make gap on the same clock edge where the comparator's reset pulls
+  the pair's channel charge (large for an input near ground) out of the top plates. Fix so far: the
+  pair-side reset made weak (0.15/0.5 um), so the charge leaves over a few ns: -0.14 V at tt,
+  -0.12 V at ff_hot. A weaker one (0.15/1 um) gave -0.050 V at tt but 7.91 ns of delay at ss_cold.
 
 ## cdac (spice/cdac.sp)
 - **Weights inflated by leakage.** The ff_hot weights first came out inflated (the terminator
