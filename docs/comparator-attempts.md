@@ -69,7 +69,8 @@ would add about 40 fF of input capacitance that switches off above vdd - |Vth|, 
 range, against the R9 limit and alpha.
 
 In the converter (kick bench, largest offset at decisions within 1 LSB of their threshold;
-schematic; tt run by signoff sim, ss_cold and ff_hot scratch runs of the same deck, 2026-12-25):
+schematic; the kept design's tt and ss_cold by signoff sim, the rest scratch runs of the same deck,
+2026-12-25):
 
 | design | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -77,9 +78,11 @@ schematic; tt run by signoff sim, ss_cold and ff_hot scratch runs of the same de
 | attempt 3, vss switch 0.55 um | 0.28 LSB (D8 of code 255; code 768's D8 read -0.47 LSB at a residue of 1.05 LSB) | - | - |
 | cascodes 2/0.3 um floating, vss switch 0.55 um | 1.47 LSB (the memory above) | - | - |
 | attempt 4 with 0.3/0.13 um resets, vss switch 0.55 um | 0.107 LSB | 0.085 LSB | 0.206 LSB |
-| attempt 4 (kept), vss switch 0.55 um | 0.112 LSB | (not run) | 0.210 LSB |
+| attempt 4 (kept), vss switch 0.55 um | 0.112 LSB | 0.081 LSB | 0.210 LSB |
+| attempt 4, vss switch 0.6 um | 0.164 LSB | - | 0.110 LSB |
 
-What is left: at ff_hot a decision splits about 1 ns after the clock, before the kick has
+The vss switch cannot suit both: tt wants it at about the vref PMOS's 1.38 kOhm (0.55 um), ff_hot
+at its 1.15 kOhm (0.6 um or more). What is left: at ff_hot a decision splits about 1 ns after the clock, before the kick has
 returned through the plates, and the b7 pair (vref PMOS against vss NMOS, 1147 against 1363 Ohm
 there) leaves about 0.16 LSB at the codes next to 255/256 and 767/768; at tt the D8 decision,
 where the shifted side's plates are all on the vref PMOS and the other side's on the vrefh TG

@@ -84,8 +84,8 @@ bench).
 ## Decision common mode (R29)
 
 The kick bench reads the common mode of the top plates where the latch splits (|lp - ln| =
-20 mV), with inputs at 0.475 V common mode: at most 0.702 V at tt and 0.707 V at ff_hot (the D8
-decisions). The comparator bench's 0.72 V stays 13 mV above it; the project's row kick_cm holds
+20 mV), with inputs at 0.475 V common mode: at most 0.702 V at tt, 0.699 V at ss_cold and 0.707 V at ff_hot (the
+D8 decisions). The comparator bench's 0.72 V stays 13 mV above it; the project's row kick_cm holds
 it at every corner.
 
 ## Figures (schematic, 2026-12-25)
@@ -96,7 +96,8 @@ it at every corner.
 | comparator_cold (signoff sim) | ss_cold | cold_delay_ns 6.41, nb_mv_1us 0.003 | cold_delay, at most 8: met |
 | kick (signoff sim) | tt | kick_lsb 0.112 (12 decisions judged), dcm_max_v 0.702, top_min_v -0.140, top_max_v 0.917, lsb_min_v 0.153, lsb_max_v 0.883 | kick, at most 0.1: missed; kick_cm, at most 0.72: met |
 | kick (scratch run of the same deck and netlists) | ff_hot | kick_lsb 0.210 (9 judged), dcm_max_v 0.707, top_min_v -0.121, top_max_v 0.936, lsb_min_v 0.152, lsb_max_v 0.883 | kick: missed |
-| kick (scratch run, resets 0.3/0.13 um, otherwise as kept) | ss_cold | kick_lsb 0.085 (9 judged), dcm_max_v 0.699, top_min_v -0.211 | - |
+| kick (signoff sim) | ss_cold | kick_lsb 0.081 (9 judged), dcm_max_v 0.699, top_min_v -0.138, top_max_v 0.902, lsb_min_v 0.149, lsb_max_v 0.884 | kick: met; kick_cm: met |
+| comparator_offset (signoff sim, 10 samples of the kit's mismatch) | tt | offset_change_lsb 0.006 to 0.124, offsets -2.66..+2.60 mV | offset_change, at most 0.2 in every sample: met |
 
 The first landing, for comparison (kick bench, tt, scratch run): about 0.5 LSB, top_min_v -0.19 V.
 Noise (.noise estimate of stage 1) was not rerun with the cascodes: the first landing's 0.25 to
