@@ -21,7 +21,7 @@ MIM, VMIM, M5, TM1, TV1, V4, M4, V3, M3 = (36, 0), (129, 0), (67, 0), (126, 0), 
 PIN, TEXT = 2, 25                     # the kit's pin and text datatypes (sg13g2 cells: text on 8/25)
 
 CU = 5.7                              # unit: 50 fF (spice/cdac.sp)
-CB = 5.925                            # bridge
+CB = 6.01                             # bridge
 TRIM = [2.215, 2.965, 4.08, 5.7]      # trim0..trim3 shunts
 PX, PY = 7.5, 8.0                     # column and row pitch: Metal5 0.6 um apart, TopMetal1 2.46 um
 STRIPE = 2.0                          # TopMetal1 between the plates of a column (>= 1.64, TM1.a)

@@ -20,7 +20,7 @@ xcp6_1 topp bp6 cap_cmim w=5.7u l=5.7u
 xcp5_0 topp bp5 cap_cmim w=5.7u l=5.7u
 * bridge Cb = C_L/31 (C_L about 33.4 Cu with Cp and the trim at code 8): 5.925 um, 53.6 fF;
 * MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
-xcbp topp lsbp cap_cmim w=5.925u l=5.925u
+xcbp topp lsbp cap_cmim w=6.01u l=6.01u
 * LSB sub-array on lsbp
 * b4: 16 Cu
 xcp4_0 lsbp bp4 cap_cmim w=5.7u l=5.7u
@@ -85,7 +85,7 @@ xcn6_1 topn bn6 cap_cmim w=5.7u l=5.7u
 xcn5_0 topn bn5 cap_cmim w=5.7u l=5.7u
 * bridge Cb = C_L/31 (C_L about 33.4 Cu with Cp and the trim at code 8): 5.925 um, 53.6 fF;
 * MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
-xcbn topn lsbn cap_cmim w=5.925u l=5.925u
+xcbn topn lsbn cap_cmim w=6.01u l=6.01u
 * LSB sub-array on lsbn
 * b4: 16 Cu
 xcn4_0 lsbn bn4 cap_cmim w=5.7u l=5.7u
