@@ -84,7 +84,7 @@ def cmim(h, mx, my, s, m5_bottom=None):
         for j in range(n):
             x, y = mx + 0.36 + off + 1.26 * i, my + 0.36 + off + 1.26 * j
             h.rect(VMIM, x, y, x + 0.42, y + 0.42)
-    a, b = 0.36 + off - 0.06, 0.36 + off + n * 1.26 - 0.42
+    a, b = off + 0.36 - 0.42, off + 0.36 + n * 1.26 - 0.42   # TopMetal1 0.42 um round the Vmim (TV1.d)
     h.rect(TM1, mx + a, my + a, mx + b, my + b)
     h.rect(M5, mx - 0.6, my - 0.6 if m5_bottom is None else m5_bottom, mx + s + 0.6, my + s + 0.6)
     return (mx + a, my + a, mx + b, my + b)

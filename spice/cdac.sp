@@ -1,6 +1,7 @@
 * cdac: both sides of the Elmtap capacitor array, bridges and trim shunts, cap_cmim only.
 * Ports: topp topn (top plates), lsbp lsbn (LSB nodes), bp7..bp0 btp, bn7..bn0 btn (driven bottom
-* plates), fp3..fp0, fn3..fn0 (the trim shunts' free plates, switched in trim_switches), vss.
+* plates), fp3..fp0, fn3..fn0 (the trim shunts' free plates, switched in trim_switches), vss (the
+* drawn dummies and shield only).
 * Design notes, sizes and measured weights: docs/cdac.md.
 .subckt cdac topp topn lsbp lsbn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 btp bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 btn
 + fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 vss
@@ -18,8 +19,8 @@ xcp6_0 topp bp6 cap_cmim w=5.7u l=5.7u
 xcp6_1 topp bp6 cap_cmim w=5.7u l=5.7u
 * b5: 1 Cu
 xcp5_0 topp bp5 cap_cmim w=5.7u l=5.7u
-* bridge Cb = C_L/31 (C_L about 33.4 Cu with Cp and the trim at code 8): 5.925 um, 53.6 fF;
-* MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
+* bridge Cb = C_L/31 with C_L as extracted (docs/cdac.md): 6.01 um, 55.1 fF, centring the carry at
+* trim code 8 at tt; MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
 xcbp topp lsbp cap_cmim w=6.01u l=6.01u
 * LSB sub-array on lsbp
 * b4: 16 Cu
@@ -83,8 +84,8 @@ xcn6_0 topn bn6 cap_cmim w=5.7u l=5.7u
 xcn6_1 topn bn6 cap_cmim w=5.7u l=5.7u
 * b5: 1 Cu
 xcn5_0 topn bn5 cap_cmim w=5.7u l=5.7u
-* bridge Cb = C_L/31 (C_L about 33.4 Cu with Cp and the trim at code 8): 5.925 um, 53.6 fF;
-* MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
+* bridge Cb = C_L/31 with C_L as extracted (docs/cdac.md): 6.01 um, 55.1 fF, centring the carry at
+* trim code 8 at tt; MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
 xcbn topn lsbn cap_cmim w=6.01u l=6.01u
 * LSB sub-array on lsbn
 * b4: 16 Cu

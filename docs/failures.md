@@ -52,10 +52,42 @@ schematic simulations in the work folders made while designing unless a bench is
 - **Model range.** The well-bias sink was drawn as 0.15/20 um devices, beyond the model's 10 um
   length. Fix: eight 0.15/10 um in series (the same total length).
 
-## cdac (spice/cdac.sp)
+## cdac (spice/cdac.sp, layout/cdac.py)
 - **Weights inflated by leakage.** The ff_hot weights first came out inflated (the terminator
   read 0.89 LSB) because 80 ns measurement windows took in top and LSB-node leakage. Fix: 13 ns
   windows.
+- **The kit's 1/8 Cu shunt fails TM1.a.** Drawn as the PCell draws it, the 2.215 um shunt has a
+  TopMetal1 plate 1.26 um wide, under the 1.64 um minimum (KLayout deck). Fix: the column's
+  TopMetal1 stripe (2 um) covers the whole plate.
+- **Notches between joined columns (TM1.b).** The TopMetal1 bars joining a side's two adjacent
+  columns left a 0.93 um notch above the last row's plates. Fix: each bar reaches down 1.64 um
+  into the plates.
+- **Unit plates short of the PCell's.** The first draws put each unit's TopMetal1 0.36 um inside
+  the PCell's on two sides (an offset counted twice); DRC and LVS pass either way. Found by
+  comparing the script's units with the PCell's shapes. Fix: the PCell's formula; the extracted
+  top-to-LSB coupling fell from 0.64 to 0.47 fF a side and the carry at code 8 rose by 0.04 LSB.
+- **P and N top nodes 0.49 fF apart (R22: 0.3 fF).** The sides' Metal3 top buses ran 0.6 um apart
+  over three columns, one beside the via landings and one beside the dummies; they also coupled
+  the top nodes by 5.5 fF. Fix: each side's adjacent columns joined on TopMetal1, one Metal3 link
+  for the two pairs, the two links 2.5 um apart and 4.5 um clear of all else, with stubs alike:
+  0.046 fF apart, 2.56 fF of coupling.
+- **trim0's step reversed.** Routed like the bottom plates (tracks under the rows, buses under the
+  dummy column), each free plate carried 10 to 14 fF, most of it to other free plates and bottom
+  plates; an off shunt leaves that on C_L, so trim0 (7.7 fF) would have removed capacitance when
+  turned on. Fix: each free plate straight down on Metal4 to its own port at the array's edge:
+  2.2 to 4.7 fF; steps 0.090, 0.201, 0.418, 0.829 LSB.
+- **Bridge ratio moved by the extraction.** With the extracted wiring (55.9 fF on each LSB node, a
+  10.7 fF coupling between the two among it, against the schematic's 15 fF estimate) the first
+  extraction read +0.69 LSB of carry at code 8. Fix: the bridge from 5.925 to 6.01 um: +0.004 LSB
+  at tt on the extracted array.
+- **Carry bench: LSB node below ground at ff_hot.** With the LSB nodes only tied to vref/2 through
+  100 MOhm, the switches' leakage (about 1.6 nA) set them at 0.29 V; the LSB bits' move then took
+  them to -0.11 V, the junctions conducted, and the carry moved from 0.244 to 0.297 LSB with the
+  tolerances. Fix: the LSB nodes held at vref/2 by a transmission gate of the kit's devices until
+  15 ns, as the sampler holds them: the same figure to six digits at reltol 1e-5 and 1e-6.
+- **Carry bench: no operating point at tt.** Gmin and source stepping failed (floating nodes behind
+  off switches) and ngspice took eight minutes on its transient start. Fix: rshunt 1 TOhm (0.45 s
+  against 170 ns): 35 s, the figures within 1e-4 LSB.
 
 ## Logic (rtl/sar_logic.sv)
 - **valid one cycle after reset.** Released in the clock's high half, the logic saw the first
