@@ -7,7 +7,8 @@ PCell (sg13g2_pycell_lib/ihp/cmim_code.py) draws it: MIM, Metal5 enclosing it by
 Vmim squares of 0.42 um, 0.84 um apart, 0.36 um inside the MIM (MIM.d), and the TopMetal1 plate
 over them. PLUS (the MIM top plate, through Vmim on TopMetal1) goes to the quiet nodes (top, lsb);
 MINUS (Metal5) to the driven ports, through Via4 to Metal4 stubs, Metal3 tracks under each row
-and Metal4 buses under the dummy columns. Rows, bottom to top: dummy ring, trim shunts, LSB rows
+and Metal4 buses under the dummy columns; the trim shunts' free plates straight down on Metal4 to
+their ports. Rows, bottom to top: dummy ring, trim shunts, LSB rows
 r1..r8, a band with the LSB stripes' vias and a grounded TopMetal1 shield, MSB rows m0 (with the
 bridges) and m1, a band with the top stripes' vias, dummy ring. Columns 0..7 are P P N N P P N N;
 the N half is the P half mirrored, so both sides see the same wiring. Notes: docs/layout.md.
@@ -223,9 +224,9 @@ def build():
     return [side(False), side(True), shared()]
 
 
-def write(parts, gds, png=None, name="cdac"):
+def write(parts, gds, png=None):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = lib.new_cell(name)
+    cell = lib.new_cell("cdac")
     by_layer = {}
     for part in parts:
         for (layer, x1, y1, x2, y2) in part.shapes:

@@ -73,8 +73,8 @@ schematic simulations in the work folders made while designing unless a bench is
   0.046 fF apart, 2.56 fF of coupling.
 - **trim0's step reversed.** Routed like the bottom plates (tracks under the rows, buses under the
   dummy column), each free plate carried 10 to 14 fF, most of it to other free plates and bottom
-  plates; an off shunt leaves that on C_L, so trim0 (7.7 fF) would have removed capacitance when
-  turned on. Fix: each free plate straight down on Metal4 to its own port at the array's edge:
+  plates; an off shunt leaves that on C_L, so by the extracted capacitances trim0 (7.7 fF) would
+  have removed capacitance when turned on. Fix: each free plate straight down on Metal4 to its own port at the array's edge:
   2.2 to 4.7 fF; steps 0.090, 0.201, 0.418, 0.829 LSB.
 - **Bridge ratio moved by the extraction.** With the extracted wiring (55.9 fF on each LSB node, a
   10.7 fF coupling between the two among it, against the schematic's 15 fF estimate) the first
