@@ -7,7 +7,8 @@ PCell (sg13g2_pycell_lib/ihp/cmim_code.py) draws it: MIM, Metal5 enclosing it by
 Vmim squares of 0.42 um, 0.84 um apart, 0.36 um inside the MIM (MIM.d), and the TopMetal1 plate
 over them. PLUS (the MIM top plate, through Vmim on TopMetal1) goes to the quiet nodes (top, lsb);
 MINUS (Metal5) to the driven ports, through Via4 to Metal4 stubs, Metal3 tracks under each row
-and Metal4 buses under the dummy columns. Rows, bottom to top: dummy ring, trim shunts, LSB rows
+and Metal4 buses under the dummy columns; the trim shunts' free plates straight down on Metal4 to
+their ports. Rows, bottom to top: dummy ring, trim shunts, LSB rows
 r1..r8, a band with the LSB stripes' vias and a grounded TopMetal1 shield, MSB rows m0 (with the
 bridges) and m1, a band with the top stripes' vias, dummy ring. Columns 0..7 are P P N N P P N N;
 the N half is the P half mirrored, so both sides see the same wiring. Notes: docs/layout.md.
@@ -21,7 +22,7 @@ MIM, VMIM, M5, TM1, TV1, V4, M4, V3, M3 = (36, 0), (129, 0), (67, 0), (126, 0), 
 PIN, TEXT = 2, 25                     # the kit's pin and text datatypes (sg13g2 cells: text on 8/25)
 
 CU = 5.7                              # unit: 50 fF (spice/cdac.sp)
-CB = 5.925                            # bridge
+CB = 6.01                             # bridge
 TRIM = [2.215, 2.965, 4.08, 5.7]      # trim0..trim3 shunts
 PX, PY = 7.5, 8.0                     # column and row pitch: Metal5 0.6 um apart, TopMetal1 2.46 um
 STRIPE = 2.0                          # TopMetal1 between the plates of a column (>= 1.64, TM1.a)
@@ -84,7 +85,7 @@ def cmim(h, mx, my, s, m5_bottom=None):
         for j in range(n):
             x, y = mx + 0.36 + off + 1.26 * i, my + 0.36 + off + 1.26 * j
             h.rect(VMIM, x, y, x + 0.42, y + 0.42)
-    a, b = 0.36 + off - 0.06, 0.36 + off + n * 1.26 - 0.42
+    a, b = off + 0.36 - 0.42, off + 0.36 + n * 1.26 - 0.42   # TopMetal1 0.42 um round the Vmim (TV1.d)
     h.rect(TM1, mx + a, my + a, mx + b, my + b)
     h.rect(M5, mx - 0.6, my - 0.6 if m5_bottom is None else m5_bottom, mx + s + 0.6, my + s + 0.6)
     return (mx + a, my + a, mx + b, my + b)
@@ -223,9 +224,9 @@ def build():
     return [side(False), side(True), shared()]
 
 
-def write(parts, gds, png=None, name="cdac"):
+def write(parts, gds, png=None):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = lib.new_cell(name)
+    cell = lib.new_cell("cdac")
     by_layer = {}
     for part in parts:
         for (layer, x1, y1, x2, y2) in part.shapes:
