@@ -25,11 +25,13 @@ bench's codes, schematic).
  trim_in[3:0]          +--------------------------------------------------------+
 ```
 
-Blocks, one a file in spice/: `sampler` (bootstrapped NMOS switch, LSB-node hold), `cdac` (both
-sides' arrays, bridges, trim banks), `driver` (three-level bottom-plate driver), `comparator`
-(PMOS-input double-tail with SR latch); tops `elmtap_core` (without the logic) and `elmtap`. The
-SAR logic is rtl/sar_logic.sv on sg13g2_stdcell. Design notes: docs/ (review table, failures,
-bench times, comparator attempts).
+Blocks, one a file in spice/: `sampler` (bootstrapped NMOS T-switch, its middle node clamped to
+Vref/2 in hold; LSB-node hold), `cdac` (both sides' arrays, bridges and trim shunt capacitors:
+cap_cmim only, drawn by layout/cdac.py), `trim_switches` (one side's four shunt switches),
+`driver` (three-level bottom-plate driver), `comparator` (PMOS-input double-tail with cascodes
+against the kick, SR latch); tops `elmtap_core` (without the logic) and `elmtap`. The SAR logic is
+rtl/sar_logic.sv on sg13g2_stdcell. Design notes: docs/ (one a block, the review table, failures,
+bench figures and times, comparator attempts, layout, crossings).
 
 ## Results
 
@@ -57,16 +59,18 @@ the schematic or the model. Details and run times: docs/benches.md.
 
 ## Set-up
 
-    make build    # the main job: synthesise the SAR logic, write its SPICE and d_cosim views
+    make build    # the main job: synthesise the SAR logic, write its SPICE and d_cosim views, draw the array
     make test     # the tests: build, pytest, then `signoff run` on each configuration in signoff/
 
 `make tables` remakes the sizing tables (gm/ID, switch resistance, inverter delay) in
-build/sizing/. .ci/run installs what the project uses and runs `make test`.
+build/sizing/; `make layout` draws the array (build/layout/cdac.gds); `make crossings` runs each
+block's shortest bench at the six crossings of the ranges (docs/crossings.md). .ci/run installs what the project uses and runs `make test`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine: `make test` runs
 `signoff run signoff/elmtap.toml`, which runs the benches in benches/ at the locked corners and
-holds every figure to the specification's rows. Its last line is the verdict, and only
+holds every figure to the specification's rows, and `signoff run signoff/cdac.toml`, which checks the
+drawn array (DRC, LVS, extraction and its carry row). Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. What is not met or not built yet stands in signoff/pending, with its
 reason; CI prints that list.

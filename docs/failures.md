@@ -181,3 +181,16 @@ schematic simulations in the work folders made while designing unless a bench is
 - **Logic power over its budget (open).** The power bench gives 8.26 uW for the logic with its 29
   output buffers, against 4 uW for the logic and 1 uW for the clock input and buffers. Not
   analysed yet (the clock tree of 33 flops and 21 latches, the buffers' load).
+- **Plates below ground at the level shift (R24, open).** The convert bench's extremes reach
+  -0.26 V on a top plate (tt, 0.23 to 0.26 V beyond the rail at the three corners). A copy of its
+  deck with the plates written out (tt, the array's schematic before its extraction, the second conversion, -0.80 V input, 2026-12-25) shows
+  the cause: at the clock's fall that ends D9, the shifted side's drivers open their vrefh gates
+  before their vref switches close (break-before-make), and in that half nanosecond the
+  comparator's reset pulls its inputs down. With every bottom plate of that side floating, the
+  side's whole network (top plate, bottom plates, LSB node) has only its parasitics to ground and
+  falls together by about 0.37 V (top from 0.12 to -0.26 V, bp7 from 0.45 to 0.08 V, the LSB node
+  from 0.45 to 0.19 V), then rises as the vref switches close. Not mended yet: the drivers' move
+  and the comparator's reset must not share that edge (a later move of the shift, or a reset whose
+  charge the plates do not see), and the kick alone onto held plates would still be about 60 mV
+  (an estimate from the network's 80 fF and its 0.37 V).
+
