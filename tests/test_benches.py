@@ -331,3 +331,7 @@ def test_sampler_stress_and_droop_decks_drive_sample_b_from_sample():
     assert len(samplers) == 6
     for words in samplers:
         assert follows_logic_order(drivers, words[4], words[5])
+
+
+def test_kick_deck_is_what_its_generator_writes():
+    subprocess.run([sys.executable, str(ROOT / "benches/gen_kick.py"), "--check"], check=True)
