@@ -18,6 +18,8 @@ ngspice cannot compute a PWL from a code, hence this generator.
 import sys
 from pathlib import Path
 
+from generated import write_or_check
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/carry.sp"
 
@@ -168,12 +170,7 @@ def deck():
 
 
 def main(argv):
-    text = deck()
-    if "--check" in argv:
-        if not DECK.exists() or DECK.read_text() != text:
-            sys.exit("benches/carry.sp is not what benches/gen_carry.py writes: rerun it")
-        return
-    DECK.write_text(text)
+    write_or_check(DECK, deck(), argv)
 
 
 if __name__ == "__main__":

@@ -27,6 +27,8 @@ figure at all.
 import sys
 from pathlib import Path
 
+from generated import write_or_check
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/sampler_droop.sp"
 
@@ -135,12 +137,7 @@ def deck():
 
 
 def main(argv):
-    text = deck()
-    if "--check" in argv:
-        if not DECK.exists() or DECK.read_text() != text:
-            sys.exit("benches/sampler_droop.sp is not what the generator writes: rerun it")
-        return
-    DECK.write_text(text)
+    write_or_check(DECK, deck(), argv)
 
 
 if __name__ == "__main__":

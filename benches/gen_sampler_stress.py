@@ -12,6 +12,8 @@ ngspice's control language cannot list a subcircuit's devices, hence the generat
 import sys
 from pathlib import Path
 
+from generated import write_or_check
+
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLER = ROOT / "spice/sampler.sp"
 DECK = ROOT / "benches/sampler_stress.sp"
@@ -90,12 +92,7 @@ def deck(text):
 
 
 def main(argv):
-    text = deck(SAMPLER.read_text())
-    if "--check" in argv:
-        if not DECK.exists() or DECK.read_text() != text:
-            sys.exit("benches/sampler_stress.sp is not what the generator writes: rerun it")
-        return
-    DECK.write_text(text)
+    write_or_check(DECK, deck(SAMPLER.read_text()), argv)
 
 
 if __name__ == "__main__":
