@@ -8,15 +8,17 @@ Elmtap power: the whole converter on transistors, logic included, at 500 kS/s
 * on the bootstrap capacitors (charged, as after a long reset) and the array's nodes (at vrefh).
 * One whole conversion is measured, from the start of the first track (the sampling signal's
 * first rise) to 2 us later (500 kS/s), input +0.30 V differential.
-* Integration: the configuration's (gear, reltol 1e-4). Which method gets through depends on the
-* logic's netlist: with the first logic gear stopped with 'timestep too small' and trapezoidal ran;
-* with the present one (a latch a decision) trapezoidal stops at 1.0 us at node vref and gear runs
-* (docs/failures.md).
+* Integration: the configuration's (gear, reltol 1e-4), with 1 fF from every node to ground
+* (cshunt). Without it the run stops with 'timestep too small' at node vref or clk under gear or
+* trapezoidal integration, at a time that moves with each netlist (docs/failures.md). 1 fF a node
+* is also a wire estimate for the logic's netlist, which has none of its own: it adds to the
+* logic's switching power (9.22 against 7.83 uW for the logic in a trapezoidal run that got to
+* 2.56 us), so the figure errs high.
 *   power_uw        sum over vdd (core and logic), vref and vrefh of |V * I_avg|
 *   logic_uw        the logic's share (with its output buffers), and logic_share_pct = 100 logic_uw / power_uw
 .include $ROOT/spice/elmtap_core.sp
 .include $ROOT/trim/trim_code.sp
-.option rshunt=1e12
+.option rshunt=1e12 cshunt=1e-15
 .param cm=0.45 vd=0.30
 
 Vdd vdd 0 {vdd}

@@ -1,73 +1,70 @@
 # Benches: figures and run times
 
-Every figure here is from the schematic (sg13_lv devices, cap_cmim, the kit's cparasitic wire
-estimates; nothing is drawn or extracted yet). Unless a line says otherwise, the run is the
-sign-off run of CI, `.ci/run` on a clean clone of commit cf504c0 on this machine (8 cores,
-ngspice 45, one thread a run), 2026-12-25, 03:49 to 04:10 UTC: `signoff run
-signoff/elmtap.toml`, verdict SIGNOFF OPEN (every failing row on signoff/pending), tables in
-build/signoff/elmtap/spec/. The run of .ci/run at commit 4e95608 (04:15 to 04:34 UTC) gave the same
-figures to the last digit; 19.2 minutes wall, 112 core minutes.
+Unless a line says otherwise, every figure here is from the CI run of 2026-12-25 on a clean clone
+of commit 7d422a6 (`.ci/run`, 08:35 to 09:01 UTC, this machine: 8 cores, ngspice 45, one thread
+a run): `signoff run signoff/cdac.toml` (SIGNOFF PASS) and `signoff run signoff/elmtap.toml`,
+tables in build/signoff/NAME/spec/. In the models configuration the capacitor array is the
+extracted layout (Magic, capacitance only) and every other block its schematic with the kit's
+cparasitic wire estimates: "extracted array" below. The array's own configuration simulates the
+extracted array alone. The power bench of that run did not finish (see Power); its figure is
+from the run named there.
 
 ## Figures
 
 | bench | corner | figures | row |
 |---|---|---|---|
-| comparator | ss_cold | delay_ns 6.73 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
-| convert | tt | fit_error_lsb 0.50, cm_swing_mv 213.1, cm_max_v 0.6872, endpoint gain 1.084; codes 697, 49, 974, 388 for +0.30, -0.75, +0.75, -0.20 V | function_corners (2 LSB), cm_swing (250 mV), cm_max (0.70 V): met |
-| convert | ss_cold | fit_error_lsb 0.43, cm_swing_mv 214.1, cm_max_v 0.6885, endpoint gain 1.082; codes 696, 50, 973, 388 | met |
-| convert | ff_hot | fit_error_lsb 0.70, cm_swing_mv 212.9, cm_max_v 0.6868, endpoint gain 1.089; codes 698, 47, 976, 387 | met |
-| sine | tt, parts 1 / 2 | fit_error_lsb 0.61 / 1.30, fitted gain 1.081 / 1.069 | function_typical, at most 2 LSB: met (1.30) |
-| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.035 / 0.022 / 0.239 (trim code 8) | carry, at most 0.5 LSB on the extracted array: met on the schematic |
-| sampler_stress | tt / ss_cold / ff_hot | max_pair_v 1.340 / 1.353 / 1.399 | sampler_stress, at most 1.5 V: met |
-| power | tt | power_uw 10.15: vdd core 1.76, vref 0.12, vrefh 0.012, logic with its 29 output buffers 8.26 (81 %); one conversion, +0.30 V | power, at most 20 uW: met; power_stretch, 10 uW: missed |
-| agree | tt, parts 1..4 | codes 18, 666, 450, 882, 1005, 265, 586, 172, 80, 789, 493, 728, 956, 388, 524, 326 for -0.80, 0.25, -0.10, 0.60, 0.80, -0.40, 0.12, -0.55, -0.70, 0.45, -0.03, 0.35, 0.72, -0.20, 0.02, -0.30 V | model_agreement: not measured (the model is not built) |
+| comparator | ss_cold | delay_ns 7.72 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
+| comparator_cold | ss_cold | cold_delay_ns 6.41 (well bias from vdd, decision at 1 us) | cold_delay, at most 8 ns: met |
+| comparator_offset | tt, 10 samples | offset_change_lsb 0.006 to 0.124 | offset_change, at most 0.2 LSB: met |
+| convert | tt | fit_error_lsb 0.56, cm_swing_mv 209.7, cm_max_v 0.703, rail_excursion_mv 98.1 (top plates -0.098 to 0.911 V, LSB nodes 0.033 to 1.042 V), endpoint gain 1.089; codes 703, 16, 1007, 78, 927, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V | function_corners, cm_swing: met; cm_max (0.70 V), rail_excursion (50 mV): missed |
+| convert | ss_cold | fit_error_lsb 0.60, cm_swing_mv 209.2, cm_max_v 0.701, rail_excursion_mv 103.6, endpoint gain 1.082; codes 702, 19, 1004, 80, 924, 505 | as at tt |
+| convert | ff_hot | fit_error_lsb 0.47, cm_swing_mv 209.5, cm_max_v 0.707, rail_excursion_mv 72.2, endpoint gain 1.098; codes 705, 12, 1011, 74, 930, 505 | as at tt |
+| sine | tt, parts 1 / 2 | fit_error_lsb 0.26 / 0.88 | function_typical, at most 2 LSB: met |
+| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.096 / 0.145 / 0.278 (widths of codes 64, 959, 63, 960: 0.961 0.943 1.084 1.096 / 0.855 0.855 0.942 0.955 / 1.123 1.107 1.263 1.278) | carry, at most 0.5 LSB: met; design target 0.2 LSB missed at ff_hot |
+| cdac_carry (array alone) | tt / ss_cold / ff_hot | carry_error_lsb 0.004 / 0.111 / 0.143 at code 8 | cdac_carry, at most 0.2 LSB: met |
+| weights | tt, 10 samples | needed code 4.26 to 7.66 over both sides; sigma of the P side's carry error at code 0: 0.059 LSB | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
+| kick | tt / ss_cold / ff_hot | kick_lsb 0.150 / 0.073 / 0.280; dcm_max_v 0.704 / 0.701 / 0.708 | kick, at most 0.1 LSB: missed at tt and ff_hot; kick_cm, at most 0.72 V: met |
+| sampler_stress | tt / ss_cold / ff_hot; ss_cold at 1.32 V | max_pair_v 1.350 / 1.360 / 1.390; 1.434 | sampler_stress, sampler_stress_ss_hv, at most 1.5 V: met |
+| sampler_droop | tt / ss_cold / ff_hot | droop_lsb 0.0037 / 0.0032 / 0.083 | sampler_droop, at most 0.25 LSB: met |
+| agree | tt, parts 1..4 | transistor codes printed (the model is not built) | model_agreement: not measured |
 
-The sixteen agree codes lie on one line within +-0.54 LSB (least squares through the inputs
-within +-0.70 V: gain 1.085 code/LSB, offset 511.6), the +-0.80 V ones included.
-
-The carry error at ff_hot (0.24 LSB) is over the design target of 0.2 LSB, within the row's 0.5:
-in a block run made while designing, about 0.23 LSB of it was the top plates' differential drift
-over the 750 ns from D6 to D0 (about 0.22 nA of the sampler's off-switch leakage, the input and
-the top at other voltages than in the sampler's own droop runs), and the array's own part about
-+0.03 LSB (the cdac's weight bench).
+The sampling rows with samples = 10 run at the typical corner only (signoff draws mismatch there).
+The comparator's offset change at the other corners was run once while designing:
+`signoff sim signoff/elmtap.toml comparator_offset --corner ss_cold,ff_hot -j 2`, 2026-12-25,
+0.015 to 0.178 LSB at ss_cold and 0.012 to 0.109 LSB at ff_hot over 10 samples each.
 
 The endpoint gain is above 1 because the array's top-plate parasitic scales every DAC step by
 alpha and not the sampled input: a code step is alpha*LSB of input, and the converter's own full
-scale is +-alpha*Vref (R2). The cdac alone gives alpha = 0.9456 (its weight bench); the whole top
-node, with the sampler's and the comparator's capacitance, gives 1/1.084 = 0.92 at tt, under the
-plan's 0.93 (docs/failures.md).
+scale is +-alpha*Vref (R2): alpha = 1/1.089 = 0.918 at tt on the extracted array.
 
-The sine's part 2 takes the samples nearest the zero crossings, where the input moves fastest
-(0.88 V/us differential at -3 dBFS and 237 kHz); its 1.30 LSB is consistent with the tracking
-path's lag (1 kOhm source and an 8 to 9 kOhm switch into about 0.45 pF, about 4 ns, or up to
-2 LSB at the crossing) appearing against ideal values taken at the end of track. Not separated
-by a run yet.
+Crossings: docs/crossings.md. Block figures from the runs made while designing are in each
+block's note (docs/sampler.md, docs/comparator.md, docs/driver.md, docs/cdac.md, docs/layout.md).
 
-Block figures from the runs made while designing (work folders outside the project, schematic,
-not in CI; see also docs/failures.md and docs/comparator-attempts.md): the cdac's attenuation alpha = 0.9456 at all three
-corners; the carry error at trim code 8: +0.012 LSB (tt), +0.002/-0.004 (ss_cold), +0.027/+0.030
-(ff_hot), about 0.105 LSB a trim step; the driver settles a 16 Cu plate to 0.1 LSB within 19.6 ns
-at ss_cold (row of the plan: 30 ns); the sampler's hold droop at ff_hot is at most 0.19 mV over
-1.44 us; drivers and array take 0.55 to 0.62 uW at tt (their budget 0.5 uW).
+## Power
+
+POWER_PLACEHOLDER
 
 ## Run times (R11)
 
 From the same CI run: each run is one ngspice process on one core, so its core minutes equal its
-wall minutes (the run folder's deck to its last log line). The whole `.ci/run` took 20.7 minutes
-wall and 116 core minutes (time's user figure); the planted fault reused the clean runs (4 s).
+wall minutes (the run folder's deck to its log's last write). The whole `.ci/run` took 26.2
+minutes wall and 172 core minutes (time's user figure), of which the array's configuration
+(DRC, LVS, extraction, its row and its planted fault) about 4 minutes wall.
 
-| bench | runs (corners x parts) | wall minutes a run | core minutes |
+| bench | runs (corners x parts or samples) | wall minutes a run | core minutes |
 |---|---|---|---|
-| comparator | 1 (ss_cold) | 0.03 | 0.03 |
-| sampler_stress | 3 | 0.6 to 0.7 | 2.0 |
-| carry | 3 | 4.0 to 4.2 | 12.3 |
-| convert | 3 | 10.0 to 10.4 | 30.5 |
-| sine | 1 x 2 | 10.6 to 10.9 | 21.5 |
-| agree | 1 x 4 | 10.5 to 10.6 | 42.3 |
-| power | 1 | 8.0 | 8.0 |
-| total | 17 | longest 10.9 | 116.6 |
+| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.1 | 0.2 |
+| comparator_offset | 10 samples (tt) | 0.5 | 5 |
+| sampler_stress | 4 | 0.8 | 3.2 |
+| sampler_droop | 3 | 0.2 | 0.6 |
+| weights | 10 samples (tt) | 2.1 to 2.7 | 24 |
+| kick | 3 | 5.0 to 5.3 | 15.5 |
+| carry | 3 | 5.7 to 6.0 | 17.6 |
+| convert | 3 | 13.2 to 13.7 | 40.2 |
+| sine | 1 x 2 | 9.2 | 18.4 |
+| agree | 1 x 4 | 9.2 to 9.8 | 37.8 |
+| power | 1 | POWER_TIME | POWER_TIME |
+| total | 42 | longest 13.7 | about 165 with the power run |
 
 Limits: at most 200 core minutes and no run over 25 minutes on 8 cores: met. The transistor runs
-take 1 ns as their largest step (`.tran 1n`): with ngspice's default (the print step, 0.1 ns) the
-convert bench needed 18 minutes for 8.6 us at tt. The power bench uses trapezoidal integration
-and one conversion (docs/failures.md).
+take 1 ns as their largest step (`.tran 1n`).

@@ -171,8 +171,12 @@ schematic simulations in the work folders made while designing unless a bench is
   minutes; trapezoidal integration ran. With the logic of one latch a decision, trapezoidal
   integration stopped at 1.0 us (node vref; with xmu 0.45 at 0.5 us, node clk; with reltol 1e-3
   at 1.7 us, node clk) and gear ran to the end (power 9.75 uW at tt, signoff sim power --corner
-  tt and a copy of its deck, 2026-12-25). Cause not found: which method gets through depends on
-  the logic's netlist. The bench now uses the configuration's gear integration.
+  tt and a copy of its deck, 2026-12-25). With the extracted array the CI run stopped again under
+  gear (1.13 us, node vref). Copies of that run's deck: trapezoidal stopped at 2.56 us (vref),
+  reltol 1e-3 at 0.56 us (vref), 0.1 fF on every node (cshunt) at 2.13 us (clk); 1 fF on every
+  node ran to the end (power 11.49 uW, logic 9.22 uW). Cause not found: nodes with almost no
+  capacitance behind the source resistors (vref, clk) where many switches meet. The bench now
+  keeps the configuration's gear integration and puts 1 fF from every node to ground.
 - **Top-plate attenuation below its budget (open).** With the third comparator, the codes of the
   agree bench give alpha = 0.92 for the whole top node, against the plan's 0.93 (the cdac alone:
   0.9456). Cause: the comparator's input pair, 16/0.3 um, about 18 fF of input capacitance where
