@@ -7,8 +7,8 @@ Elmtap is a 10-bit, 500 kS/s differential SAR ADC IP for telemetry taps on a pro
 other bits by lowering one capacitor of the higher side by Vref/2, so the comparator's common mode
 moves by about alpha*Vref/4 across a conversion instead of Vref/2. A split 5+5 array of 50 fF
 cap_cmim units with a bridge capacitor carries a 4-bit trim bank on each LSB node. Full scale is
-+-alpha*Vref differential: about +-0.83 V with Vref = 0.9 V (alpha = 0.92 from the agree
-bench's codes, schematic).
++-alpha*Vref differential: about +-0.83 V with Vref = 0.9 V (alpha = 0.918 from the convert
+bench's codes at tt, extracted array).
 
 ```
                  vref, vrefh (= vref/2), through the 18 drivers
@@ -35,9 +35,11 @@ bench figures and times, comparator attempts, layout, crossings).
 
 ## Results
 
-From the sign-off run of CI (`.ci/run` on a clean clone of commit cf504c0, 2026-12-25, verdict
-SIGNOFF OPEN: every row not met is on signoff/pending); each figure says whether it comes from
-the schematic or the model. Details and run times: docs/benches.md.
+From the CI runs of 2026-12-25 (`.ci/run` on clean clones; docs/benches.md names each run and
+gives the times): `signoff run signoff/cdac.toml` SIGNOFF PASS; `signoff run
+signoff/elmtap.toml` with every row not met on signoff/pending. "Extracted array" means the
+capacitor array extracted from its layout and every other block from its schematic with the kit's
+wire estimates.
 
 | row | limit | worst figure | from |
 |---|---|---|---|
@@ -45,17 +47,25 @@ the schematic or the model. Details and run times: docs/benches.md.
 | SNDR stretch | at least 58 dB | not measured | model |
 | DNL after trim, 10 mismatch samples | within +-0.8 LSB | not measured: the model is not built | model |
 | INL after trim, 10 mismatch samples | within +-1.0 LSB | not measured: the model is not built | model |
-| Carry step error, trim code 8 held, every corner | at most 0.5 LSB | 0.24 LSB (ff_hot); 0.035 tt, 0.022 ss_cold | schematic (the row asks for the extracted array) |
-| Comparator common-mode excursion in a conversion, every corner | at most 250 mV | 214.1 mV (ss_cold) | schematic |
-| Comparator delay, 0.5 LSB, ss_cold, CM 0.72 V | at most 8 ns | 6.73 ns | schematic |
-| Power, 1.2 V, 27 C, 500 kS/s | at most 20 uW | 10.15 uW (logic and its buffers 8.26) | schematic |
-| Power stretch | at most 10 uW | 10.15 uW: missed | schematic |
-| Model against transistors, 16 DC inputs | within +-1 LSB | not measured: the model is not built (transistor codes printed) | schematic / model |
-| Sine 237 kHz, -3 dBFS, largest error from the fitted line, tt | at most 2 LSB | 1.30 LSB | schematic |
-| DC inputs back to back, largest error from the endpoint line, every corner | at most 2 LSB | 0.70 LSB (ff_hot) | schematic |
-| Logic bench, reset test; stock flow route, setup, hold | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not measured: command benches and flow not built (pytest runs the logic bench meanwhile) | - |
-| Project row: sampler terminal-pair voltage, every corner | at most 1.5 V | 1.399 V (ff_hot) | schematic |
-| Project row: highest decision common mode, inputs at 0.475 V | at most 0.70 V | 0.689 V (ss_cold) | schematic |
+| Carry step error, trim code 8 held, every corner | at most 0.5 LSB | 0.278 LSB (ff_hot); 0.096 tt, 0.145 ss_cold | extracted array |
+| Comparator common-mode excursion in a conversion, every corner | at most 250 mV | 209.7 mV (tt) | extracted array |
+| Comparator delay, 0.5 LSB, ss_cold, CM 0.72 V | at most 8 ns | 7.72 ns | schematic |
+| Power, 1.2 V, 27 C, 500 kS/s | at most 20 uW | see docs/benches.md (Power) | extracted array |
+| Model against transistors, 16 DC inputs | within +-1 LSB | not measured: the model is not built (transistor codes printed) | extracted array / model |
+| Sine 237 kHz, -3 dBFS, largest error from the fitted line, tt | at most 2 LSB | 0.88 LSB | extracted array |
+| DC inputs back to back (six, +-0.80 V included), every conversion judged, every corner | at most 2 LSB | 0.60 LSB (ss_cold) | extracted array |
+| Logic bench, reset test; stock flow route, setup, hold | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not measured: command benches and flow not built (pytest runs the logic's netlist meanwhile) | - |
+| Array alone: carry error at the committed code, every corner | at most 0.2 LSB | 0.143 LSB (ff_hot) | extracted array |
+| Project: sampler terminal-pair voltage, every corner and ss at 1.32 V | at most 1.5 V | 1.434 V (ss, 1.32 V, 0 C) | schematic |
+| Project: sampler hold droop, shift applied | at most 0.25 LSB | 0.083 LSB (ff_hot) | schematic |
+| Project: highest decision common mode, where the latch splits | at most 0.70 V | 0.707 V (ff_hot): missed | extracted array |
+| Project: top plates and LSB nodes beyond the rails | at most 50 mV | 103.6 mV (ss_cold): missed | extracted array |
+| Project: comparator kick at decisions within 1 LSB of threshold | at most 0.1 LSB | 0.280 LSB (ff_hot): missed | extracted array |
+| Project: comparator offset change 0.45 to 0.70 V, 10 samples, tt | at most 0.2 LSB | 0.124 LSB | schematic |
+| Project: trim code each mismatch sample needs, 10 samples, tt | 2 to 13 | 4.26 to 7.66 | extracted array |
+| Project: comparator first decision after a cold start, ss_cold | at most 8 ns | 6.41 ns | schematic |
+
+Area of the drawn array: 74.40 um x 122.68 um = 9127 um^2 (docs/layout.md).
 
 ## Set-up
 

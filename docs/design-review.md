@@ -21,7 +21,7 @@ the run that made them.
 | R10 | bootstrapped gate above 1.5 V to the held plate | pre-track plain-VDD step in spice/sampler.sp; own row `sampler_stress` (stiff 50 Ohm + 10 pF source, 237 kHz), at most 1.5 V at every corner | in CI |
 | R11 | CI time under-estimated | every bench's wall and core minutes measured, docs/benches.md | recorded |
 | R12 | logic power under-budgeted | flag pairs clock-gated by latch-and-gate, output code in latches loaded once a conversion (rtl/sar_logic.sv); `power` prints the logic's share | in CI at tt |
-| R13 | hold droop of a wide off switch | three minimum switches in series with held inner nodes (spice/sampler.sp): 0.19 mV at most over 1.44 us at ff_hot (block run); `convert` and `carry` at ff_hot | in CI; the model's droop parameter not built (pending) |
+| R13 | hold droop of a wide off switch | first landing: three minimum switches in series with held inner nodes (0.19 mV at most over 1.44 us at ff_hot, block run); now a T-switch of two minimum devices (R14); `sampler_droop`, `convert` and `carry` at ff_hot | in CI; the model's droop parameter not built (pending) |
 
 ## Second review (cases found by reading the plan)
 
@@ -39,8 +39,8 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 
 | id | finding, in short | what was done | test or run that shows it | state |
 |---|---|---|---|---|
-| R14 | hold droop on the shifted side | the sampler's switch is a T-switch, its middle node clamped to vrefh in hold, so after the level shift the top-side device never has a low source under a high top (spice/sampler.sp, docs/sampler.md) | `sampler_droop` (own row, at most 0.25 LSB, every corner; inputs 5 mV from either end and mid-scale, the shift applied to the lower input); `convert` converts -0.80 and +0.80 V at every corner | in CI; block runs: 0.0036 / 0.0032 / 0.083 LSB at tt / ss_cold / ff_hot (the first landing's stack: 1.09 LSB at ff_hot) |
-| R15 | carry at ff_hot from an unknown source | found: the sampler's hold droop (mended by R14) and, for about 0.1 LSB, leakage of the trim switches off the shifted side's LSB node at 0.88 V (3.3 nA against 0.6 to 2.3 nA on the other side; probe run at ff_hot, docs/sampler.md); the switches are not changed yet | `carry` at every corner on the extracted array; trim codes 0 and 15 at ff_hot recorded in docs/sampler.md (first landing's array: 0.834 and 0.829 LSB) | the 0.2 LSB design target is not met at ff_hot (signoff/pending: carry_target_ff_hot) |
+| R14 | hold droop on the shifted side | the sampler's switch is a T-switch, its middle node clamped to vrefh in hold, so after the level shift the top-side device never has a low source under a high top (spice/sampler.sp, docs/sampler.md) | `sampler_droop` (own row, at most 0.25 LSB, every corner; inputs 5 mV from either end and mid-scale, the shift applied to the lower input); `convert` converts -0.80 and +0.80 V at every corner | in CI: 0.0037 / 0.0032 / 0.083 LSB at tt / ss_cold / ff_hot (the first landing's stack: 1.09 LSB at ff_hot, block run) |
+| R15 | carry at ff_hot from an unknown source | found: the sampler's hold droop (mended by R14) and, for about 0.1 LSB, leakage of the trim switches off the shifted side's LSB node at 0.88 V (3.3 nA against 0.6 to 2.3 nA on the other side; probe run at ff_hot, docs/sampler.md); the switches are not changed yet | `carry` at every corner on the extracted array; trim codes 0 and 15 at ff_hot recorded in docs/sampler.md (first landing's array: 0.834 and 0.829 LSB) | carry 0.096 / 0.145 / 0.278 LSB at tt / ss_cold / ff_hot, extracted array (CI run); the 0.2 LSB design target is not met at ff_hot (pending: carry_target_ff_hot) |
 | R16 | convert judged two of four conversions | six inputs (+-0.80 V at the ends) giving every bit from D2 up both values; each conversion judged against the endpoint line of the others, so the extremes are judged too | tests/test_benches.py: the deck's own inputs with any bit D2..D9 stuck at 0 or 1 give more than 2 LSB, and pass with nothing stuck at gains 0.90 to 0.95 | in CI |
 | R17 | sampler_stress drove sample_b ahead of sample | sample_b derived from sample through an sg13g2 inverter, as in the logic; the crossing ss, 1.32 V, 0 C kept as an own row | `sampler_stress` and `sampler_stress_ss_hv` (at = {vdd = [1.32]} on ss_cold), at most 1.5 V | in CI; block runs 1.350 / 1.360 / 1.390 V, 1.434 V at the crossing |
 | R18 | carry loaded by a linear 5 fF | benches/carry.sp (written by benches/gen_carry.py) drives elmtap_core, with the clocked comparator on the top plates, in the logic's timing; each residue is read where the comparator's latch splits | `carry` at every corner; tests/test_benches.py checks the deck against its generator and the forced paths against the bit map | in CI |
@@ -48,10 +48,10 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R20 | two flops a decision | one latch a decision, opened by the pair enables in its own cycle; both plates of a pair come from it and its complement (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist (19 in the first landing's), and a small netlist sampling one decision twice counts two; the logic bench's codes | in CI; the logic's command bench comes later (pending) |
 | R21 | top-to-LSB coupling adds to the bridge | grounded TopMetal1 shield between the top and LSB nets (layout/cdac.py); bridge resized after the first extraction (5.925 to 6.01 um) | signoff/cdac.toml: DRC, LVS, extraction, row cdac_carry (at most 0.2 LSB at the committed code, every corner); planted fault tests/faults/cdac_shield.patch must fail it | in CI; extracted: 0.474 fF a side (bridge's own fringe 0.300, wiring 0.174 against 0.3) |
 | R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); the vrefh tolerance comes with the model | extraction (docs/cdac.md); the model's DNL at both vrefh limits | layout: met; model: not built (pending: vrefh_tolerance) |
-| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met at tt and ff_hot (pending: elmtap:spec:kick); recorded attempts in docs/comparator-attempts.md |
-| R24 | plates below ground at the level shift | the comparator's reset kick made slower (weak reset of the pair's drains); not enough | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | not met (pending: elmtap:spec:rail_excursion) |
+| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met: 0.150 / 0.073 / 0.280 LSB at tt / ss_cold / ff_hot, extracted array (CI run, docs/benches.md; pending: elmtap:spec:kick); attempts in docs/comparator-attempts.md |
+| R24 | plates below ground at the level shift | the comparator's reset kick made slower (weak reset of the pair's drains); cause found: the reset's pull on the shifted side while its drivers' break-before-make leaves every bottom plate floating (docs/failures.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | not met: 98 / 104 / 72 mV at tt / ss_cold / ff_hot, extracted array (CI run; pending: elmtap:spec:rail_excursion) |
 | R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn) | in CI |
 | R26 | a 16-code trim bench takes 64 minutes | stage 3 (the trim procedure) | - | not built (pending: trim_procedure) |
 | R27 | model CI time | stage 3 (the model) | - | not built (pending) |
 | R28 | output latches close as the flags clear | the code is read from the decision latches, which hold from their own cycle to the next conversion's, so nothing the latches read changes on that edge | `flow_hold` when the flow is built | mended in the logic; the flow is not built (pending) |
-| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl); the kick bench holds the same at most 0.72 V, the comparator bench's common mode | `convert.cm_max_v` (own row, at most 0.70 V) and `kick.dcm_max_v` (own row kick_cm, at most 0.72 V) | read where the latch splits, cm_max is over 0.70 V (pending: elmtap:spec:cm_max); the comparator bench's 0.72 V stays above it |
+| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl); the kick bench holds the same at most 0.72 V, the comparator bench's common mode | `convert.cm_max_v` (own row, at most 0.70 V) and `kick.dcm_max_v` (own row kick_cm, at most 0.72 V) | read where the latch splits, cm_max is 0.701 to 0.707 V, over 0.70 V (CI run; pending: elmtap:spec:cm_max); the comparator bench's 0.72 V stays above it (kick_cm 0.708 V at most) |
