@@ -4,6 +4,7 @@
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
 #   make crossings  each block's shortest bench at the six crossings, once, outside CI
+#   make trim-sweep the array's carry errors at trim codes 0, 15 and the committed one, tt (trim/)
 # Everything built goes into build/ (not committed).
 
 PDK_ROOT ?= /opt/pdk
@@ -12,7 +13,7 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build synth cosim layout tables crossings pytest signoff test clean
+.PHONY: all build synth cosim layout tables crossings trim-sweep pytest signoff test clean
 
 all: build
 
@@ -66,6 +67,11 @@ crossings: build
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$2 $${3:+--at $$3} \
 	    --samples 0 -j 2 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1; \
 	  echo "$$1: exit $$?"'
+
+# The trim code's sweep at tt on the extracted array (trim/trim_code.sp records its figures):
+# the weights bench without mismatch; log and tables in build/trim/.
+trim-sweep: build
+	signoff sim signoff/elmtap.toml weights --corner tt --samples 0 --out build/trim
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -10,8 +10,10 @@ Elmtap weights: one array's carry steps at trim codes 0, 15 and the committed co
 * together, 100 ns N b5, 140 ns N b4..b0. A weight is the step of topp - topn from 1 ns before a
 * move to 25 ns after it.
 *   carry error = 32 (w(b5) - w(b4..b0)) / w(b5) - 1   (LSB; b5 is 32 LSB of the LSB sub-array)
-* With e0 and e15 the errors at codes 0 and 15 (the bank is linear within a few hundredths of an
-* LSB), the code a side needs is 15 e0 / (e0 - e15), the zero crossing of its error.
+* With e0, ec and e15 the errors at codes 0, c (the committed code) and 15, the code a side needs
+* is the zero crossing of its error on the line through the two of those three points that
+* bracket it: c + (15 - c) ec / (ec - e15) when ec < 0, else c e0 / (e0 - ec). (The bank is not
+* quite linear: its smallest shunt's step is about 13 % under its binary share, docs/cdac.md.)
 * Prints each side's error at codes 0, 15 and the committed code (trim/trim_code.sp), the
 * committed code's larger |error| (carry_error_lsb), each side's needed code, and
 * needed_code_low / needed_code_high, the lower and higher of the two sides' (the project's rows:
@@ -123,8 +125,17 @@ if ok > 0
     let worst = abs(enc)
   end
   echo carry_error_lsb = $&worst
-  let np = 15 * ep0 / (ep0 - ep15)
-  let nn = 15 * en0 / (en0 - en15)
+  let cc = committed
+  if epc lt 0
+    let np = cc + (15 - cc) * epc / (epc - ep15)
+  else
+    let np = cc * ep0 / (ep0 - epc)
+  end
+  if enc lt 0
+    let nn = cc + (15 - cc) * enc / (enc - en15)
+  else
+    let nn = cc * en0 / (en0 - enc)
+  end
   echo needed_code_p = $&np
   echo needed_code_n = $&nn
   let lo = np

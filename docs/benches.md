@@ -22,11 +22,20 @@ from the run named there.
 | sine | tt, parts 1 / 2 | fit_error_lsb 0.26 / 0.88 | function_typical, at most 2 LSB: met |
 | carry | tt / ss_cold / ff_hot | carry_error_lsb 0.096 / 0.145 / 0.278 (widths of codes 64, 959, 63, 960: 0.961 0.943 1.084 1.096 / 0.855 0.855 0.942 0.955 / 1.123 1.107 1.263 1.278) | carry, at most 0.5 LSB: met; design target 0.2 LSB missed at ff_hot |
 | cdac_carry (array alone) | tt / ss_cold / ff_hot | carry_error_lsb 0.004 / 0.111 / 0.143 at code 8 | cdac_carry, at most 0.2 LSB: met |
-| weights | tt, 10 samples | needed code 4.26 to 7.66 over both sides; sigma of the P side's carry error at code 0: 0.059 LSB | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
+| weights | tt, 10 samples | needed code 4.26 to 7.66 over both sides (a straight line through codes 0 and 15; see below); sigma of the P side's carry error at code 0: 0.059 LSB | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
 | kick | tt / ss_cold / ff_hot | kick_lsb 0.150 / 0.073 / 0.280; dcm_max_v 0.704 / 0.701 / 0.708 | kick, at most 0.1 LSB: missed at tt and ff_hot; kick_cm, at most 0.72 V: met |
 | sampler_stress | tt / ss_cold / ff_hot; ss_cold at 1.32 V | max_pair_v 1.350 / 1.360 / 1.390; 1.434 | sampler_stress, sampler_stress_ss_hv, at most 1.5 V: met |
 | sampler_droop | tt / ss_cold / ff_hot | droop_lsb 0.0037 / 0.0032 / 0.083 | sampler_droop, at most 0.25 LSB: met |
 | agree | tt, parts 1..4 | transistor codes printed (the model is not built) | model_agreement: not measured |
+
+The weights bench's needed code was then taken from a straight line through codes 0 and 15; the
+bank is not that straight (its smallest shunt's step is 13 % short), and the committed deck takes
+the zero crossing on the line through the committed code and the code on the other side of it.
+With that deck (`signoff sim signoff/elmtap.toml weights --corner tt -j 5`, 2026-12-25, 10
+samples, extracted array): needed codes 7.28 to 8.89 over both sides, rows trim_room_low and
+trim_room_high met; weights_drawn 0.059 LSB. Not explained yet: in the same run the carry error
+at code 15 spreads over the samples far more than at code 0 (sigma 0.38 and 0.50 LSB on P and N,
+against 0.06 and 0.08; values 0.78 to 2.40 LSB), listed in signoff/pending.
 
 The sampling rows with samples = 10 run at the typical corner only (signoff draws mismatch there).
 The comparator's offset change at the other corners was run once while designing:
@@ -42,13 +51,19 @@ block's note (docs/sampler.md, docs/comparator.md, docs/driver.md, docs/cdac.md,
 
 ## Power
 
-POWER_PLACEHOLDER
+From the CI run of 2026-12-25 on a clean clone of commit cee1c35 (`.ci/run`, 09:15 to 09:42 UTC,
+exit 0; its other figures equal the run above to the digits shown): power_uw 11.49 at tt, one
+whole conversion at +0.30 V: vdd core 2.09, vref 0.155, vrefh 0.022, the logic with its 29 output
+buffers 9.22 uW (80 %). Row power (at most 20 uW): met; power_stretch (10 uW): missed. The deck
+puts 1 fF from every node to ground (cshunt): without it the run stopped with 'timestep too
+small' at node vref (the run above, 1.13 us); the 1 fF adds to the logic's switching power, whose
+netlist has no wire loads of its own, so the figure errs high (docs/failures.md).
 
 ## Run times (R11)
 
 From the same CI run: each run is one ngspice process on one core, so its core minutes equal its
 wall minutes (the run folder's deck to its log's last write). The whole `.ci/run` took 26.2
-minutes wall and 172 core minutes (time's user figure), of which the array's configuration
+minutes wall and 172 core minutes (time's user figure; the run of cee1c35 26.5 and 172), of which the array's configuration
 (DRC, LVS, extraction, its row and its planted fault) about 4 minutes wall.
 
 | bench | runs (corners x parts or samples) | wall minutes a run | core minutes |
@@ -63,8 +78,8 @@ minutes wall and 172 core minutes (time's user figure), of which the array's con
 | convert | 3 | 13.2 to 13.7 | 40.2 |
 | sine | 1 x 2 | 9.2 | 18.4 |
 | agree | 1 x 4 | 9.2 to 9.8 | 37.8 |
-| power | 1 | POWER_TIME | POWER_TIME |
-| total | 42 | longest 13.7 | about 165 with the power run |
+| power | 1 (run of cee1c35) | 8.1 | 8.1 |
+| total | 42 | longest 13.7 | about 172 |
 
 Limits: at most 200 core minutes and no run over 25 minutes on 8 cores: met. The transistor runs
 take 1 ns as their largest step (`.tran 1n`).
