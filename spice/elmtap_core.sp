@@ -40,32 +40,6 @@ xdnt shift_n vss btn vref vrefh vdd vss driver
 * comparator on the top plates
 xcmp topp topn comp_clk comp_p comp_n vdd vss comparator
 
-* routes outside the drawn array, estimates until the converter is drawn (kit cparasitic; the
-* array's own wiring is in its extraction): each top plate to its sampler and the comparator
-* ~30 um of Metal3 at ~0.1 fF/um, the same on both sides (R22: P and N top nodes equal); each LSB
-* node to its sampler's hold switch 2 fF; each bottom plate from its driver ~50 um of Metal2/3
-xw_topp topp vss cparasitic c=3f
-xw_topn topn vss cparasitic c=3f
-xw_lsbp lsbp vss cparasitic c=2f
-xw_lsbn lsbn vss cparasitic c=2f
-xw_bp7 bp7 vss cparasitic c=5f
-xw_bp6 bp6 vss cparasitic c=5f
-xw_bp5 bp5 vss cparasitic c=5f
-xw_bp4 bp4 vss cparasitic c=5f
-xw_bp3 bp3 vss cparasitic c=5f
-xw_bp2 bp2 vss cparasitic c=5f
-xw_bp1 bp1 vss cparasitic c=5f
-xw_bp0 bp0 vss cparasitic c=5f
-xw_btp btp vss cparasitic c=5f
-xw_bn7 bn7 vss cparasitic c=5f
-xw_bn6 bn6 vss cparasitic c=5f
-xw_bn5 bn5 vss cparasitic c=5f
-xw_bn4 bn4 vss cparasitic c=5f
-xw_bn3 bn3 vss cparasitic c=5f
-xw_bn2 bn2 vss cparasitic c=5f
-xw_bn1 bn1 vss cparasitic c=5f
-xw_bn0 bn0 vss cparasitic c=5f
-xw_btn btn vss cparasitic c=5f
 * wire loads, estimates until drawn: ~100 um of Metal2 a logic line at ~0.1 fF/um (15 fF to
 * both samplers or the comparator), 5 fF a decision line
 xw_sample sample vss cparasitic c=15f

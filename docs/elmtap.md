@@ -30,11 +30,8 @@ comparator's outp is high when topp is above topn: D = 1, the P input was higher
 
 Wire loads (kit cparasitic, estimates until the converter is drawn): each logic line to its blocks
 about 100 um of Metal2 at about 0.1 fF/um (comp_clk, sample and sample_b run to both samplers or
-the comparator: 15 fF); each comparator output to the logic 5 fF. The array is drawn and its own
-wiring comes from its extraction; the routes between it and the other blocks are estimates here:
-each top plate to its sampler and the comparator about 30 um of Metal3 (3 fF, the same on both
-sides, so the P and N top nodes stay equal: R22), each LSB node to its sampler's hold switch
-2 fF, each bottom plate from its driver about 50 um of Metal2/3 (5 fF).
+the comparator: 15 fF); each comparator output to the logic 5 fF. The array's own nets carry their
+loads in spice/cdac.sp until it is drawn.
 
 ## elmtap
 
