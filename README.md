@@ -50,7 +50,8 @@ wire estimates.
 | Carry step error, trim code 8 held, every corner | at most 0.5 LSB | 0.278 LSB (ff_hot); 0.096 tt, 0.145 ss_cold | extracted array |
 | Comparator common-mode excursion in a conversion, every corner | at most 250 mV | 209.7 mV (tt) | extracted array |
 | Comparator delay, 0.5 LSB, ss_cold, CM 0.72 V | at most 8 ns | 7.72 ns | schematic |
-| Power, 1.2 V, 27 C, 500 kS/s | at most 20 uW | see docs/benches.md (Power) | extracted array |
+| Power, 1.2 V, 27 C, 500 kS/s | at most 20 uW | 11.49 uW (logic and its buffers 9.22; 1 fF on every node for convergence, docs/benches.md) | extracted array |
+| Power stretch | at most 10 uW | 11.49 uW: missed | extracted array |
 | Model against transistors, 16 DC inputs | within +-1 LSB | not measured: the model is not built (transistor codes printed) | extracted array / model |
 | Sine 237 kHz, -3 dBFS, largest error from the fitted line, tt | at most 2 LSB | 0.88 LSB | extracted array |
 | DC inputs back to back (six, +-0.80 V included), every conversion judged, every corner | at most 2 LSB | 0.60 LSB (ss_cold) | extracted array |

@@ -47,7 +47,7 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R19 | well bias settles in 600 ns from vdd | cold starts begin with the comparator's well at vdd (benches/converter_harness.sp); the bias settles within 1 us, decisions meet 8 ns from about 0.5 us (docs/comparator.md) | `comparator_cold` (own row cold_delay, at most 8 ns, ss_cold); `convert` judges its first conversion from that start at every corner | in CI; least reset time in the datasheet (not built) |
 | R20 | two flops a decision | one latch a decision, opened by the pair enables in its own cycle; both plates of a pair come from it and its complement (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist (19 in the first landing's), and a small netlist sampling one decision twice counts two; the logic bench's codes | in CI; the logic's command bench comes later (pending) |
 | R21 | top-to-LSB coupling adds to the bridge | grounded TopMetal1 shield between the top and LSB nets (layout/cdac.py); bridge resized after the first extraction (5.925 to 6.01 um) | signoff/cdac.toml: DRC, LVS, extraction, row cdac_carry (at most 0.2 LSB at the committed code, every corner); planted fault tests/faults/cdac_shield.patch must fail it | in CI; extracted: 0.474 fF a side (bridge's own fringe 0.300, wiring 0.174 against 0.3) |
-| R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); the vrefh tolerance comes with the model | extraction (docs/cdac.md); the model's DNL at both vrefh limits | layout: met; model: not built (pending: vrefh_tolerance) |
+| R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); the vrefh tolerance comes with the model | extraction (docs/cdac.md); the model's DNL at both vrefh limits | layout: met; the routes between the array and the other blocks carry no estimated load yet (pending: route_loads); model: not built (pending: vrefh_tolerance) |
 | R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met: 0.150 / 0.073 / 0.280 LSB at tt / ss_cold / ff_hot, extracted array (CI run, docs/benches.md; pending: elmtap:spec:kick); attempts in docs/comparator-attempts.md |
 | R24 | plates below ground at the level shift | the comparator's reset kick made slower (weak reset of the pair's drains); cause found: the reset's pull on the shifted side while its drivers' break-before-make leaves every bottom plate floating (docs/failures.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | not met: 98 / 104 / 72 mV at tt / ss_cold / ff_hot, extracted array (CI run; pending: elmtap:spec:rail_excursion) |
 | R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn) | in CI |

@@ -177,6 +177,10 @@ schematic simulations in the work folders made while designing unless a bench is
   node ran to the end (power 11.49 uW, logic 9.22 uW). Cause not found: nodes with almost no
   capacitance behind the source resistors (vref, clk) where many switches meet. The bench now
   keeps the configuration's gear integration and puts 1 fF from every node to ground.
+  Estimated route loads between the drawn array and the other blocks (3 fF on each top plate,
+  2 fF on each LSB node, 5 fF on each bottom plate, in elmtap_core) made it stop again, at
+  1.56 us at node clk (CI run of 70efdb4, 2026-12-25); those loads were taken out again and stay
+  listed (signoff/pending: route_loads).
 - **Top-plate attenuation below its budget (open).** With the third comparator, the codes of the
   agree bench give alpha = 0.92 for the whole top node, against the plan's 0.93 (the cdac alone:
   0.9456). Cause: the comparator's input pair, 16/0.3 um, about 18 fF of input capacitance where
