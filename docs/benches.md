@@ -81,5 +81,8 @@ minutes wall and 172 core minutes (time's user figure; the run of cee1c35 26.5 a
 | power | 1 (run of cee1c35) | 8.1 | 8.1 |
 | total | 42 | longest 13.7 | about 172 |
 
-Limits: at most 200 core minutes and no run over 25 minutes on 8 cores: met. The transistor runs
+Limits: at most 200 core minutes and no run over 25 minutes on 8 cores. No run exceeded 25 minutes. The
+last CI run (clean clone of f449cfc, 10:24 to 10:55 UTC, exit 0, the same figures) took 31.1
+minutes wall and 205 core minutes, over the 30-minute aim and the 200 core-minute cap (listed in
+signoff/pending: ci_time); the two before it took 26.2 and 26.5 minutes, 172 core minutes each. The transistor runs
 take 1 ns as their largest step (`.tran 1n`).
