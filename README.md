@@ -63,7 +63,7 @@ wire estimates.
 | Project: top plates and LSB nodes beyond the rails | at most 50 mV | 103.6 mV (ss_cold): missed | extracted array |
 | Project: comparator kick at decisions within 1 LSB of threshold | at most 0.1 LSB | 0.280 LSB (ff_hot): missed | extracted array |
 | Project: comparator offset change 0.45 to 0.70 V, 10 samples, tt | at most 0.2 LSB | 0.124 LSB | schematic |
-| Project: trim code each mismatch sample needs, 10 samples, tt | 2 to 13 | 4.26 to 7.66 | extracted array |
+| Project: trim code each mismatch sample needs, 10 samples, tt | 2 to 13 | 6.94 to 9.87 (signoff sim weights, 2026-12-25, the deck that holds its LSB nodes; docs/benches.md) | extracted array |
 | Project: comparator first decision after a cold start, ss_cold | at most 8 ns | 6.41 ns | schematic |
 
 Area of the drawn array: 74.40 um x 122.68 um = 9127 um^2 (docs/layout.md).

@@ -162,6 +162,17 @@ schematic simulations in the work folders made while designing unless a bench is
   have no DC path in reset but off devices; the operating point ended in NaN. Fix: rshunt of
   1 TOhm in the top-level benches (at most 0.9 pA a node, under 1 % of the sampler's 0.15 nA
   leakage budget).
+- **Weights bench: LSB nodes left floating, code 15 spread (R25).** Its carry error at trim code 15
+  spread over the mismatch samples about six times as much as at code 0 (sigma 0.38 / 0.50 LSB
+  against 0.06 / 0.08, tt, extracted array) and read 0.29 LSB above cdac_carry without mismatch.
+  Cause: the LSB nodes hung on 100 GOhm to vref/2, so the off switches' picoamperes set them at
+  0.03 to 0.07 V at code 15 (all four transmission gates off) and the LSB bits' move took them to
+  -0.36 V, where the off devices and the junctions conduct by each sample's thresholds. Fix: the
+  LSB nodes held at vref/2 by a transmission gate of the kit's devices until 4 ns (as in the carry
+  bench, above under cdac): code 15 spreads as code 0 does (sigma 0.089 / 0.064 against
+  0.093 / 0.067) and the nominal figures are cdac_carry's to 1e-4 LSB (docs/benches.md). Its
+  operating point at code 0 also fell to a transient operating point (90 s of a 2.5-minute
+  sample) with the default 100 Newton iterations; itl1 500 (109 needed).
 - **Carry deck indices.** Reading the waveform by array index assumed a 0.1 ns grid while the
   run took 0.05 ns. Fix: measures at times.
 - **Power bench convergence.** The whole converter with the logic on transistors stopped with
