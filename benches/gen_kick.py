@@ -25,7 +25,11 @@ CODES = [(20, 0.475), (1000, 0.425), (511, 0.425), (512, 0.475), (255, 0.475), (
 # 255 and 768 a quarter code from the D8 threshold (D8's residue about 1/4 LSB)
 AT = {20: 20.5, 1000: 1000.5, 511: 511.5, 512: 512.5, 255: 255.75, 768: 768.25}
 LSB = 1.8 / 1024
-GAIN = 1.085          # code per LSB of input (the agree bench's fit): inputs at the code's centre
+# code per LSB of input and the input (in codes) at zero volts: from the residues at D8 of codes 255
+# and 768 in a kick run at tt (2026-12-25, comparator with its kick-cancelling capacitors); at ff_hot
+# the gain is 0.7 % higher, and those residues land about 2 LSB farther from the threshold
+GAIN = 1.106
+MID = 512.2
 T_START = 250.0       # ns: 50 ns of track for the operating point, then a hold (bootstrap charges)
 TRACK = 250.0         # ns of track a conversion (the converter's 500: the inputs settle in 250)
 CYCLE = 125.0         # ns, the 8 MHz clock
@@ -97,7 +101,7 @@ def inputs():
         n.append(f"{t:.1f}n {{vn{i}}}")
     params = []
     for i, (code, cm) in enumerate(CODES):
-        vd = (AT[code] - 511.6) / GAIN * LSB
+        vd = (AT[code] - MID) / GAIN * LSB
         params.append(f".param vp{i}={cm + vd / 2:.6f} vn{i}={cm - vd / 2:.6f}")
     return params, "pwl(" + " ".join(p) + ")", "pwl(" + " ".join(n) + ")"
 

@@ -101,8 +101,14 @@ run
 let half = v(vdd)[0]/2
 let t0 = -1
 meas tran t0 when v(sample)=half rise=1
+let t1 = t0 + 2u
+let tend = time[length(time)-1]
+* a run stopped early leaves the measures integrating to its last point: no figure then
+if tend < t1
+  let t0 = -1
+  echo "the run stopped at $&tend s, before the conversion's end: no power figure"
+end
 if t0 > 0
-  let t1 = t0 + 2u
   meas tran q_vdd integ i(vdd) from=$&t0 to=$&t1
   meas tran q_vddl integ i(vddl) from=$&t0 to=$&t1
   meas tran q_vref integ i(vref) from=$&t0 to=$&t1

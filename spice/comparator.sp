@@ -2,9 +2,29 @@
 * Ports: inp inn (top plates), clk (high = evaluate), outp outn (outp high when inp > inn), vdd vss.
 .subckt comparator inp inn clk outp outn vdd vss
 
-* --- clock inverter: ckb drives the stage-1 tail and the reset gates; small, for clock energy
+* --- clock: ckb = NOR(clk, ckd) drives the stage-1 tail and the reset gates, ck2 = !ckb the latch's
+* reset; evaluation starts with clk's rise, reset waits for ckd, clk delayed on its fall only, so
+* the drivers' moves at that edge end before the reset's charge reaches the top plates (R24)
+* delay: a weak 0.15/6 um pull-up into the next gate, clk's fall to ckb's rise 3.0 ns at tt, 4.4 at
+* ss_cold, 2.7 at ff_hot; the drivers' break-before-make ends 0.35 to 0.75 ns after the clock's fall
+XMdP  ckdb clk  vdd vdd sg13_lv_pmos w=0.15u l=6u
+XMdN  ckdb clk  vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XMeN  ckd  ckdb vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XMeP  ckd  ckdb vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+* NOR: the clk NMOS as the former inverter's, 1 um, so the evaluation starts as soon; series PMOS
+* 2 um each, the reset's edge is not timed
 XMiN  ckb clk vss vss sg13_lv_nmos w=1u l=0.13u
-XMiP  ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMiNd ckb ckd vss vss sg13_lv_nmos w=1u l=0.13u
+XMiPd ck1 ckd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMiP  ckb clk ck1 vdd sg13_lv_pmos w=2u l=0.13u
+* ck2: minimum inverter, two 0.3 um gates to drive
+XMjN  ck2 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMjP  ck2 ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* kick cancellation, one a side: ckb falls 1.2 V as the pair turns on and pulls the top plates up;
+* 2 x 2 um MIM (6.3 fF) takes the common mode at D8's decision from 0.704 to 0.684 V at tt (row
+* cm_max, R29) and lifts them at the reset's edge as the pair lets go (R24); costs 1.4 % of alpha
+XCkp  inp ckb cap_cmim w=2u l=2u
+XCkn  inn ckb cap_cmim w=2u l=2u
 
 * --- well bias nb of the input pair and cascodes: one PMOS diode below vdd
 * diode: 2 um rather than 8 um gives 0.05 V more forward bias at ss_cold (0.8 ns less delay)
@@ -54,9 +74,9 @@ XMna  lp  ln  x1  vss sg13_lv_nmos w=2u l=0.26u
 XMnb  ln  lp  x2  vss sg13_lv_nmos w=2u l=0.26u
 XMpa  lp  ln  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMpb  ln  lp  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* reset of lp/ln to vdd while clk is low: near minimum, 62 ns to do it
-XMp1  lp  clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMp2  ln  clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* reset of lp/ln to vdd while ck2 is low: near minimum, 59 ns to do it
+XMp1  lp  ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMp2  ln  ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * --- equal inverters on lp/ln (the same load whatever the SR state), small to load the latch lightly
 XBpn  sp  lp  vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -88,3 +88,36 @@ there) leaves about 0.16 LSB at the codes next to 255/256 and 767/768; at tt the
 where the shifted side's plates are all on the vref PMOS and the other side's on the vrefh TG
 (1380 against 436 Ohm), leaves 0.11 LSB. The comparator's own response to a residue of r LSB adds
 about -0.1 r at tt (a compression, which never turns a decision), part of every judged figure.
+
+## Attempt 5: the reset's timing and kick-cancelling capacitors (R24, R29, R23)
+
+Attempt 4 left three project rows missed in the converter (CI run of 7d422a6, extracted array):
+the top plates 72 to 104 mV below ground at the level shift (rail_excursion, 50 mV), the highest
+decision common mode 0.701 to 0.707 V (cm_max, 0.70 V), and the kick (above). The pair let go of
+its channel charge on the clock's fall, inside the drivers' break-before-make gap, and pulled the
+floating shifted plates below ground.
+
+Kept: the reset waits for a copy of the clock delayed on its fall only (ckb = NOR(clk, ckd), a
+0.15/6 um pull-up into an inverter: 3.0 / 4.4 / 2.7 ns at tt / ss_cold / ff_hot; 4 um gave 1.77 /
+2.68 / 1.54 ns and 2 um 0.94 ns at tt, scratch decks, 2026-12-25), so the pair lets go after the
+plates are held again; and 6.3 fF MIM capacitors from ckb to each input, which pull the top plates
+down as the pair turns on and lift them as it lets go. In the converter (signoff sim, 2026-12-25,
+extracted array):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rail_excursion_mv (convert; at most 50) | 3.8 | 7.8 | 4.3 |
+| cm_max_v (convert; at most 0.70) | 0.683 | 0.683 | 0.685 |
+| kick_lsb (kick; at most 0.1) | 0.207 | 0.048 | 0.165 |
+| dcm_max_v (kick; at most 0.72) | 0.684 | 0.682 | 0.686 |
+
+The kick bench's input placing (benches/gen_kick.py) was set again for the new gain (1.106 codes
+an LSB of input at tt, from the residues at D8 of codes 255 and 768 in a run of this design), so
+the judged decisions lie within 1 LSB of their thresholds (it was 1.085).
+
+The worst kick is now 0.207 LSB (tt) against attempt 4's 0.280 LSB (ff_hot); tt itself got worse
+(0.150 to 0.207), ff_hot and ss_cold better. The kick row stays missed (signoff/pending:
+elmtap:spec:kick, best figure 0.207 LSB). Its remaining cause is the one named under attempt 4: the
+two sides' plates held through unequal resistances (vref PMOS, vss NMOS, vrefh gate) while stage 1
+integrates. Not tried: drivers whose three switches match in resistance at every corner, which
+would cost driver energy (budget_driver_energy is already over) or settling at ss_cold.

@@ -21,6 +21,11 @@ inputs), vdd vss.
   corner and common mode. inp > inn -> d2 faster -> ln falls -> sn rises -> outp = 1.
 - Output: equal inverters on lp/ln (the same load on both whatever the SR state), then a NOR SR
   latch.
+- Clock: ckb = NOR(clk, ckd), where ckd is clk delayed through a weak 0.15/6 um pull-up into an
+  inverter: ckb falls (evaluation starts) with clk's rise, and rises (reset) 3.0 ns after clk's fall
+  at tt (4.4 ns at ss_cold, 2.7 ns at ff_hot; plain deck of this schematic, 2026-12-25). ck2 = !ckb
+  resets the latch. Two 6.3 fF MIM capacitors from ckb to inp and inn cancel part of the pair's
+  charge at both edges (below).
 
 ## Why the sizes are what they are
 
@@ -61,9 +66,23 @@ The tail went from 0.4/0.3 um to 0.6/0.3 um to pay for the cascodes' headroom at
 
 R24: at the level shift the shifted side's plates float for the drivers' break-before-make gap,
 on the same clock edge where the comparator's reset pulls its charge back out of the top plates:
-a low top plate went to -0.23 V (kick bench, tt, with 0.3/0.13 um resets). With Mq1/Mq2 weak
-(0.15/0.5 um) the pair's channel charge leaves over a few ns after the clock falls, when the
-plates are held again.
+a low top plate went to -0.23 V (kick bench, tt, with 0.3/0.13 um resets). Weak pair resets
+Mq1/Mq2 (0.15/0.5 um) spread that charge over a few ns, but the convert bench still found the top
+plates 72 to 104 mV below ground (extracted array, CI run of 7d422a6): the pair lets go of its
+channel charge as the tail turns off, on the clock's fall itself, while the shifted plates float.
+
+Two changes mend it (attempt 5, docs/comparator-attempts.md):
+- The reset waits about 3 ns for the delayed clock ckd, so the tail turns off and the pair lets go
+  after the drivers' break-before-make has ended (0.35 to 0.75 ns after the clock's fall) and the
+  plates are held again. Evaluation still starts on clk's rise, so the delay costs nothing in
+  decision time; the reset half keeps 59 ns.
+- Capacitors from ckb to each input: ckb falls 1.2 V as the pair turns on, pulling the top plates
+  down by about the charge that the pair's turn-on pushes up, and rises as the pair lets go, lifting
+  them. 6.3 fF a side takes the highest decision common mode from 0.704 to 0.684 V at tt (R29) and
+  costs about 1.4 % of alpha (the top node is about 430 fF).
+
+With both, the convert bench finds the top plates at most 3.8 / 7.8 / 4.3 mV below ground at
+tt / ss_cold / ff_hot (signoff sim, 2026-12-25, extracted array), against the 50 mV row.
 
 ## Well bias at power-up (R19)
 
@@ -84,21 +103,33 @@ bench).
 ## Decision common mode (R29)
 
 The kick bench reads the common mode of the top plates where the latch splits (|lp - ln| =
-20 mV), with inputs at 0.475 V common mode: at most 0.702 V at tt, 0.699 V at ss_cold and 0.707 V at ff_hot (the
-D8 decisions). The comparator bench's 0.72 V stays 13 mV above it; the project's row kick_cm holds
+20 mV), with inputs at 0.475 V common mode: at most 0.684 V at tt, 0.682 V at ss_cold and 0.686 V
+at ff_hot (the D8 decisions; signoff sim, 2026-12-25, with the kick-cancelling capacitors; 0.702 /
+0.699 / 0.707 V without them). The convert bench's figure (cm_max, at most 0.70 V) is 0.683 /
+0.683 / 0.685 V. The comparator bench's 0.72 V stays above both; the project's row kick_cm holds
 it at every corner.
 
 ## Figures (schematic, 2026-12-25)
 
+signoff sim runs of this comparator (delayed reset, kick-cancelling capacitors), 2026-12-25; the
+comparator alone, or in the converter with the extracted array where the bench is the kick bench:
+
 | bench | corner | figure | row |
 |---|---|---|---|
-| comparator (signoff sim) | ss_cold | delay_ns 7.72 (CM 0.72 V, 0.5 LSB, both signs; first landing 6.73) | comparator_delay, at most 8: met |
-| comparator_cold (signoff sim) | ss_cold | cold_delay_ns 6.41, nb_mv_1us 0.003 | cold_delay, at most 8: met |
-| kick (signoff sim) | tt | kick_lsb 0.112 (12 decisions judged), dcm_max_v 0.702, top_min_v -0.140, top_max_v 0.917, lsb_min_v 0.153, lsb_max_v 0.883 | kick, at most 0.1: missed; kick_cm, at most 0.72: met |
-| kick (scratch run of the same deck and netlists) | ff_hot | kick_lsb 0.210 (9 judged), dcm_max_v 0.707, top_min_v -0.121, top_max_v 0.936, lsb_min_v 0.152, lsb_max_v 0.883 | kick: missed |
-| kick (signoff sim) | ss_cold | kick_lsb 0.081 (9 judged), dcm_max_v 0.699, top_min_v -0.138, top_max_v 0.902, lsb_min_v 0.149, lsb_max_v 0.884 | kick: met; kick_cm: met |
-| comparator_offset (signoff sim, 10 samples of the kit's mismatch) | tt | offset_change_lsb 0.006 to 0.124, offsets -2.66..+2.60 mV | offset_change, at most 0.2 in every sample: met |
+| comparator | ss_cold | delay_ns 6.69 (CM 0.72 V, 0.5 LSB, both signs; before the capacitors 7.72) | comparator_delay, at most 8: met |
+| comparator_cold | ss_cold | cold_delay_ns 6.46, nb_mv_1us 0.003 | cold_delay, at most 8: met |
+| kick | tt | kick_lsb 0.207 (11 decisions judged), dcm_max_v 0.684, top_min_v +0.008, top_max_v 0.912, lsb_min_v 0.160, lsb_max_v 0.882 | kick, at most 0.1: missed; kick_cm, at most 0.72: met |
+| kick | ss_cold | kick_lsb 0.048 (5 judged), dcm_max_v 0.682, top_min_v +0.004, top_max_v 0.909 | kick: met; kick_cm: met |
+| kick | ff_hot | kick_lsb 0.165 (8 judged), dcm_max_v 0.686, top_min_v +0.008, top_max_v 0.927 | kick: missed; kick_cm: met |
+| comparator_offset (10 samples of the kit's mismatch) | tt / ss_cold / ff_hot | offset_change_lsb 0.019 to 0.164 / 0.008 to 0.206 / 0.029 to 0.206 (before the capacitors: 0.006 to 0.124 / 0.015 to 0.178 / 0.012 to 0.109) | offset_change, at most 0.2 in every sample (a row at tt only): met at tt; one sample of ten over it at ss_cold and at ff_hot |
 
-The first landing, for comparison (kick bench, tt, scratch run): about 0.5 LSB, top_min_v -0.19 V.
-Noise (.noise estimate of stage 1) was not rerun with the cascodes: the first landing's 0.25 to
-0.40 mV rms stands as the last figure (docs/comparator-attempts.md).
+The offset change rose at ff_hot (0.109 to 0.206 LSB at most); the kit draws mismatch in the
+netlist's order, so the six new devices also change which draw each device takes, and the two
+sets of ten samples are not the same dies. Not yet found which part is the capacitors' (they move
+the inputs' common mode while stage 1 integrates) and which the draws (signoff/pending:
+budget_offset_change).
+
+The design before the delayed reset and the capacitors (attempt 4), for comparison (CI run of
+7d422a6): kick_lsb 0.150 / 0.073 / 0.280 at tt / ss_cold / ff_hot, dcm_max_v 0.704 / 0.701 / 0.708.
+Noise (.noise estimate of stage 1) was not rerun with the cascodes or the capacitors: the first
+landing's 0.25 to 0.40 mV rms stands as the last figure (docs/comparator-attempts.md).

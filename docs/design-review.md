@@ -48,10 +48,10 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R20 | two flops a decision | one latch a decision, opened by the pair enables in its own cycle; both plates of a pair come from it and its complement (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist (19 in the first landing's), and a small netlist sampling one decision twice counts two; the logic bench's codes | in CI; the logic's command bench comes later (pending) |
 | R21 | top-to-LSB coupling adds to the bridge | grounded TopMetal1 shield between the top and LSB nets (layout/cdac.py); bridge resized after the first extraction (5.925 to 6.01 um) | signoff/cdac.toml: DRC, LVS, extraction, row cdac_carry (at most 0.2 LSB at the committed code, every corner); planted fault tests/faults/cdac_shield.patch must fail it | in CI; extracted: 0.474 fF a side (bridge's own fringe 0.300, wiring 0.174 against 0.3) |
 | R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); the vrefh tolerance comes with the model | extraction (docs/cdac.md); the model's DNL at both vrefh limits | layout: met; the routes between the array and the other blocks carry no estimated load yet (pending: route_loads); model: not built (pending: vrefh_tolerance) |
-| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met: 0.150 / 0.073 / 0.280 LSB at tt / ss_cold / ff_hot, extracted array (CI run, docs/benches.md; pending: elmtap:spec:kick); attempts in docs/comparator-attempts.md |
-| R24 | plates below ground at the level shift | the comparator's reset kick made slower (weak reset of the pair's drains); cause found: the reset's pull on the shifted side while its drivers' break-before-make leaves every bottom plate floating (docs/failures.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | not met: 98 / 104 / 72 mV at tt / ss_cold / ff_hot, extracted array (CI run; pending: elmtap:spec:rail_excursion) |
+| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met: 0.207 / 0.048 / 0.165 LSB at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md; pending: elmtap:spec:kick); five attempts in docs/comparator-attempts.md |
+| R24 | plates below ground at the level shift | cause: the comparator's reset pulled the pair's charge out of the shifted side while its drivers' break-before-make left every bottom plate floating (docs/failures.md); the reset now waits about 3 ns behind the clock's fall, past that gap, and 6.3 fF from the reset clock to each input cancels part of the charge (docs/comparator.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | met: 3.8 / 7.8 / 4.3 mV at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md); 98 / 104 / 72 mV before the delayed reset |
 | R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn) | in CI |
 | R26 | a 16-code trim bench takes 64 minutes | stage 3 (the trim procedure) | - | not built (pending: trim_procedure) |
 | R27 | model CI time | stage 3 (the model) | - | not built (pending) |
 | R28 | output latches close as the flags clear | the code is read from the decision latches, which hold from their own cycle to the next conversion's, so nothing the latches read changes on that edge | `flow_hold` when the flow is built | mended in the logic; the flow is not built (pending) |
-| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl); the kick bench holds the same at most 0.72 V, the comparator bench's common mode | `convert.cm_max_v` (own row, at most 0.70 V) and `kick.dcm_max_v` (own row kick_cm, at most 0.72 V) | read where the latch splits, cm_max is 0.701 to 0.707 V, over 0.70 V (CI run; pending: elmtap:spec:cm_max); the comparator bench's 0.72 V stays above it (kick_cm 0.708 V at most) |
+| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl); the kick bench holds the same at most 0.72 V, the comparator bench's common mode | `convert.cm_max_v` (own row, at most 0.70 V) and `kick.dcm_max_v` (own row kick_cm, at most 0.72 V) | met: read where the latch splits, cm_max is 0.683 to 0.685 V (signoff sim, 2026-12-25, extracted array; 0.701 to 0.707 V before the kick-cancelling capacitors); the comparator bench's 0.72 V stays above it (kick_cm 0.686 V at most) |

@@ -42,9 +42,32 @@ NMOS has 0.63 V of gate drive at ss_cold and 0.87 V at ff_hot; their share is le
 comparator's smaller kick (docs/comparator.md).
 
 A 0.5 um vss switch took 16 ns for vrefh->0 at ss_cold in the first cut's runs (16 Cu plate, to
-0.1 LSB; the plan's limit is 30 ns); 0.55 um is a little faster.
+0.1 LSB; the plan's limit is 30 ns); the 0.55 um switch takes 16.3 ns with the drawn array's
+wiring on the plate (below).
 
 ## Sizes against settling
+
+**Now (vss NMOS 0.55 um).** One driver (spice/driver.sp as committed) moving the largest plate,
+b4's 16 Cu, each unit its own cap_cmim 5.7 x 5.7 um, with b4's wiring from the array's extraction
+(107.7 fF, every coupling taken to ground) and its route estimate (2.5 fF, docs/elmtap.md) as one
+cparasitic of 110.2 fF, plate to ground. Inputs shift and dn from sg13g2_buf_2 (15 fF of wire on
+each), vref and vrefh each through 50 Ohm; settling counted from the driver input's 50 % crossing
+to the last time the plate is more than 0.1 LSB (0.176 mV) from its level 95 ns later.
+Scratch deck of the schematic, 2026-12-25, gear, reltol 1e-5, steps of at most 50 ps:
+
+| move | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| vrefh->vref (level shift, (0,0)->(1,0)) | 16.2 ns | 12.2 ns | 9.0 ns |
+| vref->vrefh ((1,0)->(1,1)) | 21.3 ns | 5.0 ns | 2.6 ns |
+| vrefh->vss ((0,0)->(0,1)) | 16.3 ns | 11.0 ns | 9.6 ns |
+| vss->vrefh (return) | 12.0 ns | 3.6 ns | 2.2 ns |
+
+All within the plan's 30 ns. Against the first landing's figures below (1 um vss switch, 16 Cu +
+21 fF), vrefh->vss is about twice as slow (8.2 -> 16.3 ns at ss_cold, 5.6 -> 11.0 ns at tt) from
+the switch, and every move a little slower from the plate's extracted wiring (about 110 fF where
+21 fF was assumed).
+
+**First landing** (the history of the sizes):
 
 One size for all 18 plates, set by the hardest case the plan names: a 16 Cu (800 fF, 880 fF at
 cap_wcs) plate taken straight to ground as the load, settling to 0.1 LSB = 0.18 mV of its final
@@ -58,8 +81,8 @@ Measured at ss_cold with the first landing's sizes (vss NMOS 1 um), inputs from 
 converter (conversion bench cv_ss_cold.sp: the cdac with 18 of these drivers and a sampler
 stand-in, b4's plate, codes 362 and 693): level shift 6.2 ns, vref->vrefh 12.5 ns, vrefh->0
 6.3 ns, returns (1,1)->(0,0) 10.4, (0,1)->(0,0) 7.5, (1,0)->(0,0) 9.4 ns; the top difference
-settles to 0.1 LSB within 8.2 ns of any of these moves. The moves to and from vss are slower with
-the 0.55 um switch (see above); not rerun in those benches.
+settles to 0.1 LSB within 8.2 ns of any of these moves. The conversion bench was not rerun
+with the 0.55 um switch; the single-plate moves above were.
 
 The first cut (TG NMOS 2 um, vref PMOS 1 um, vss NMOS 0.5 um) took 56 / 34 / 16 ns at ss_cold
 (vref->vrefh, vrefh->vref, vrefh->0; ground load), hence the 5 um and 2.5 um switches.
@@ -95,8 +118,26 @@ below ground there (R24, docs/failures.md): not fixed yet.
 ## Energy
 
 Energy of 18 drivers + the array, a conversion at tt (vref, vrefh and the drivers' vdd, sum of
-|V*Q|), first landing: 1.23 pJ (code 362) and 1.10 pJ (code 693), i.e. 0.62 and 0.55 uW at
+|V*Q|), with the 0.55 um vss switch. Scratch deck, 2026-12-25: the 18 drivers (spice/driver.sp),
+both samplers, the comparator and the trim switches at code 8 on the array, the logic lines from
+sg13g2_buf_2 driven by the logic's sequence for a fixed code (track in cycles 0..3, the shift and
+the plates' moves on the falling edges of cycles 4..12, the return on that of cycle 14), inputs
+at that code's voltage through 1 kOhm, vref and vrefh through 50 Ohm; the samplers, comparator,
+trim switches and buffers on supplies of their own (not counted); the second of two conversions,
+2 us from 10 ns before its track:
+
+| array | code 362 | code 693 |
+|---|---|---|
+| schematic (spice/cdac.sp), no route loads | 1.20 pJ (drivers' vdd 0.79, vref 0.33, vrefh 0.07): 0.60 uW | 1.08 pJ (0.84, 0.23, 0.01): 0.54 uW |
+| extracted (Magic, capacitance only) with route load estimates (docs/elmtap.md; not in spice/elmtap_core.sp) | 1.41 pJ (0.79, 0.49, 0.12): 0.70 uW | 1.26 pJ (0.83, 0.40, 0.02): 0.63 uW |
+
+The switch's change alone moved little (schematic array: 1.20 / 1.08 pJ against the first
+landing's 1.23 / 1.10 below, which had a sampler stand-in); the drawn array's wiring on the
+bottom plates (about 110 fF on b4 alone in the extraction) adds 0.16 to 0.17 pJ on vref and 0.05
+on vrefh. The budget of 0.5 uW is missed by 0.13 to 0.20 uW on the extracted array
+(signoff/pending: budget_driver_energy). The whole converter's power row has margin (docs/benches.md).
+
+First landing (1 um vss switch, schematic array): 1.23 pJ (code 362) and 1.10 pJ (code 693), i.e. 0.62 and 0.55 uW at
 500 kS/s against a budget of 0.5 uW; the drivers' own gates take 0.78-0.83 pJ of it (about 55 fC a
 driver for a vrefh->vref->vrefh cycle), the references 0.27-0.45 pJ. Logic devices are near
-minimum: the driver's own gate charge is most of the driver energy. The 0.55 um vss switch takes
-a little less gate charge than the 1 um one; not rerun.
+minimum: the driver's own gate charge is most of the driver energy.

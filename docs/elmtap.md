@@ -30,8 +30,46 @@ comparator's outp is high when topp is above topn: D = 1, the P input was higher
 
 Wire loads (kit cparasitic, estimates until the converter is drawn): each logic line to its blocks
 about 100 um of Metal2 at about 0.1 fF/um (comp_clk, sample and sample_b run to both samplers or
-the comparator: 15 fF); each comparator output to the logic 5 fF. The array's own nets carry their
-loads in spice/cdac.sp until it is drawn.
+the comparator: 15 fF); each comparator output to the logic 5 fF. The array is drawn and its own
+wiring comes from its extraction; the routes between its ports and the other blocks are
+estimated below, from the placement, and are not yet in spice/elmtap_core.sp (signoff/pending:
+route_loads).
+
+### Placement (planned; only the array is drawn)
+
+The array (layout/cdac.py, 74.4 x 122.7 um) has its ports where the drawing puts them (`make
+layout`, build/layout/cdac.gds): topp and topn on TopMetal1 in the outer columns 0 and 7, 20 um
+below the top edge (x = 2.85 and 55.35 um, 52.5 um apart); lsbp and lsbn in the same columns,
+40 um below the top edge; the 18 bottom plates on Metal4 at the bottom edge, P's nine under the
+left dummy column (x = -7.7 to -2.1 um), N's nine mirrored under the right one. Around it:
+
+    sampler P        comparator        sampler N         above the top edge; the comparator on
+         |  \______  (inp, inn)  ______/  |               the mirror axis (x = 29.1 um)
+         |   topp   \_________/   topn    |
+       lsbp                               lsbn            up the array's left and right sides
+    +------------------- cdac --------------------+
+    |  P port columns ... N port columns          |
+    +---------------------------------------------+
+      9 P drivers (b7 .. bt)   9 N drivers (mirror)       a row under the bottom edge
+
+Each side is the other's mirror, so each P route has an N twin of the same length and
+surroundings (R22 asks for equal loads on the two top nodes). Capacitance per length from the
+kit's Magic extraction coefficients (libs.tech/magic/ihp-sg13g2-extract.tech), by extracting
+100 um test lines of 0.3 um Metal3 with Magic (scratch run, 2026-12-25): alone 0.066 fF/um;
+between grounded Metal3 shields 1 um away 0.092 fF/um; between shields 0.6 um away, or in the
+middle of a bus of tracks 0.6 um apart, 0.144 fF/um; 0.3 um Metal4 alone 0.061 fF/um.
+
+| route | length | per um | estimated load |
+|---|---|---|---|
+| top plate to its sampler and to the comparator (shielded both sides) | ~20 um out of the array, ~3 um to the sampler, ~26 um to the axis: ~50 um | 0.092 fF | 5 fF each side |
+| LSB node to its sampler's hold switch (shielded) | ~11 um out of the array's side, ~43 um up, ~3 um: ~55 um | 0.092 fF | 5 fF each side |
+| bottom plate to its driver (bus of Metal3 tracks) | b7 ~7 um (its driver nearest its port) to bt ~34 um (farthest), ~3.4 um more a driver | 0.144 fF | 1, 1.5, 2, 2.5, 3, 3.5, 4, 4.5, 5 fF (b7..b0, bt), the same on N |
+
+The route loads would count against the top node as part of alpha: the top plate's 5 fF lowers alpha by
+about 1 % (the top node is about 400 fF). The LSB node's 5 fF moves the bridge's carry as an added
+shunt of about 0.06 LSB (trim0's 7.7 fF shunt is a 0.090 LSB step). The trim shunts' free plates
+(fp, fn) go straight down to their ports at the bottom edge; the trim switches sit under them and
+their routes (a few um) carry no estimate yet.
 
 ## elmtap
 

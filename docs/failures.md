@@ -84,16 +84,27 @@ schematic simulations in the work folders made while designing unless a bench is
   turned it into 0.3 to 0.6 LSB of offset near the ends of the range (kick bench, tt). Cause: the
   pair's gate charge follows its tail node and its drains at the clock edge. Fix so far: PMOS
   cascodes between the pair and the integrating nodes, and the driver's vss switch matched to the
-  vref switch: 0.11 LSB at tt, 0.21 LSB at ff_hot against 0.1 (docs/comparator-attempts.md).
+  vref switch: 0.11 LSB at tt, 0.21 LSB at ff_hot against 0.1 (docs/comparator-attempts.md);
+  with the extracted array 0.150 / 0.073 / 0.280 LSB at tt / ss_cold / ff_hot (CI run). With the
+  delayed reset and the kick-cancelling capacitors (attempt 5): 0.207 / 0.048 / 0.165 LSB (signoff
+  sim, 2026-12-25). Still missed at tt and ff_hot after five attempts (signoff/pending).
 - **Memory in the cascodes.** With the cascodes' pair-side nodes floating in reset, they decayed to
   levels set by the previous decisions (0.06 against 0.26 V) and the next D9 read 1.5 LSB of
   offset. Fix: both nodes reset to vss.
-- **Top plate below ground at the level shift (R24, open).** A low top plate went to -0.20 to
+- **Top plate below ground at the level shift (R24).** A low top plate went to -0.20 to
   -0.24 V for about 0.5 ns at the level shift (kick bench). Cause: the shifted side's plates float
   for the drivers' break-before-make gap on the same clock edge where the comparator's reset pulls
-  the pair's channel charge (large for an input near ground) out of the top plates. Fix so far: the
+  the pair's channel charge (large for an input near ground) out of the top plates. First fix: the
   pair-side reset made weak (0.15/0.5 um), so the charge leaves over a few ns: -0.14 V at tt,
-  -0.12 V at ff_hot. A weaker one (0.15/1 um) gave -0.050 V at tt but 7.91 ns of delay at ss_cold.
+  -0.12 V at ff_hot (a weaker one, 0.15/1 um, gave -0.050 V at tt but 7.91 ns of delay at
+  ss_cold); the converter still went 72 to 104 mV below ground (below). Fix: the comparator's reset
+  delayed about 3 ns behind the clock's fall, past the gap, and 6.3 fF from the reset clock to each
+  input: 3.8 to 7.8 mV below ground at the three corners (convert bench, signoff sim, 2026-12-25,
+  extracted array; docs/comparator-attempts.md, attempt 5).
+- **Decision common mode over 0.70 V (R29).** Read where the latch splits, the highest decision
+  common mode was 0.701 to 0.707 V (convert, CI run of 7d422a6). Cause: the pair's turn-on charge
+  lifts the top plates as stage 1 integrates. Fix: the same ckb-to-input capacitors pull them down
+  as ckb falls: 0.683 to 0.685 V (convert, signoff sim, 2026-12-25).
 
 ## cdac (spice/cdac.sp, layout/cdac.py)
 - **Weights inflated by leakage.** The ff_hot weights first came out inflated (the terminator
@@ -196,11 +207,14 @@ schematic simulations in the work folders made while designing unless a bench is
   agree bench give alpha = 0.92 for the whole top node, against the plan's 0.93 (the cdac alone:
   0.9456). Cause: the comparator's input pair, 16/0.3 um, about 18 fF of input capacitance where
   the second attempt had 9.3 fF. The full scale shrinks to about +-0.83 V; the +-0.80 V inputs
-  still convert on the line. Not fixed yet.
+  still convert on the line. The kick-cancelling capacitors (6.3 fF a side, docs/comparator.md)
+  lower it further: the convert bench's endpoint gain 1.0975 at tt gives alpha = 0.911 (signoff
+  sim, 2026-12-25); the full scale is about +-0.82 V and the +-0.80 V inputs still convert (codes
+  9 and 1014 at tt). Not fixed yet.
 - **Logic power over its budget (open).** The power bench gives 8.26 uW for the logic with its 29
   output buffers, against 4 uW for the logic and 1 uW for the clock input and buffers. Not
   analysed yet (the clock tree of 33 flops and 21 latches, the buffers' load).
-- **Plates below ground at the level shift (R24, open).** The convert bench's extremes reach
+- **Plates below ground at the level shift (R24).** The convert bench's extremes reach
   -0.26 V on a top plate (tt, 0.23 to 0.26 V beyond the rail at the three corners). A copy of its
   deck with the plates written out (tt, the array's schematic before its extraction, the second conversion, -0.80 V input, 2026-12-25) shows
   the cause: at the clock's fall that ends D9, the shifted side's drivers open their vrefh gates
@@ -208,8 +222,9 @@ schematic simulations in the work folders made while designing unless a bench is
   comparator's reset pulls its inputs down. With every bottom plate of that side floating, the
   side's whole network (top plate, bottom plates, LSB node) has only its parasitics to ground and
   falls together by about 0.37 V (top from 0.12 to -0.26 V, bp7 from 0.45 to 0.08 V, the LSB node
-  from 0.45 to 0.19 V), then rises as the vref switches close. Not mended yet: the drivers' move
-  and the comparator's reset must not share that edge (a later move of the shift, or a reset whose
-  charge the plates do not see), and the kick alone onto held plates would still be about 60 mV
-  (an estimate from the network's 80 fF and its 0.37 V).
+  from 0.45 to 0.19 V), then rises as the vref switches close. Weak pair resets brought it to
+  72 to 104 mV (CI run of 7d422a6). Fix: the drivers' move and the comparator's reset no longer
+  share that edge: the reset waits about 3 ns for a delayed clock (docs/comparator.md), and
+  capacitors from the reset clock to the inputs cancel part of the charge: 3.8 to 7.8 mV below
+  ground (convert, signoff sim, 2026-12-25).
 
