@@ -1,5 +1,7 @@
 # Elmtap: build and test.
 #   make build   synthesise the SAR logic, write its SPICE netlist and its d_cosim simulation
+#   make sine    the main job: the whole converter on transistors (tt) converting a 237 kHz sine;
+#                prints the codes and writes build/sine/sine.png (about 10 minutes on 2 cores)
 #   make test    build, then pytest, then `signoff run` on each configuration in signoff/
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
@@ -13,11 +15,15 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build synth cosim layout tables crossings trim-sweep pytest signoff test clean
+.PHONY: all sine build synth cosim layout tables crossings trim-sweep pytest signoff test clean
 
 all: build
 
 build: synth cosim layout
+
+sine: build
+	signoff sim signoff/elmtap.toml sine --corner tt -j 2 --out build/sine
+	$(PYTHON) benches/sine_plot.py build/sine build/sine/sine.png
 
 synth: $(LOGIC)/sar_logic.v $(LOGIC)/sar_logic.sp
 

@@ -6,6 +6,7 @@ Lines (benches/read_conversions.ctl and the deck's own block), '#' starting a co
     sample n t          end of conversion n's track (s)
     code n t c          valid's rise for conversion n (s) and its code, 0..1023
     decision j t cm     the comparator clock's j-th rise (s) and its input common mode (V)
+    refq n QREF QREFH   charge from Vref and Vref/2 into the converter over period n (C)
 """
 
 import os
@@ -21,7 +22,7 @@ class FigureError(Exception):
 
 
 def read(text):
-    data = {"input": {}, "sine": None, "sample": {}, "code": {}, "decision": []}
+    data = {"input": {}, "sine": None, "sample": {}, "code": {}, "decision": [], "refq": {}}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -41,6 +42,8 @@ def read(text):
                 data["code"][int(words[1])] = (float(words[2]), int(code))
             elif kind == "decision" and len(words) == 4:
                 data["decision"].append((float(words[2]), float(words[3])))
+            elif kind == "refq" and len(words) == 4:
+                data["refq"][int(words[1])] = (float(words[2]), float(words[3]))
             else:
                 raise ValueError
         except ValueError:

@@ -17,15 +17,20 @@ Prints, as "name = number":
                  the highest of the run (0.475 V in convert.sp)
   endpoint_gain  (c_hi - c_lo) / ((v_hi - v_lo) / LSB) over the whole run, and code_N for each
                  conversion.
+  vref_ua_min, vref_ua_max, vrefh_ua_min, vrefh_ua_max
+                 the mean current from Vref and from Vref/2 into the converter over each 2 us
+                 period n (conversion n, its return and the next track), Q_n / 2 us, the least
+                 and the largest over the periods 1 .. N-1; negative: the converter pushes
+                 charge back into the source. For the datasheet; no row holds them.
 It exits non-zero when the file is missing, garbled or incomplete (an input, a sample, a code and
-ten decisions for each conversion), or when the endpoint gain is not within 0.5 .. 1.5 code per
+ten decisions for each conversion, a reference charge for each period but the last), or when the endpoint gain is not within 0.5 .. 1.5 code per
 LSB of input (a converter that does not convert would otherwise fit its own flat line).
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from conversions import LSB, FigureError, check_complete, main  # noqa: E402
+from conversions import CONVERSION_S, LSB, FigureError, check_complete, main  # noqa: E402
 
 
 def figures(data):
@@ -62,6 +67,13 @@ def figures(data):
         "cm_max_v": max(max(per[n]) for n in inputs if inputs[n][1] == top_cm),
         "endpoint_gain": gain,
     }
+    periods = range(1, len(inputs))
+    if sorted(data["refq"]) != list(periods):
+        raise FigureError("reference charge lines do not match the periods 1 .. N-1")
+    for name, i in (("vref", 0), ("vrefh", 1)):
+        current = [1e6 * data["refq"][n][i] / CONVERSION_S for n in periods]
+        out[f"{name}_ua_min"] = min(current)
+        out[f"{name}_ua_max"] = max(current)
     for n in sorted(codes):
         out[f"code_{n}"] = codes[n]
     return out

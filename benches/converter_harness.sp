@@ -41,7 +41,8 @@ xh vinp vinn vref vrefh clk rst_s t3 t2 t1 t0
 .ic v(xh.xcore.xcmp.nb)={vdd}
 
 * what benches/read_conversions.ctl reads (the latch's nodes lp/ln: where the decision is made),
-* and the plates whose extremes the convert bench prints
+* the plates whose extremes the convert bench prints, and the references' currents (their charge
+* a conversion)
 .save vdd xh.comp_clk xh.sample xh.xcore.topp xh.xcore.topn xh.xcore.lsbp xh.xcore.lsbn
 + xh.xcore.xcmp.lp xh.xcore.xcmp.ln
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid i(vref) i(vrefh)

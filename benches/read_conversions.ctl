@@ -7,9 +7,13 @@
 *                     of its nodes lp, ln to fall through vdd/2 after the j-th rising edge of the
 *                     comparator clock, and within that high half), s, and the comparator's input
 *                     common mode (top plates' mean) at that instant, V: where the decision is made
+*   refq n qref qrefh the charge that Vref and Vref/2 deliver into the converter from the end of
+*                     track n to the end of track n+1 (one 2 us period: conversion n, its return
+*                     and the next track), C; negative where the converter pushes charge back
+*                     into the source. Written for n = 1 .. nconv-1.
 * ("gt", not ">", in a let: ngspice reads ">" there as an output redirect.)
 * Nodes: xh.sample, xh.comp_clk, xh.xcore.topp, xh.xcore.topn, xh.xcore.xcmp.lp, xh.xcore.xcmp.ln,
-* data9..data0, valid (saved by benches/converter_harness.sp). A measure
+* data9..data0, valid, i(vref), i(vrefh) (saved by benches/converter_harness.sp). A measure
 * that finds nothing writes no line; the figures scripts refuse an incomplete file.
 .control
 let half = v(vdd)[0]/2
@@ -47,6 +51,26 @@ while n <= nconv
     if (b9 >= 0) & (b8 >= 0) & (b7 >= 0) & (b6 >= 0) & (b5 >= 0) & (b4 >= 0) & (b3 >= 0) & (b2 >= 0) & (b1 >= 0) & (b0 >= 0)
       let code = 512*(b9 gt half) + 256*(b8 gt half) + 128*(b7 gt half) + 64*(b6 gt half) + 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
       echo "code $&n $&tv $&code" >> conversions.txt
+    end
+  end
+  let n = n + 1
+end
+let n = 1
+while n < nconv
+  let m = n + 1
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(xh.sample)=half fall=$&n
+  meas tran tb when v(xh.sample)=half fall=$&m
+  if (ta > 0) & (tb > 0)
+    let qr = 1e9
+    let qh = 1e9
+    meas tran qr integ i(vref) from=$&ta to=$&tb
+    meas tran qh integ i(vrefh) from=$&ta to=$&tb
+    if (qr lt 1) & (qh lt 1)
+      let qref = -qr
+      let qrefh = -qh
+      echo "refq $&n $&qref $&qrefh" >> conversions.txt
     end
   end
   let n = n + 1

@@ -40,8 +40,12 @@ def conversion_lines(codes, cms, t0=1e-6):
     return lines
 
 
-def convert_file(vds, cms_in, codes, cms):
+def convert_file(vds, cms_in, codes, cms, refq=None):
+    """refq: (charge from Vref, from Vref/2) for each period 1..N-1; default 0.2 and -0.1 pC."""
     lines = [f"input {n} {vd} {c}" for n, (vd, c) in enumerate(zip(vds, cms_in), 1)]
+    if refq is None:
+        refq = [(0.2e-12, -0.1e-12)] * (len(vds) - 1)
+    lines += [f"refq {n} {q} {qh}" for n, (q, qh) in enumerate(refq, 1)]
     return "\n".join(lines + conversion_lines(codes, cms)) + "\n"
 
 
@@ -335,3 +339,22 @@ def test_sampler_stress_and_droop_decks_drive_sample_b_from_sample():
 
 def test_kick_deck_is_what_its_generator_writes():
     subprocess.run([sys.executable, str(ROOT / "benches/gen_kick.py"), "--check"], check=True)
+
+
+def test_convert_reference_currents():
+    """Mean currents of Vref and Vref/2 over each 2 us period, both signs kept: charges of 0.2,
+    0.4, 0.3 pC and -0.1, +0.05, -0.3 pC give 0.1 .. 0.2 uA and -0.15 .. +0.025 uA."""
+    vds = [0.30, -0.75, 0.75, -0.20]
+    codes = [ideal(v, 0.93) for v in vds]
+    refq = [(0.2e-12, -0.1e-12), (0.4e-12, 0.05e-12), (0.3e-12, -0.3e-12)]
+    f = convert.figures(conversions.read(convert_file(vds, [0.475] * 4, codes, [FLAT] * 4, refq)))
+    assert f["vref_ua_min"] == pytest.approx(0.1) and f["vref_ua_max"] == pytest.approx(0.2)
+    assert f["vrefh_ua_min"] == pytest.approx(-0.15) and f["vrefh_ua_max"] == pytest.approx(0.025)
+
+
+def test_convert_refuses_a_missing_reference_charge():
+    vds = [0.30, -0.75, 0.75, -0.20]
+    codes = [ideal(v, 0.93) for v in vds]
+    text = convert_file(vds, [0.475] * 4, codes, [FLAT] * 4, [(0.2e-12, -0.1e-12)] * 2)
+    with pytest.raises(conversions.FigureError):
+        convert.figures(conversions.read(text))
