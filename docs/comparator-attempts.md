@@ -121,3 +121,9 @@ elmtap:spec:kick, best figure 0.207 LSB). Its remaining cause is the one named u
 two sides' plates held through unequal resistances (vref PMOS, vss NMOS, vrefh gate) while stage 1
 integrates. Not tried: drivers whose three switches match in resistance at every corner, which
 would cost driver energy (budget_driver_energy is already over) or settling at ss_cold.
+
+Also tried after attempt 5: the kick-cancelling capacitors halved (1.4 x 1.4 um, about 3.3 fF a
+side; the kick bench's placing left at 1.106; signoff sim in a work copy, 2026-12-25, extracted
+array): kick_lsb 0.063 at tt (5 decisions judged) but 0.482 at ff_hot (11 judged), dcm_max_v
+0.694 / 0.697 V; the offset change at ff_hot 0.027 to 0.205 LSB over the same ten samples
+(0.029 to 0.206 with 6.3 fF), so the capacitors are not what moved the offset change. Not kept.

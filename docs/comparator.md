@@ -125,9 +125,9 @@ comparator alone, or in the converter with the extracted array where the bench i
 
 The offset change rose at ff_hot (0.109 to 0.206 LSB at most); the kit draws mismatch in the
 netlist's order, so the six new devices also change which draw each device takes, and the two
-sets of ten samples are not the same dies. Not yet found which part is the capacitors' (they move
-the inputs' common mode while stage 1 integrates) and which the draws (signoff/pending:
-budget_offset_change).
+sets of ten samples are not the same dies. Halving the capacitors left the worst ff_hot sample
+at 0.205 LSB (docs/comparator-attempts.md), so the rise is the new draws', not the capacitors'
+(signoff/pending: budget_offset_change).
 
 The design before the delayed reset and the capacitors (attempt 4), for comparison (CI run of
 7d422a6): kick_lsb 0.150 / 0.073 / 0.280 at tt / ss_cold / ff_hot, dcm_max_v 0.704 / 0.701 / 0.708.
