@@ -4,6 +4,10 @@
     python3 benches/gen_carry.py            (rewrites benches/carry.sp)
     python3 benches/gen_carry.py --check    (exits non-zero if the committed deck differs)
 
+The committed deck holds the committed trim code (.include of trim/trim_code.sp); deck(code) gives
+the same deck holding the given code as a parameter instead, for the trim procedure's confirming
+run (benches/trim.py), written only into that run's folder.
+
 The deck drives elmtap_core (samplers, array, trim switches, 18 drivers and the clocked
 comparator, spice/elmtap_core.sp) with the logic's lines in the logic's own timing
 (rtl/sar_logic.sv): 8 MHz, sample high from the falling edge of cycle 15 to that of cycle 3, the
@@ -48,7 +52,7 @@ HEAD = """Elmtap carry: the sub-array carry steps of both sides, committed trim 
 * Sources: inputs through 1 kOhm, vref and vrefh through 50 Ohm; 50 ns of track for the operating
 * point, then a hold (the bootstrap capacitors charge) until the first track at 500 ns.
 .include $ROOT/spice/elmtap_core.sp
-.include $ROOT/trim/trim_code.sp
+TRIM_CODE_LINE
 .option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vref vref_s 0 {vref}
@@ -109,10 +113,17 @@ def schedule():
     return lines, reads
 
 
-def deck():
+def deck(code=None):
+    """The deck's text: the committed code (code None), or the given trim code held as trim_code."""
     lines, reads = schedule()
     end = START + len(PATHS) * CONVERSION + 250.0
-    out = [HEAD.rstrip("\n")]
+    if code is None:
+        held = ".include $ROOT/trim/trim_code.sp"
+    elif isinstance(code, int) and 0 <= code <= 15:
+        held = f"* trim code {code} held here in place of trim/trim_code.sp\n.param trim_code={code}"
+    else:
+        raise ValueError(f"a trim code is an integer 0..15, not {code!r}")
+    out = [HEAD.rstrip("\n").replace("TRIM_CODE_LINE", held)]
     # inputs: each conversion's levels from the previous conversion's hold on
     for node, idx in (("vinp", 1), ("vinn", 2)):
         pts = [f"0 {PATHS[0][idx]}"]
