@@ -4,7 +4,9 @@
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
 #   make crossings  each block's shortest bench at the six crossings, once, outside CI
-#   make trim-sweep the array's carry errors at trim codes 0, 15 and the committed one, tt (trim/)
+#   make trim-sweep the array's carry errors at trim codes 0, 15 and the committed one, tt (weights bench)
+#   make trim    the trim procedure at tt (the trim bench), rewriting trim/trim_code.sp
+#   make trim-carry-sweep  the converter's carry deck at all 16 trim codes, tt, outside CI
 # Everything built goes into build/ (not committed).
 
 PDK_ROOT ?= /opt/pdk
@@ -13,7 +15,7 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build synth cosim layout tables crossings trim-sweep pytest signoff test clean
+.PHONY: all build synth cosim layout tables crossings trim-sweep trim trim-carry-sweep pytest signoff test clean
 
 all: build
 
@@ -68,10 +70,36 @@ crossings: build
 	    --samples 0 -j 2 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1; \
 	  echo "$$1: exit $$?"'
 
-# The trim code's sweep at tt on the extracted array (trim/trim_code.sp records its figures):
-# the weights bench without mismatch; log and tables in build/trim/.
+# The array's carry errors at codes 0, 15 and the committed one, tt, on the extracted array:
+# the weights bench without mismatch; log and tables in build/trim/weights/.
 trim-sweep: build
-	signoff sim signoff/elmtap.toml weights --corner tt --samples 0 --out build/trim
+	signoff sim signoff/elmtap.toml weights --corner tt --samples 0 --out build/trim/weights
+
+# The trim procedure (docs/trim.md): the trim command bench at tt (benches/trim.py: the extracted
+# array's carry errors at the 16 codes in one session, the pick, one carry run on the converter at
+# the chosen code), then trim/gen_trim_code.py writes trim/trim_code.sp from the bench's output.
+# signoff sim exits 1 when the row trim_code_change misses, which it must when the code moves; the
+# generator writes only from a complete log. Log and tables in build/trim/run/.
+TRIM_LOG := build/trim/run/spec/trim/tt/command.log
+
+trim: build
+	rm -f $(TRIM_LOG)
+	signoff sim signoff/elmtap.toml trim --corner tt --out build/trim/run || \
+	  echo "signoff sim exit $$? (the generator judges the bench's log)"
+	$(PYTHON) trim/gen_trim_code.py $(TRIM_LOG) \
+	  "make trim (signoff sim signoff/elmtap.toml trim --corner tt), $$(date -u +%F)"
+
+# The converter's carry deck (benches/carry.sp) at each of the 16 trim codes, tt, SWEEP_J runs at
+# a time (about 6 core minutes a code); the codes away from the centre miss the carry row, so
+# signoff sim exits 1 and trim/carry_sweep.py judges the logs. Table in build/trim/carry_sweep.md.
+SWEEP_J ?= 2
+
+trim-carry-sweep: build
+	signoff sim signoff/elmtap.toml carry --corner tt \
+	  --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j $(SWEEP_J) --out build/trim/carry_sweep || \
+	  echo "signoff sim exit $$? (trim/carry_sweep.py judges each code's log)"
+	$(PYTHON) trim/carry_sweep.py build/trim/carry_sweep > build/trim/carry_sweep.md
+	cat build/trim/carry_sweep.md
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
