@@ -127,7 +127,8 @@ def read_carry(text):
     if len(found) != 1:
         raise TrimError("the carry run printed no single carry_error_lsb")
     error = number(found[0], "carry_error_lsb")
-    if abs(error - max(abs(w - 1) for w in widths.values())) > 1e-6:
+    # ngspice's echo gives six digits: 1.29628 against 0.296278
+    if abs(error - max(abs(w - 1) for w in widths.values())) > 1e-4:
         raise TrimError("the carry run's carry_error_lsb is not the largest |width - 1|")
     return error, widths
 
