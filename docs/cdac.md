@@ -140,8 +140,9 @@ and the extracted wiring does not, and the LSB node holds more wiring (about 4 %
 bridge (under 1 %).
 
 In the converter (a work copy of benches/carry.sp with the new cdac ports and the two
-trim_switches instances; the extracted array, samplers, drivers on transistors; 2026-12-25; not in
-CI: the committed carry.sp still has the old ports): carry_error_lsb 0.036 at tt, 0.100 at
+trim_switches instances, made before the committed deck had them; the extracted array, samplers,
+drivers on transistors; 2026-12-25; the committed carry.sp has since taken the new ports and runs
+in CI: docs/benches.md): carry_error_lsb 0.036 at tt, 0.100 at
 ss_cold, 0.359 at ff_hot (at ff_hot codes 64 and 959 are 1.359 and 1.343 LSB wide, 63 and 960
 1.039 and 1.054: the array's +0.14 and the hold droop). The locked row allows 0.5; the design
 target of 0.2 at every corner is missed at ff_hot (0.24 on the schematic).
