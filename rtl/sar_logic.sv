@@ -21,10 +21,13 @@
 // rises after one whole conversion.
 //
 // Each decision is stored once, in a latch open only in its own cycle; a flop a pair says when
-// the pair's plates may move. Power: those flops are clocked only on the two falling edges at
-// which they change (the decision and the return), through latch-and-gate clock gates
-// (sg13g2_lgcp_1 is dont_use in the flow's platform); the trim register is clocked once a
-// conversion, and the output code is held in latches loaded once a conversion.
+// the pair's plates may move. Power: a storage element is clocked only on the edges at which it
+// may change. The counter's first bit is the one flop on the free-running clock; the control
+// flops, the plate flags and the trim register take falling edges of gated clocks whose enables
+// are decodes of the count (steady while clk is low, since the count moves on rising edges, so no
+// enable latch is needed); the reset synchroniser is clocked only while the logic is held; the
+// decision and output latches open in one high half each. Every clock gate is an instantiated
+// kit cell fed by clk and one enable net, so that synthesis cannot fold a decode into a clock.
 `timescale 1ns/1ps
 
 module sar_logic (
@@ -47,24 +50,52 @@ module sar_logic (
 );
 
     // ---- reset: asserted at once, released on a falling edge ------------------------------------
-    logic rst_meta, rst_q;
-    always_ff @(negedge clk or negedge rst_n)
+    // The two synchroniser flops see clk's falling edges only while rst_q is low: rst_ck =
+    // ~clk | rst_q. rst_q rises just after a falling edge, while ~clk is high, so the gate's output
+    // stays high and makes no edge; rst_n's assertion clears rst_q at once, and the next falling
+    // edge clocks the pair again.
+    logic rst_meta, rst_q, rst_ck;
+    sg13g2_nand2b_1 u_rst_ck (.A_N(rst_q), .B(clk), .Y(rst_ck));     // !(!rst_q & clk)
+    always_ff @(posedge rst_ck or negedge rst_n)
         if (!rst_n) {rst_q, rst_meta} <= 2'b00;
         else        {rst_q, rst_meta} <= {rst_meta, 1'b1};
 
     // ---- sequencer (rising edge) ------------------------------------------------------------
+    // A binary count: bit 0 toggles on every rising edge; bit k toggles on the rising edges where
+    // the bits below it are all 1, and sees only those: its clock is clk | ~carry_k (carry_k moves
+    // just after a rising edge, while clk is high, so the gate's output stays high and makes no
+    // edge). Reset value 14: the first rising edge after release starts cycle 15.
     logic [3:0] cnt;
+    logic [3:1] carry, cnt_ck;
     always_ff @(posedge clk or negedge rst_q)
-        if (!rst_q) cnt <= 4'd14;   // the first rising edge after release starts cycle 15
-        else        cnt <= cnt + 4'd1;
+        if (!rst_q) cnt[0] <= 1'b0;
+        else        cnt[0] <= ~cnt[0];
+    assign carry[1] = cnt[0];
+    assign carry[2] = cnt[0] & cnt[1];
+    assign carry[3] = cnt[0] & cnt[1] & cnt[2];
+    sg13g2_nand2b_1 u_cnt_ck1 (.A_N(clk), .B(carry[1]), .Y(cnt_ck[1]));   // clk | ~carry[1]
+    sg13g2_nand2b_1 u_cnt_ck2 (.A_N(clk), .B(carry[2]), .Y(cnt_ck[2]));
+    sg13g2_nand2b_1 u_cnt_ck3 (.A_N(clk), .B(carry[3]), .Y(cnt_ck[3]));
+    always_ff @(posedge cnt_ck[1] or negedge rst_q)
+        if (!rst_q) cnt[1] <= 1'b1;
+        else        cnt[1] <= ~cnt[1];
+    always_ff @(posedge cnt_ck[2] or negedge rst_q)
+        if (!rst_q) cnt[2] <= 1'b1;
+        else        cnt[2] <= ~cnt[2];
+    always_ff @(posedge cnt_ck[3] or negedge rst_q)
+        if (!rst_q) cnt[3] <= 1'b1;
+        else        cnt[3] <= ~cnt[3];
 
     // The decision is comp_p; the comparator's SR latch holds it through the low half-cycle.
     logic decision;
     assign decision = comp_p;
 
-    // ---- control outputs (falling edge, every cycle) ------------------------------------------
-    logic comp_en, load_en;
-    always_ff @(negedge clk or negedge rst_q)
+    // ---- control outputs (falling edges of cycles 3, 13, 14 and 15, where they change) ---------
+    // ctl_en is a decode of the count, steady while clk is low; ctl_ck = ~clk & ctl_en.
+    logic comp_en, load_en, ctl_en, ctl_ck;
+    assign ctl_en = (cnt == 4'd3) || (cnt == 4'd13) || (cnt == 4'd14) || (cnt == 4'd15);
+    sg13g2_nor2b_1 u_ctl_ck (.A(clk), .B_N(ctl_en), .Y(ctl_ck));     // !clk & ctl_en
+    always_ff @(posedge ctl_ck or negedge rst_q)
         if (!rst_q) begin
             sample  <= 1'b0;
             comp_en <= 1'b0;
@@ -83,8 +114,8 @@ module sar_logic (
     // ---- switch enables (falling edge, gated) -------------------------------------------------
     // taken[j] (j = 0..8) rises on the falling edge that ends decision cycle 4 + j and falls on
     // that of cycle 14 (the return to Vref/2). j = 0 enables the level shift after D9; j = 1..8
-    // enable b[8 - j] after D(9 - j). Each flop is clocked only on its two edges, through a
-    // latch-and-gate clock gate (sg13g2_lgcp_1 is dont_use in the flow's platform).
+    // enable b[8 - j] after D(9 - j). Each flop is clocked only on its two edges: its enable is a
+    // decode of the count, steady while clk is low, gated with ~clk by one kit cell.
     logic clear;
     assign clear = (cnt == 4'd14);
 
@@ -92,10 +123,10 @@ module sar_logic (
     genvar j;
     generate
         for (j = 0; j < 9; j++) begin : g_taken
-            logic en_q;        // held while clk is low, so the gated clock cannot glitch
+            logic en;          // a decode of the count, steady while clk is low
             logic gck;         // the gated falling edge, as a rising one
-            always_latch if (clk) en_q = (cnt == 4'(4 + j)) || clear;
-            assign gck = ~clk & en_q;
+            assign en = (cnt == 4'(4 + j)) || clear;
+            sg13g2_nor2b_1 u_gck (.A(clk), .B_N(en), .Y(gck));        // !clk & en
             always_ff @(posedge gck or negedge rst_q)
                 if (!rst_q) taken[j] <= 1'b0;
                 else        taken[j] <= ~clear;
@@ -160,11 +191,11 @@ module sar_logic (
         if (!rst_q)    data = 10'd0;
         else if (load) data = code;
 
-    // ---- trim: registered once a conversion, at the rising edge that starts cycle 1 (tracking,
-    // while the LSB node is held), so a change mid-conversion waits for the next track ---------
-    logic trim_gate_q, trim_gck;
-    always_latch if (!clk) trim_gate_q = (cnt == 4'd0);
-    assign trim_gck = clk & trim_gate_q;
+    // ---- trim: registered once a conversion, at the falling edge of cycle 1 (tracking, while the
+    // LSB node is held), so a change mid-conversion waits for the next track --------------------
+    logic trim_en, trim_gck;
+    assign trim_en = (cnt == 4'd1);
+    sg13g2_nor2b_1 u_trim_ck (.A(clk), .B_N(trim_en), .Y(trim_gck)); // !clk & trim_en
     always_ff @(posedge trim_gck or negedge rst_q)
         if (!rst_q) trim <= 4'd8;   // the design's nominal code until the first track
         else        trim <= trim_in;
