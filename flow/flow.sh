@@ -91,4 +91,9 @@ FLOW_RESULTS=$results FLOW_REPORTS=$reports SLOW_LIB=$platform/lib/sg13g2_stdcel
     openroad -exit -no_init -threads 2 flow/flow_sta.tcl > "$run/sta.log" 2>&1 \
     || { tail -20 "$run/sta.log" >&2; echo "timing failed (log: $run/sta.log)" >&2; exit 1; }
 grep -q "^timing reports written" "$run/sta.log" || { echo "timing did not finish" >&2; exit 1; }
+# a SPEF line that names no net or pin of the design leaves that net's wires out of the timing
+if grep -q "STA-16[0-9][0-9]" "$run/sta.log"; then
+    grep "STA-16[0-9][0-9]" "$run/sta.log" | head -5 >&2
+    echo "parasitics not annotated on every net (log: $run/sta.log)" >&2; exit 1
+fi
 python3 flow/slack.py "$reports"

@@ -23,6 +23,10 @@ dfflibmap -liberty $lib -dont_use sg13g2_dfrbp_2
 abc -liberty $lib -dont_use sg13g2_lgcp_1 -dont_use sg13g2_slgcp_1 -dont_use sg13g2_sighold
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
+# Internal multi-bit nets (Yosys leaves some one-bit vectors, such as wire [0:0] _013_) as single
+# nets named NAME_BIT: the stock flow names its clock buffers after a net, and a bracket in such a
+# name leaves that net without parasitics when its SPEF is read back.
+splitnets -format _
 tee -o $out/stat.txt stat -liberty $lib
 check -assert
 write_verilog -noattr -noexpr $out/sar_logic.v
