@@ -1,7 +1,7 @@
 // Elmtap SAR logic: synchronous control of the half-scaled-reference monotonic conversion
 // (level-shift-up variant), on sg13g2_stdcell.
 //
-// One conversion is 16 cycles of clk (8 MHz). cnt counts them on the rising edge; every output
+// One conversion is 16 cycles of clk (8 MHz). cyc counts them on the rising edge; every output
 // that reaches the analog changes on a falling edge, from registers, so that no output glitches
 // and the array settles during the low half-cycle.
 //
@@ -22,12 +22,13 @@
 //
 // Each decision is stored once, in a latch open only in its own cycle; a flop a pair says when
 // the pair's plates may move. Power: a storage element is clocked only on the edges at which it
-// may change. The counter's first bit is the one flop on the free-running clock; the control
+// may change. The cycle count is in Gray code, each bit clocked only when it toggles; the control
 // flops, the plate flags and the trim register take falling edges of gated clocks whose enables
 // are decodes of the count (steady while clk is low, since the count moves on rising edges, so no
 // enable latch is needed); the reset synchroniser is clocked only while the logic is held; the
-// decision and output latches open in one high half each. Every clock gate is an instantiated
-// kit cell fed by clk and one enable net, so that synthesis cannot fold a decode into a clock.
+// decision and output latches open in one high half each. Every clock gate whose enable is a
+// decode of the count, or rst_q, is an instantiated kit cell fed by clk and that one net, so that
+// synthesis cannot fold a decode into a clock.
 `timescale 1ns/1ps
 
 module sar_logic (
@@ -61,30 +62,31 @@ module sar_logic (
         else        {rst_q, rst_meta} <= {rst_meta, 1'b1};
 
     // ---- sequencer (rising edge) ------------------------------------------------------------
-    // A binary count: bit 0 toggles on every rising edge; bit k toggles on the rising edges where
-    // the bits below it are all 1, and sees only those: its clock is clk | ~carry_k (carry_k moves
-    // just after a rising edge, while clk is high, so the gate's output stays high and makes no
-    // edge). Reset value 14: the first rising edge after release starts cycle 15.
-    logic [3:0] cnt;
-    logic [3:1] carry, cnt_ck;
-    always_ff @(posedge clk or negedge rst_q)
-        if (!rst_q) cnt[0] <= 1'b0;
-        else        cnt[0] <= ~cnt[0];
-    assign carry[1] = cnt[0];
-    assign carry[2] = cnt[0] & cnt[1];
-    assign carry[3] = cnt[0] & cnt[1] & cnt[2];
-    sg13g2_nand2b_1 u_cnt_ck1 (.A_N(clk), .B(carry[1]), .Y(cnt_ck[1]));   // clk | ~carry[1]
-    sg13g2_nand2b_1 u_cnt_ck2 (.A_N(clk), .B(carry[2]), .Y(cnt_ck[2]));
-    sg13g2_nand2b_1 u_cnt_ck3 (.A_N(clk), .B(carry[3]), .Y(cnt_ck[3]));
-    always_ff @(posedge cnt_ck[1] or negedge rst_q)
-        if (!rst_q) cnt[1] <= 1'b1;
-        else        cnt[1] <= ~cnt[1];
-    always_ff @(posedge cnt_ck[2] or negedge rst_q)
-        if (!rst_q) cnt[2] <= 1'b1;
-        else        cnt[2] <= ~cnt[2];
-    always_ff @(posedge cnt_ck[3] or negedge rst_q)
-        if (!rst_q) cnt[3] <= 1'b1;
-        else        cnt[3] <= ~cnt[3];
+    // cyc holds the cycle number in Gray code, so that one bit moves a cycle and the decodes below
+    // switch less than a binary count's. Each bit sees only the rising edges at which it toggles:
+    // its clock is clk | ~up[k], up[k] being its toggle condition for counting up (bit 0 when the
+    // parity is even; otherwise the bit above the lowest 1, or bit 3 at 1000, the wrap). up[k]
+    // moves just after a rising edge, while clk is high, so the gate's output stays high and
+    // makes no edge.
+    // Reset value gray(14): the first rising edge after release starts cycle 15.
+    function automatic logic [3:0] gray(input logic [3:0] n);
+        return n ^ (n >> 1);
+    endfunction
+    logic [3:0] cyc, up, cyc_ck;
+    logic       odd;
+    assign odd   = ^cyc;
+    assign up[0] = ~odd;
+    assign up[1] = odd & cyc[0];
+    assign up[2] = odd & ~cyc[0] & cyc[1];
+    assign up[3] = odd & ~cyc[0] & ~cyc[1];
+    generate
+        for (genvar k = 0; k < 4; k++) begin : g_cyc
+            sg13g2_nand2b_1 u_ck (.A_N(clk), .B(up[k]), .Y(cyc_ck[k]));   // clk | ~up[k]
+            always_ff @(posedge cyc_ck[k] or negedge rst_q)
+                if (!rst_q) cyc[k] <= gray(4'd14) >> k;
+                else        cyc[k] <= ~cyc[k];
+        end
+    endgenerate
 
     // The decision is comp_p; the comparator's SR latch holds it through the low half-cycle.
     logic decision;
@@ -93,7 +95,8 @@ module sar_logic (
     // ---- control outputs (falling edges of cycles 3, 13, 14 and 15, where they change) ---------
     // ctl_en is a decode of the count, steady while clk is low; ctl_ck = ~clk & ctl_en.
     logic comp_en, load_en, ctl_en, ctl_ck;
-    assign ctl_en = (cnt == 4'd3) || (cnt == 4'd13) || (cnt == 4'd14) || (cnt == 4'd15);
+    assign ctl_en = (cyc == gray(4'd3)) || (cyc == gray(4'd13)) || (cyc == gray(4'd14)) ||
+                    (cyc == gray(4'd15));
     sg13g2_nor2b_1 u_ctl_ck (.A(clk), .B_N(ctl_en), .Y(ctl_ck));     // !clk & ctl_en
     always_ff @(posedge ctl_ck or negedge rst_q)
         if (!rst_q) begin
@@ -102,10 +105,11 @@ module sar_logic (
             load_en <= 1'b0;
             valid   <= 1'b0;
         end else begin
-            sample  <= (cnt == 4'd15) || (cnt <= 4'd2);      // high in cycles 0..3
-            comp_en <= (cnt >= 4'd3) && (cnt <= 4'd12);      // clock high in cycles 4..13
-            load_en <= (cnt == 4'd13);                        // latches open in cycle 14
-            valid   <= (cnt == 4'd14);                        // high from mid-14 to mid-15
+            // clocked only at the falling edges of cycles 3, 13, 14 and 15
+            sample  <= (cyc == gray(4'd15));   // high in cycles 0..3
+            comp_en <= (cyc == gray(4'd3));    // clock high in cycles 4..13
+            load_en <= (cyc == gray(4'd13));   // latches open in cycle 14
+            valid   <= (cyc == gray(4'd14));   // high from mid-14 to mid-15
         end
     assign sample_b = ~sample;
     // comp_en changes only while clk is low, so the AND cannot glitch.
@@ -117,7 +121,7 @@ module sar_logic (
     // enable b[8 - j] after D(9 - j). Each flop is clocked only on its two edges: its enable is a
     // decode of the count, steady while clk is low, gated with ~clk by one kit cell.
     logic clear;
-    assign clear = (cnt == 4'd14);
+    assign clear = (cyc == gray(4'd14));
 
     logic [8:0] taken;
     genvar j;
@@ -125,7 +129,7 @@ module sar_logic (
         for (j = 0; j < 9; j++) begin : g_taken
             logic en;          // a decode of the count, steady while clk is low
             logic gck;         // the gated falling edge, as a rising one
-            assign en = (cnt == 4'(4 + j)) || clear;
+            assign en = (cyc == gray(4'(4 + j))) || clear;
             sg13g2_nor2b_1 u_gck (.A(clk), .B_N(en), .Y(gck));        // !clk & en
             always_ff @(posedge gck or negedge rst_q)
                 if (!rst_q) taken[j] <= 1'b0;
@@ -194,7 +198,7 @@ module sar_logic (
     // ---- trim: registered once a conversion, at the falling edge of cycle 1 (tracking, while the
     // LSB node is held), so a change mid-conversion waits for the next track --------------------
     logic trim_en, trim_gck;
-    assign trim_en = (cnt == 4'd1);
+    assign trim_en = (cyc == gray(4'd1));
     sg13g2_nor2b_1 u_trim_ck (.A(clk), .B_N(trim_en), .Y(trim_gck)); // !clk & trim_en
     always_ff @(posedge trim_gck or negedge rst_q)
         if (!rst_q) trim <= 4'd8;   // the design's nominal code until the first track

@@ -160,8 +160,26 @@ schematic simulations in the work folders made while designing unless a bench is
   the sequencer assumed. Fix: reset released through a two-flop synchroniser on the falling
   edge; the logic bench now releases it in both halves and checks 15 clock edges from the first
   track to the first valid.
+- **Logic power over its budget.** The power bench gave 8.26 uW, later 8.96 uW (signoff sim power
+  --corner tt, 2026-12-25, power_uw 11.54), for the logic with its 29 output buffers, against 4 uW
+  for the logic and 1 uW for the clock input and buffers. Cause: ten flops on the free-running
+  clock (the counter, the four control flops, the reset synchroniser) and ten latch-and-gate
+  enables clocked every cycle. Fix (docs/logic.md, Power): enables decoded from the count
+  without latches, control flops and reset synchroniser gated, counter bits clocked only when
+  they toggle (4.97 uW), then the count in Gray code: 4.70 uW, power_uw 7.29 (signoff sim power
+  --corner tt, 2026-12-25). The logic alone is about 4.19 uW, 0.2 uW over its 4 uW; with its
+  buffers (0.51 uW) within the 5 uW of both shares.
+- **Decision latches through comp_clk: more power, and a power run that stopped.** Opening the
+  decision latches through comp_clk (ten pulses a conversion) instead of clk raised the logic's
+  share from 4.97 to 5.06 uW (scratch copy of the power deck); with the Gray count as well, the
+  power bench stopped with 'timestep too small' at 1.56 us (node vref). Not taken.
 
 ## Benches and tools
+- **Flow timing: clock nets without parasitics.** The first flow runs read the router's SPEF back
+  with 40 warnings (STA-1648, STA-1650): the clock buffers that the flow put on a net Yosys had
+  left as a one-bit vector (wire [0:0] _013_) carry brackets in their names, and those nets' lines
+  matched nothing, so their wires were out of the timing. Fix: Yosys splits internal vectors into
+  single nets (splitnets -format _, flow/synth.tcl), and flow/flow.sh fails on any such warning.
 - **d_cosim hangs on wide ports.** With Icarus, ngspice 45's d_cosim stopped advancing when a
   port wider than 32 bits had a bit above bit 7 high (a constant 33-bit port reproduced it). Fix:
   the wrapper's outputs in two ports of 21 and 19 bits, listed in one output list in the deck.
@@ -211,9 +229,6 @@ schematic simulations in the work folders made while designing unless a bench is
   lower it further: the convert bench's endpoint gain 1.0975 at tt gives alpha = 0.911 (signoff
   sim, 2026-12-25); the full scale is about +-0.82 V and the +-0.80 V inputs still convert (codes
   9 and 1014 at tt). Not fixed yet.
-- **Logic power over its budget (open).** The power bench gives 8.26 uW for the logic with its 29
-  output buffers, against 4 uW for the logic and 1 uW for the clock input and buffers. Not
-  analysed yet (the clock tree of 33 flops and 21 latches, the buffers' load).
 - **Plates below ground at the level shift (R24).** The convert bench's extremes reach
   -0.26 V on a top plate (tt, 0.23 to 0.26 V beyond the rail at the three corners). A copy of its
   deck with the plates written out (tt, the array's schematic before its extraction, the second conversion, -0.80 V input, 2026-12-25) shows
