@@ -1,12 +1,12 @@
 # Timing constraints of the SAR logic (rtl/sar_logic.sv), read by the stock flow (flow/flow.sh)
 # and by its closing timing at the slow and fast corners (flow/flow_sta.tcl). Times in ns.
 #
-# One clock, clk, 8 MHz. The sequencer counts on its rising edge; the control flops and the plate
-# flags take the falling edge; the flags, the trim register, the decision latches and the output
-# latches sit behind gated clocks (a latch and an AND gate each, or clk ANDed with a select that
-# changes only while clk is low). OpenSTA carries clk through those gates, so every storage element
-# is timed against clk's own edges, and checks each gate's enable against the clock (gating setup
-# and hold).
+# One clock, clk, 8 MHz. Every storage element sits behind a gate on clk: the count's flops take
+# rising edges through clk | ~enable, the control flops, plate flags, trim register and reset
+# synchroniser falling edges through ~clk & enable (or ~clk | rst_q), the decision and output
+# latches open through clk & select; no gate has an enable latch. OpenSTA
+# carries clk through those gates, so every storage element is timed against clk's own edges, and
+# checks each gate's enable against the clock (gating setup and hold).
 
 set period 125.0
 create_clock -name clk -period $period [get_ports clk]
@@ -39,11 +39,10 @@ set_input_delay -clock clk -reference_pin [get_ports comp_clk] -max 8.5 [get_por
 set_input_delay -clock clk -reference_pin [get_ports comp_clk] -min 0.3 [get_ports {comp_p comp_n}]
 
 # ---- outputs to the analog ---------------------------------------------------------------------
-# sample, sample_b and the plate flags change on clk's falling edge; the array has the low half
-# (62.5 ns) to settle, of which the drivers take up to 30 ns at ss_cold. The logic is given 5 ns
-# after the falling edge: required by the next rising edge less 57.5 ns. trim and trim_b change on
-# a rising edge in track and are given the same 5 ns after the next falling edge, so also 57.5 ns
-# before the next rising edge. comp_clk is clk through one AND gate whose enable changes on the
+# sample, sample_b, the plate flags and trim/trim_b change on clk's falling edges (trim on that
+# of cycle 1, in track); the array has the low half (62.5 ns) to settle, of which the drivers
+# take up to 30 ns at ss_cold. The logic is given 5 ns after the falling edge: required by the
+# next rising edge less 57.5 ns. comp_clk is clk through one AND gate whose enable changes on the
 # falling edge (its gating checks time that enable); as an output it is held to the same bound
 # from that enable. No earliest time: the analog takes no edge of the logic as a strobe.
 set analog_budget 5.0

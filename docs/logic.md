@@ -63,10 +63,10 @@ simulation: tests/test_logic.py counts the storage cells fed by comp_p (ten) and
 count sees a pair of flops. The bench checks its consequence, one plate of each pair moved.
 
 The bench's own reach was tried on patched copies of the first version of the RTL (scratch runs,
-2026-12-25): a trim
-register taken outside the track (caught: trim changed outside tracking), the level shift on the
-wrong side (caught: codes and pair moves), a counter reset value one off (caught: first valid not
-15 edges after the track), decision latches without reset (caught: unknown_outputs 62).
+2026-12-25): a trim register taken outside the track (caught: trim changed outside tracking),
+the level shift applied to both sides (caught: codes and pair moves), a counter reset value one
+off (caught: first valid not 15 edges after the track), decision latches without reset (caught:
+unknown_outputs 62).
 
 Planted fault: tests/faults/logic_trim_late.patch enables the trim register's clock gate in
 cycle 14 instead of cycle 1, so trim is taken with valid, a cycle before the track. The [[fault]]
@@ -147,9 +147,9 @@ Final RTL (this commit's rtl/sar_logic.sv), 2026-12-25, this machine:
 | bench | command | figures | rows |
 |---|---|---|---|
 | logic | signoff sim signoff/elmtap.toml logic --corner tt | conversions 2069, failures 0, unknown_outputs 0 (3 s) | logic_bench, logic_reset: met |
-| flow | signoff sim signoff/elmtap.toml flow --corner tt | route_violations 0; setup slack 2.86 ns slow, 4.04 ns fast; hold slack 0.37 ns slow, 0.09 ns fast (1.4 min wall) | flow_route, flow_setup (2.86), flow_hold (0.09): met |
+| flow | signoff sim signoff/elmtap.toml flow --corner tt | route_violations 0; setup slack 2.86 ns slow, 4.04 ns fast; hold slack 0.37 ns slow, 0.09 ns fast (1.1 to 1.4 min wall) | flow_route, flow_setup (2.86), flow_hold (0.09): met |
 | power | signoff sim signoff/elmtap.toml power --corner tt | power_uw 7.288: core 2.225, vref 0.255, vrefh 0.109, logic with its 29 buffers 4.699 (64 %) | power (20 uW), power_stretch (10 uW): met |
-| convert | signoff sim signoff/elmtap.toml convert --corner tt | FIXME | |
+| convert | signoff sim signoff/elmtap.toml convert --corner tt | fit_error_lsb 0.71, cm_swing_mv 206.8, cm_max_v 0.683, rail_excursion_mv 3.8, endpoint gain 1.104; codes 706, 9, 1014, 72, 933, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V, the first from a cold start (19 min wall beside other runs; attempt 1's netlist gave the same figures) | function_corners, cm_swing, cm_max, rail_excursion: met at tt |
 
 The worst setup path is comp_clk's enable to its port (5 ns allowed after the falling edge); the
 worst hold is the gating check above. The flow's netlist adds port buffers, clock buffers and hold
