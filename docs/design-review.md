@@ -16,11 +16,11 @@ the run that made them.
 | R5 | first conversion after reset unjudged | `convert` starts cold (bootstrap capacitors at 0 V) and judges its first conversion; tests/test_logic.py: reset is a hold state (sample, valid low, no unknown output) and valid first rises 15 clock edges after the first track starts, whichever clock half the reset is released in | logic: passing; convert: in CI at every corner |
 | R6 | level-shift-down drives plates below ground | level-shift-up variant built (spice/elmtap_core.sp, rtl/sar_logic.sv); `convert` at ff_hot; `comparator` at 0.72 V; own row `convert.cm_max_v` at most 0.70 V | in CI |
 | R7 | off trim shunts float | every shunt switched between ground and a short to its LSB node (spice/cdac.sp); `carry` after conversions of each sign | in CI at every corner (schematic; the extracted array comes with the layout, pending) |
-| R8 | trim applied asynchronously | trim registered at the start of track (rtl/sar_logic.sv); tests/test_logic.py changes the trim pins in the middle of each conversion and checks the code used and that trim never changes outside track | passing in CI |
+| R8 | trim applied asynchronously | trim registered at the falling edge of cycle 1, in track (rtl/sar_logic.sv); tests/test_logic.py and the logic bench change the pins mid-conversion and check the code used and that trim changes only while tracking; planted fault tests/faults/logic_trim_late.patch must fail logic_bench | in CI |
 | R9 | comparator input charge bows the transfer | comparator input capacitance 17.9 to 18.7 fF over 0 to 0.9 V (block run, tt, third attempt), a quadratic part of about 0.1 LSB of bow on the 0.43 pF top plate (estimate from the end points); `agree` codes at tt lie on one line within +-0.54 LSB, the +-0.80 V inputs included (docs/benches.md); the model's alpha(V) | measured on transistors; model not built (pending) |
 | R10 | bootstrapped gate above 1.5 V to the held plate | pre-track plain-VDD step in spice/sampler.sp; own row `sampler_stress` (stiff 50 Ohm + 10 pF source, 237 kHz), at most 1.5 V at every corner | in CI |
 | R11 | CI time under-estimated | every bench's wall and core minutes measured, docs/benches.md | recorded |
-| R12 | logic power under-budgeted | flag pairs clock-gated by latch-and-gate, output code in latches loaded once a conversion (rtl/sar_logic.sv); `power` prints the logic's share | in CI at tt |
+| R12 | logic power under-budgeted | no enable latches (clock gates driven from the Gray-coded cycle count), control flops and reset synchroniser gated, each count bit clocked only when it toggles (docs/logic.md); `power` prints the logic's share | in CI at tt: logic with its buffers 4.70 uW, whole converter 7.29 uW (signoff sim, 2026-12-25); the logic alone about 4.19 against 4 (pending: budget_logic_power) |
 | R13 | hold droop of a wide off switch | first landing: three minimum switches in series with held inner nodes (0.19 mV at most over 1.44 us at ff_hot, block run); now a T-switch of two minimum devices (R14); `sampler_droop`, `convert` and `carry` at ff_hot | in CI; the model's droop parameter not built (pending) |
 
 ## Second review (cases found by reading the plan)
@@ -45,13 +45,13 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R17 | sampler_stress drove sample_b ahead of sample | sample_b derived from sample through an sg13g2 inverter, as in the logic; the crossing ss, 1.32 V, 0 C kept as an own row | `sampler_stress` and `sampler_stress_ss_hv` (at = {vdd = [1.32]} on ss_cold), at most 1.5 V | in CI; block runs 1.350 / 1.360 / 1.390 V, 1.434 V at the crossing |
 | R18 | carry loaded by a linear 5 fF | benches/carry.sp (written by benches/gen_carry.py) drives elmtap_core, with the clocked comparator on the top plates, in the logic's timing; each residue is read where the comparator's latch splits | `carry` at every corner; tests/test_benches.py checks the deck against its generator and the forced paths against the bit map | in CI |
 | R19 | well bias settles in 600 ns from vdd | cold starts begin with the comparator's well at vdd (benches/converter_harness.sp); the bias settles within 1 us, decisions meet 8 ns from about 0.5 us (docs/comparator.md) | `comparator_cold` (own row cold_delay, at most 8 ns, ss_cold); `convert` judges its first conversion from that start at every corner | in CI; least reset time in the datasheet (not built) |
-| R20 | two flops a decision | one latch a decision, opened by the pair enables in its own cycle; both plates of a pair come from it and its complement (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist (19 in the first landing's), and a small netlist sampling one decision twice counts two; the logic bench's codes | in CI; the logic's command bench comes later (pending) |
+| R20 | two flops a decision | one latch a decision (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist; the `logic` bench: exactly one plate of each pair moved, every code | in CI |
 | R21 | top-to-LSB coupling adds to the bridge | grounded TopMetal1 shield between the top and LSB nets (layout/cdac.py); bridge resized after the first extraction (5.925 to 6.01 um) | signoff/cdac.toml: DRC, LVS, extraction, row cdac_carry (at most 0.2 LSB at the committed code, every corner); planted fault tests/faults/cdac_shield.patch must fail it | in CI; extracted: 0.474 fF a side (bridge's own fringe 0.300, wiring 0.174 against 0.3) |
 | R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); the vrefh tolerance comes with the model | extraction (docs/cdac.md); the model's DNL at both vrefh limits | layout: met; the routes between the array and the other blocks carry no estimated load yet (pending: route_loads); model: not built (pending: vrefh_tolerance) |
 | R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met: 0.207 / 0.048 / 0.165 LSB at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md; pending: elmtap:spec:kick); five attempts in docs/comparator-attempts.md |
 | R24 | plates below ground at the level shift | cause: the comparator's reset pulled the pair's charge out of the shifted side while its drivers' break-before-make left every bottom plate floating (docs/failures.md); the reset now waits about 3 ns behind the clock's fall, past that gap, and 6.3 fF from the reset clock to each input cancels part of the charge (docs/comparator.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | met: 3.8 / 7.8 / 4.3 mV at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md); 98 / 104 / 72 mV before the delayed reset |
 | R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn) | in CI |
-| R26 | a 16-code trim bench takes 64 minutes | stage 3 (the trim procedure) | - | not built (pending: trim_procedure) |
+| R26 | a 16-code trim bench takes 64 minutes | the code picked from the extracted array's carry errors at the 16 codes in one ngspice session (benches/trim_weights.sp, alterparam and reset), confirmed by one run of the carry deck at the chosen code (benches/trim.py); the 16-code carry sweep on the converter is `make trim-carry-sweep`, its record in docs/trim.md | `trim` command bench, own row trim_code_change (= 0 at tt); tests/test_trim.py (the pick, garbled output) | in CI; code 8, code_change 0, largest error 0.0036 LSB, confirming carry 0.112 LSB; the sweep picks code 8 too (make trim and the sweep, 2026-12-25, extracted array) |
 | R27 | model CI time | stage 3 (the model) | - | not built (pending) |
-| R28 | output latches close as the flags clear | the code is read from the decision latches, which hold from their own cycle to the next conversion's, so nothing the latches read changes on that edge | `flow_hold` when the flow is built | mended in the logic; the flow is not built (pending) |
+| R28 | output latches close as the flags clear | the code is read from the decision latches; the race left is the gating check of those latches' gates against the flags' clear (docs/logic.md) | `flow_hold` at the slow and fast corners, 5 % derate | in CI: 0.37 ns slow, 0.09 ns fast (signoff sim flow, 2026-12-25), held by the flow's hold repair: thin at the fast corner |
 | R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl); the kick bench holds the same at most 0.72 V, the comparator bench's common mode | `convert.cm_max_v` (own row, at most 0.70 V) and `kick.dcm_max_v` (own row kick_cm, at most 0.72 V) | met: read where the latch splits, cm_max is 0.683 to 0.685 V (signoff sim, 2026-12-25, extracted array; 0.701 to 0.707 V before the kick-cancelling capacitors); the comparator bench's 0.72 V stays above it (kick_cm 0.686 V at most) |
