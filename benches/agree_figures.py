@@ -4,8 +4,11 @@
     python3 benches/agree_figures.py [FILE]      (default: $SIGNOFF_DIR/conversions.txt)
 
 Prints code_K = the transistors' code for each of this run's inputs, K being the input's number
-among the sixteen. The model's comparison (code_diff_lsb) is not computed here yet: the model is
-not built. It exits non-zero when the file is missing, garbled or incomplete.
+among the sixteen; model_code_K, the model's code for the same input (noiseless, committed trim
+code), its parameters taken from the model's own short block simulations of this run's netlist
+at its corner (model/agree.py); and code_diff_lsb, the largest |model code - transistor code| over
+this run's inputs (the row model_agreement holds the worst of the four parts). It exits non-zero
+when the file is missing, garbled or incomplete, or when a model simulation fails.
 """
 import os
 import sys
@@ -28,5 +31,32 @@ def figures(data):
     return out
 
 
+def compare(data, model_codes):
+    """code_K, model_code_K and code_diff_lsb from the transistor codes and {K: model code}."""
+    out = figures(data)
+    diffs = []
+    for n in sorted(data["input"]):
+        k = int(data["input"][n][2])
+        if k not in model_codes:
+            raise FigureError(f"no model code for input {k}")
+        out[f"model_code_{k}"] = model_codes[k]
+        diffs.append(abs(model_codes[k] - out[f"code_{k}"]))
+    out["code_diff_lsb"] = max(diffs)
+    return out
+
+
+def with_model(data):
+    figures(data)                                   # refuse a garbled file before simulating
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from model.agree import codes
+    from model.spice import ExtractionError
+    inputs = {int(v[2]): (v[0], v[1]) for v in data["input"].values()}
+    try:
+        model_codes = codes(inputs)
+    except ExtractionError as e:
+        raise FigureError(f"model: {e}") from None
+    return compare(data, model_codes)
+
+
 if __name__ == "__main__":
-    main(figures, sys.argv, "{}")
+    main(with_model, sys.argv, "{}")

@@ -1,8 +1,10 @@
-# Elmtap model (not built yet)
+# Elmtap model
 
-The Python model of the converter's errors and noise (numpy, scipy; equations in its docstrings)
-is not built yet; its rows (`sndr`, `dnl`, `inl`, `model_agreement`) stand in signoff/pending.
-This file holds the rules it must follow, so that they are not lost before it is written.
+The Python model of the converter's errors and noise (numpy; equations in the docstrings of
+converter.py). Files: converter.py (the equations, figures and the trim search), extract.py (the
+block simulations that give every parameter), spice.py (one ngspice session a deck), bench.py
+(the `model` command bench), agree.py (the model's codes for the agree bench). Notes, sources
+and figures: docs/model.md. This file holds the rules it follows.
 
 It takes every parameter from block simulations that the same sign-off run makes at the run's
 corner: capacitor weights and the LSB node's parasitics from the array's netlist; each side's
