@@ -143,8 +143,11 @@ def main():
     out["offset_change_lsb"] = abs(p.os[-1] - p.os[0]) / cv.LSB_NOMINAL
     k = info["kick"]["kick"]
     out["kick_max_lsb"] = max(abs(x) for x in k) / cv.LSB_NOMINAL
-    dr = info["droop"]
-    out["droop_top_max_lsb"] = float(np.max(np.abs(dr["top"]))) / cv.LSB_NOMINAL
+    t0 = cv.t_decision(0)
+    own = [np.interp(t0, p.droop_t, row) for row in p.droop_top]
+    lsb = [np.interp(t0, p.droop_t, row) for row in p.droop_lsb]
+    out["droop_top_at_d0_lsb"] = float(np.max(np.abs(own))) / cv.LSB_NOMINAL
+    out["droop_lsb_node_at_d0_mv"] = 1e3 * float(np.max(np.abs(lsb)))
     bad = [name for name, value in out.items() if not math.isfinite(float(value))]
     if bad:
         sys.exit(f"model: figure {bad[0]} is not a number")

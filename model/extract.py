@@ -30,6 +30,7 @@ LSB_PLATES = ["b4", "b3", "b2", "b1", "b0"]
 SIDES = ["p", "n"]
 CM0 = 0.45                      # V: the input common mode, reference of the top's capacitance
 ALPHA_LEVELS = [0.05, 0.25, 0.45, 0.65, 0.85]
+PART2_LEVEL = 0.85              # V: the tops' start for the single moves (about D8's level + 0.2 V)
 CHARGE = 2e-6 * 9.5e-9          # C: the test charge put into a top or LSB node
 DROOP_LEVELS = [0.02, 0.2, 0.45, 0.7, 0.88]
 DROOP_TIMES = [0.2e-6, 0.6e-6, 1.0e-6, 1.4e-6]
@@ -73,7 +74,9 @@ def top_node(run, code0):
     moves_lsb = [("p", 12.0), ("n", 19.0)]              # part 1: LSB sub-array together
     t_part1 = 26.0
     t_ind0 = 37.0                                      # part 2: one plate at a time
-    ind = [(s, p, t_ind0 + 7 * i) for i, (s, p) in enumerate((s, p) for s in SIDES for p in PLATES)]
+    # interleaved (P b7, N b7, P b6, ...) from tops at PART2_LEVEL down: both tops descend
+    # together as in a conversion, from about D8's common mode to the input's
+    ind = [(s, p, t_ind0 + 7 * i) for i, (p, s) in enumerate((p, s) for p in PLATES for s in SIDES)]
     t_alpha0 = 170.0                                   # part 3: alpha cycles (b7 on both sides)
     cycles = [t_alpha0 + 18 * i for i in range(len(ALPHA_LEVELS))]
     t_inj0 = t_alpha0 + 18 * len(ALPHA_LEVELS) + 10    # part 4: test charges
@@ -86,7 +89,7 @@ def top_node(run, code0):
     for c in cycles:
         ctl += [(c, "1"), (c + 8, "0")]
     ctl += [(t_inj0 - 10, "1"), (t_inj0 - 2, "0")]
-    level = [(0, f"{CM0}")]
+    level = [(0, f"{CM0}"), (27, f"{PART2_LEVEL}")]
     for c, lv in zip(cycles, ALPHA_LEVELS):
         level += [(c, f"{lv}")]
     level += [(t_inj0 - 10, f"{CM0}")]
