@@ -57,8 +57,8 @@ def parameters(run, code0, pattern=None, with_noise=True):
     """Every parameter of the converter's equations from this run's block simulations. PATTERN
     (default: at a corner, not in a mismatch sample) takes the 3-sigma offset pattern; without
     WITH_NOISE the comparator's noise is not simulated and set to zero (agree: noise off)."""
-    top = extract.top_node(run, code0)
     pattern = run.seed is None if pattern is None else pattern
+    top = extract.top_node(run, code0, trim=run.seed is not None)
     off = extract.offsets(run, pattern)
     if with_noise:
         nz = extract.noise(run, off["tint"], off["dmid"])
@@ -90,7 +90,7 @@ def parameters(run, code0, pattern=None, with_noise=True):
 
 
 def static_figures(p):
-    dnl, inl, offset, gain = cv.static(p, per_lsb=256)
+    dnl, inl, offset, gain = cv.static(p, per_lsb=64)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), offset / cv.LSB_NOMINAL, gain
 
 

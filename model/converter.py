@@ -236,20 +236,28 @@ def transitions(p, codes=None, cm=0.45, iters=40):
 
 def static(p, cm=0.45, per_lsb=64):
     """DNL and INL from a dense ramp (PER_LSB inputs a nominal LSB, noiseless) over the whole
-    range: each code's width from the ramp, the LSB and the endpoint line from the first and
-    last transitions. Returns dnl[1..1022], inl at transitions 1..1023, offset (V, the input of
+    range: each transition where the ramp's code first reaches it, refined by bisection within
+    that step; each code's width from its transitions, the LSB and the endpoint line from the
+    first and last transitions. Returns dnl[1..1022], inl at transitions 1..1023, offset (V, the input of
     transition 512 against 0) and gain (average code step over the nominal LSB)."""
     step = LSB_NOMINAL / per_lsb
     vd = np.arange(-1.1 * p.vref, 1.1 * p.vref, step)
     c = convert_diff(p, vd, cm, noise=False)
     if c[0] != 0 or c[-1] != 1023:
         raise ValueError("the ramp did not reach both ends of the code range")
-    # transition c: first ramp point whose code >= c (a ramp that steps back is caught by DNL)
-    first = np.searchsorted(np.maximum.accumulate(c), np.arange(1, 1024), side="left")
-    t = vd[first] - step / 2
+    # transition c: between the last ramp point below c and the first at or above it (a ramp
+    # that steps back is taken at its first crossing), then refined by bisection to step / 256
+    codes = np.arange(1, 1024)
+    first = np.searchsorted(np.maximum.accumulate(c), codes, side="left")
+    lo, hi = vd[first] - step, vd[first]
+    for _ in range(8):
+        mid = (lo + hi) / 2
+        up = convert_diff(p, mid, cm, noise=False) >= codes
+        hi = np.where(up, mid, hi)
+        lo = np.where(up, lo, mid)
+    t = (lo + hi) / 2
     lsb = (t[-1] - t[0]) / 1022
-    hist = np.bincount(c, minlength=1024)
-    dnl = hist[1:1023] * step / lsb - 1
+    dnl = np.diff(t) / lsb - 1
     inl = (t - t[0]) / lsb - np.arange(0, 1023)
     return dnl, inl, t[511], lsb / LSB_NOMINAL
 

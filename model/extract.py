@@ -63,11 +63,12 @@ def _trim_bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
-def top_node(run, code0):
+def top_node(run, code0, trim=True):
     """Weights, trim gain, alpha(V) and capacitances; see the module's docstring. The top plates
     and LSB nodes are set by ideal switches (no charge of their own) while every sampler sits in
     its hold state from the operating point on, so the top node carries the sampler's hold-state
-    junctions and the comparator's reset-state gates. Moves go from vref/2 to 0 (or to vref) on
+    junctions and the comparator's reset-state gates. Without TRIM only the committed code is run
+    (a corner holds it; the trim coefficients are then zero and unused). Moves go from vref/2 to 0 (or to vref) on
     plates driven through 50 Ohm; a read is 5.5 ns after an edge of 1 ns (weights.sp found the same to 1e-4 LSB at 5, 10 and 25 ns)."""
     vh = "{vref/2}"
     # --- schedule (ns)
@@ -145,7 +146,7 @@ def top_node(run, code0):
     def meas(tag, t):
         return [f"meas tran {tag}_{n} find v({n}) at={t:g}n" for n in nodes]
 
-    codes = [code0] + [code0 ^ (1 << k) for k in range(4)]
+    codes = [code0] + ([code0 ^ (1 << k) for k in range(4)] if trim else [])
     control, expect = [], []
     for code in codes:
         control += [f"alterparam code = {code}", "reset",
@@ -203,7 +204,7 @@ def top_node(run, code0):
             lsbsum[(code, s)] = charge(s, r(a, "top" + s), r(b, "top" + s)) / dv
     beta = np.zeros((2, 4))
     for si, s in enumerate(SIDES):
-        for k in range(4):
+        for k in range(4 if trim else 0):
             other = code0 ^ (1 << k)
             inv = lsbsum[(code0, s)] / lsbsum[(other, s)]
             beta[si, k] = (inv - 1) / (_trim_bits(other)[k] - _trim_bits(code0)[k])
@@ -233,8 +234,8 @@ PAIRS = [("XM1", "XM2"), ("XMc1", "XMc2"), ("XMq1", "XMq2"), ("XMr1", "XMr2"), (
          ("XS1n", "XS3n"), ("XS2n", "XS4n"), ("XS1p", "XS3p"), ("XS2p", "XS4p")]
 SPAN = 0.03             # V: the bisection's span either side of zero
 TRIALS = 13             # bisection steps: 60 mV / 2^13 = 7 uV
-STEP_SPAN = 0.0016      # V: a one-sigma step's bisection span about the common mode's offset
-STEP_TRIALS = 8         # 3.2 mV / 2^8 = 12.5 uV
+STEP_SPAN = 0.001       # V: a one-sigma step's bisection span about the common mode's offset
+STEP_TRIALS = 7         # 2 mV / 2^7 = 15.6 uV (the largest step at the three corners: 0.44 mV)
 TRAN = "tran 0.1n 14n"  # one decision: the clock rises at 2 ns, the decision is read at 13.5 ns
 # The SR latch's four pairs are driven by the latch's inverters after the split and load neither
 # lp nor ln: a run with them stepped (tt, 2026-12-25, docs/model.md) moved no offset by more than

@@ -1,5 +1,5 @@
 * elmtap_core: the converter's analog part, without the SAR logic (design notes: docs/elmtap.md).
-* Not a cell: benches include it. vrefh must be exactly half of vref (docs/elmtap.md).
+* Not a cell: benches include it. vrefh must lie within vref/2 +- 0.25 mV (docs/elmtap.md).
 .subckt elmtap_core vinp vinn vref vrefh sample sample_b comp_clk shift_p shift_n
 + dn_p7 dn_p6 dn_p5 dn_p4 dn_p3 dn_p2 dn_p1 dn_p0 dn_n7 dn_n6 dn_n5 dn_n4 dn_n3 dn_n2 dn_n1 dn_n0
 + trim3 trim2 trim1 trim0 trim_b3 trim_b2 trim_b1 trim_b0 comp_p comp_n vdd vss

@@ -17,11 +17,12 @@ logic runs in d_cosim (convert, sine, agree) drive its logic ports through sg13g
 | sample .. trim_b | the logic's outputs, full swing, from sg13g2 cells |
 | comp_p, comp_n | the comparator's decision to the logic |
 
-vrefh must be exactly half of vref: capacitors on the shifted side move by vref - vrefh, those on
-the other side by vrefh, so an error e in vrefh = (vref/2)(1 + e) gives codes 767/768 and 255/256
-widths of 1 +- 255e LSB (e = 0.1 % is 0.26 LSB of DNL), which trim cannot correct. The error
-allowed at these ports, and its share of the DNL budget, is stated with the model (listed in
-signoff/pending as vrefh_tolerance).
+vrefh must lie within vref/2 +- 0.25 mV: capacitors on the shifted side move by vref - vrefh,
+those on the other side by vrefh, so an error e in vrefh = (vref/2)(1 + e) gives codes 767/768
+and 255/256 widths of 1 +- 255e LSB (e = 0.1 % is 0.26 LSB of DNL), which trim cannot correct.
+The tolerance, +-0.25 mV (e = +-0.056 %, +-0.14 LSB at those codes), is set with the model: its
+DNL and INL at both limits are the project's rows dnl_vrefh_lo/hi and inl_vrefh_lo/hi, over the
+dnl row's ten mismatch samples (docs/model.md).
 
 Bit map (architecture): the P side's plates bp7..bp0 and btp are driven from (shift_p, dn_p[k]);
 the terminator's driver has dn tied low. Every plate sits at vrefh while tracking; the side found
@@ -82,7 +83,7 @@ buffer gives them sharp edges and keeps the analog's load off the logic's storag
 | port | meaning |
 |---|---|
 | vinp, vinn | inputs, 0..0.9 V each about Vref/2 (differential full scale +-alpha*vref) |
-| vref, vrefh | 0.9 V and exactly its half (see above on vrefh's tolerance) |
+| vref, vrefh | 0.9 V and its half within +-0.25 mV (see above on vrefh's tolerance) |
 | clk | 8 MHz, 16 cycles a conversion (500 kS/s); rst_n low holds the converter in reset |
 | trim3..trim0 | the bridge trim code (trim/ holds the committed code) |
 | data9..data0, valid | offset-binary code, valid high for one cycle after each conversion |

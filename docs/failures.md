@@ -228,3 +228,24 @@ schematic simulations in the work folders made while designing unless a bench is
   capacitors from the reset clock to the inputs cancel part of the charge: 3.8 to 7.8 mV below
   ground (convert, signoff sim, 2026-12-25).
 
+
+## Model (model/)
+- **Offset steps read from the latch's split.** A first cut of the corner pattern read each
+  one-sigma step's offset from lp - ln at a fixed time after the clock (one trial a step, taken
+  as linear about the offset). The input pair's threshold step, a source in series with its gate
+  that must move every common mode's offset alike, read 1.003 / 1.048 / 1.014 mV at 0.45 / 0.55 /
+  0.66 V (tt, 2026-12-25): a spurious change as large as the latch's real ones. Cause: the split
+  grows too fast for the 0.1 ns steps, and lp - ln at +-2 and +-8 mV was far from linear (ratio 2.1
+  to 3.2 against 4). Fix: a bisection of 8 trials (12.5 uV) about the unstepped offset for each
+  step and common mode (model/extract.py).
+- **Kick read at the latch's split.** The kick's reference state (every plate at vrefh, zero
+  input) read +0.31 mV (tt), and the other states' figures moved with it. Cause: at the split the
+  regeneration has begun, and its own kick, whose sign follows the decision, is on the top plates.
+  Fix: the differential averaged over stage 1's integration (the clock's rise to the latch's
+  take-over), what the integrating stage sees.
+- **Weights read with one top plate far from the other.** All P moves first, then all N moves,
+  left the P top at 0.04 V while N's weights were read, and at ff_hot the two sides' alpha came
+  out 0.914 and 0.910 (a P/N difference that is DNL at the D8 codes) though the circuit is
+  symmetric. Fix: the single moves interleaved (P b7, N b7, P b6, ...) from both tops at 0.85 V,
+  so that both descend together through the common modes a conversion meets (tt: 0.91614 and
+  0.91597 against 0.91609 and 0.91563).
