@@ -491,11 +491,13 @@ def kick(run, code):
     lines = [".option itl1=500", ".model swm sw(vt=0.5 vh=0.05 ron=100 roff=1e14)",
              "vdd vdd0 0 {vdd}", "rdd vdd0 vdd 10", "vref vref0 0 {vref}", "rref vref0 vref 50",
              "vh vh0 0 {vref/2}", "rh vh0 vh 50", f"vset set 0 {pwl(steps(ctl, edge=0.5))}",
-             f"vlv lv 0 {wave([st[4] for st in states])}",
+             f"vlv lv 0 {wave([st[4] for st in states], edge=1.0)}",
              "stp topp lv set 0 swm", "stn topn lv set 0 swm",
              "slp lsbp vh set 0 swm", "sln lsbn vh set 0 swm",
              "vsm smp 0 0", "vsmb smpb 0 {vdd}",
-             "xsp lv topp lsbp smp smpb vh vdd 0 sampler", "xsn lv topn lsbn smp smpb vh vdd 0 sampler",
+             # the samplers' inputs at vrefh: in hold the clamp isolates them from the top (a
+             # step on them at a cycle's start stopped a sample with 'timestep too small' at g)
+             "xsp vh topp lsbp smp smpb vh vdd 0 sampler", "xsn vh topn lsbn smp smpb vh vdd 0 sampler",
              "xc topp topn lsbp lsbn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 btp bn7 bn6 bn5 bn4 bn3 bn2 "
              "bn1 bn0 btn fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 0 cdac"]
     for j, name in enumerate(["shp", "dnp", "shn", "dnn"]):
