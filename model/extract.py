@@ -459,16 +459,17 @@ def droop(run, code, c_lsb_unused=None):
 
 
 def kick(run, code):
-    """The kick's code-dependent offset: samplers in hold, the array (extracted), trim switches,
-    the 18 drivers and the clocked comparator, in one transient of five 70 ns cycles. In each, the
-    drivers' inputs put the plates in one of the states below and both top plates (and LSB nodes)
-    are set to the state's common mode by ideal switches for 54 ns, while the comparator resets;
-    the switches open, the clock rises at 56 ns and falls at 66 ns. The kick is the change of
-    topp - topn from 55.5 ns, averaged over stage 1's integration (the clock's rise to the latch's
-    take-over: the mean of lp and ln down by 10 % of vdd), with zero input: what the integrating
-    stage sees. Read at the latch's split instead, it would hold the regeneration's own kick, whose
-    sign follows the decision.
-    States (P plates / N plates, common mode):
+    """The kick's code-dependent offset: samplers in hold (their inputs at vrefh), the array
+    (extracted), trim switches, the 18 drivers and the clocked comparator; one short run for each
+    state below (alterparam and reset), each from the operating point with the drivers' inputs
+    holding the plates in that state. Both top plates (and LSB nodes) are set to the state's
+    common mode by ideal switches that open at 5 ns; the clock rises at 6 ns and the run ends at
+    16 ns, before the clock falls. The kick is the change of topp - topn from 5.5 ns, averaged
+    over stage 1's integration (the clock's rise to the latch's take-over: the mean of lp and ln
+    down by 10 % of vdd), with zero input: what the integrating stage sees. Read at the latch's
+    split instead, it would hold the regeneration's own kick, whose sign follows the decision.
+    (Five 70 ns cycles in one transient stopped three samples of ten with 'timestep too small'
+    at the comparator's reset edge.) States (P plates / N plates, common mode):
       s0 all at vrefh / all at vrefh, 0.45 V (the reference: its kick is subtracted)
       s1 all at vref (shifted) / all at vrefh, 0.66 V (D8)
       s2 all at vref / all at ground (moved, terminator at vrefh), 0.45 V (the ends, late decisions)
@@ -476,32 +477,18 @@ def kick(run, code):
       s4 all at vrefh / all at ground, 0.66 V"""
     states = [(0, 0, 0, 0, 0.45), (1, 0, 0, 0, 0.66), (1, 0, 0, 1, 0.45), (1, 0, 0, 0, 0.45),
               (0, 0, 0, 1, 0.66)]
-    period = 70.0
     bits = [(code >> k) & 1 for k in range(4)]
-
-    def wave(values, at=0.0, edge=0.2):
-        ev = [(period * i + at, v) for i, v in enumerate(values)]
-        return pwl(steps(ev, edge=edge))
-
-    ctl, clk = [], []
-    for i in range(len(states)):
-        t = period * i
-        ctl += [(t, "1"), (t + 54, "0")]
-        clk += [(t, "0"), (t + 56, "{vdd}"), (t + 66, "0")]
     lines = [".option itl1=500", ".model swm sw(vt=0.5 vh=0.05 ron=100 roff=1e14)",
+             ".param shp=0 dnp=0 shn=0 dnn=0 cm=0.45",
              "vdd vdd0 0 {vdd}", "rdd vdd0 vdd 10", "vref vref0 0 {vref}", "rref vref0 vref 50",
-             "vh vh0 0 {vref/2}", "rh vh0 vh 50", f"vset set 0 {pwl(steps(ctl, edge=0.5))}",
-             f"vlv lv 0 {wave([st[4] for st in states], edge=1.0)}",
-             "stp topp lv set 0 swm", "stn topn lv set 0 swm",
+             "vh vh0 0 {vref/2}", "rh vh0 vh 50", "vset set 0 pwl(0 1 4.5n 1 5n 0)",
+             "vlv lv 0 {cm}", "stp topp lv set 0 swm", "stn topn lv set 0 swm",
              "slp lsbp vh set 0 swm", "sln lsbn vh set 0 swm",
              "vsm smp 0 0", "vsmb smpb 0 {vdd}",
-             # the samplers' inputs at vrefh: in hold the clamp isolates them from the top (a
-             # step on them at a cycle's start stopped a sample with 'timestep too small' at g)
              "xsp vh topp lsbp smp smpb vh vdd 0 sampler", "xsn vh topn lsbn smp smpb vh vdd 0 sampler",
              "xc topp topn lsbp lsbn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 btp bn7 bn6 bn5 bn4 bn3 bn2 "
-             "bn1 bn0 btn fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 0 cdac"]
-    for j, name in enumerate(["shp", "dnp", "shn", "dnn"]):
-        lines += [f"v{name} {name} 0 {wave(['{vdd}' if st[j] else '0' for st in states])}"]
+             "bn1 bn0 btn fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 0 cdac",
+             "vshp shp 0 {vdd*shp}", "vdnp dnp 0 {vdd*dnp}", "vshn shn 0 {vdd*shn}", "vdnn dnn 0 {vdd*dnn}"]
     for k in range(4):
         lines += [f"vt{k} t{k} 0 {run.vdd * bits[k]}", f"vtb{k} tb{k} 0 {run.vdd * (1 - bits[k])}"]
     lines += ["xtp lsbp fp3 fp2 fp1 fp0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd 0 trim_switches",
@@ -510,21 +497,21 @@ def kick(run, code):
         for p in PLATES:
             dn = "0" if p == "bt" else f"dn{s}"
             lines += [f"xd_{plate(s, p)} sh{s} {dn} {plate(s, p)} vref vh vdd 0 driver"]
-    lines += [f"vck clk0 0 {pwl(steps(clk))}", "rck clk0 clk 100",
+    lines += ["vck clk0 0 pwl(0 0 6n 0 7n {vdd})", "rck clk0 clk 100",
               "xcmp topp topn clk outp outn vdd 0 comparator",
               "xo1 outp 0 cparasitic c=10f", "xo2 outn 0 cparasitic c=10f",
               ".ic v(outp)=0 v(outn)={vdd}",
               "bsp sp 0 v=(v(xcmp.lp)+v(xcmp.ln))/2", ".save v(topp) v(topn) v(sp)",
               ".csparam vdd={vdd}"]
-    c = ["let l9 = 0.9*vdd", 'set l9 = "$&l9"', f"tran 0.2n {period * len(states)}n 0 1n"]
+    c = ["let l9 = 0.9*vdd", 'set l9 = "$&l9"']
     expect = []
-    for i in range(len(states)):
-        t0 = period * i + 55.5
-        c += [f"meas tran ts{i} when v(sp)=$l9 fall=1 from={t0}n",
-              f"meas tran p0 find v(topp) at={t0}n", f"meas tran n0 find v(topn) at={t0}n",
-              f"meas tran p1 avg v(topp) from={t0 + 0.5}n to=$&ts{i}",
-              f"meas tran n1 avg v(topn) from={t0 + 0.5}n to=$&ts{i}",
-              "let k = (p1 - n1) - (p0 - n0)", "let cmk = (p1 + n1)/2", f"let dt = ts{i} - {t0 + 0.5}e-9",
+    for i, (shp, dnp, shn, dnn, cm) in enumerate(states):
+        c += [f"alterparam shp = {shp}", f"alterparam dnp = {dnp}", f"alterparam shn = {shn}",
+              f"alterparam dnn = {dnn}", f"alterparam cm = {cm}", "reset", "tran 0.2n 16n",
+              "meas tran ts when v(sp)=$l9 fall=1",
+              "meas tran p0 find v(topp) at=5.5n", "meas tran n0 find v(topn) at=5.5n",
+              "meas tran p1 avg v(topp) from=6n to=$&ts", "meas tran n1 avg v(topn) from=6n to=$&ts",
+              "let k = (p1 - n1) - (p0 - n0)", "let cmk = (p1 + n1)/2", "let dt = ts - 6.5e-9",
               f"echo kick_{i} = $&k", f"echo kcm_{i} = $&cmk", f"echo kdelay_{i} = $&dt"]
         expect += [f"kick_{i}", f"kcm_{i}", f"kdelay_{i}"]
     v = simulate(run, "kick", "\n".join(lines), "\n".join(c), expect)
