@@ -249,3 +249,9 @@ schematic simulations in the work folders made while designing unless a bench is
   symmetric. Fix: the single moves interleaved (P b7, N b7, P b6, ...) from both tops at 0.85 V,
   so that both descend together through the common modes a conversion meets (tt: 0.91614 and
   0.91597 against 0.91609 and 0.91563).
+- **Kick deck stopped in samples.** The five plate states first ran as 70 ns cycles of one
+  transient (one operating point), with the samplers' inputs on the level source: one sample of
+  ten stopped with 'timestep too small' at the sampler's bootstrapped gate when the level stepped;
+  with the inputs at vrefh, three of ten stopped at node vdd about 2.5 ns after the clock's fall,
+  at the comparator's delayed reset edge (signoff sim model, tt, 2026-12-25). Fix: one 16 ns run
+  a state from the operating point, ending before the clock falls (ten of ten ran).

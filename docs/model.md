@@ -50,7 +50,7 @@ blocks' schematics). The decks are written into the run's folder.
 | offsets | the comparator as benches/comparator_offset.sp feeds it | its offset at 0.45 V (D9 and the late decisions) and 0.66 V (D8) by bisection (13 trials, 7 uV); at a corner, again for a one-sigma step of threshold (a source in series with the gate) and of current factor (W scaled by 1 + sigma) on the first device of each matched pair (pair, cascodes, both resets, latch feet, latch NMOS and PMOS, latch resets, output inverters), bisection of 8 trials about the unstepped offset; the integration window T |
 | noise | the comparator held in evaluation, its integrating nodes held by 0 V sources | input-referred density at 100 MHz (Sparse 1.3, not KLU) |
 | droop | three arrays, a sampler and a trim-switch bank a side, in hold, tops and LSB nodes at 0.02..0.88 V | drift at 0.2, 0.6, 1.0 and 1.4 us |
-| kick | samplers, array, trim switches, the 18 drivers, the clocked comparator; five 70 ns cycles in one transient | the differential step of the tops averaged over stage 1's integration, zero input, plates in five states |
+| kick | samplers, array, trim switches, the 18 drivers, the clocked comparator; one 16 ns run a state from the operating point | the change of topp - topn averaged over stage 1's integration (the clock's rise to the latch's take-over), zero input, plates in five states |
 
 The corner pattern (model/README.md): the pair's change of offset between D8's common mode and
 D9's, twice its first device's variance, combined root-sum-square over every step, times 3, added
@@ -73,11 +73,69 @@ and last transitions; offset is transition 512 against 0 V and gain the average 
 
 ## Figures
 
-RESULTS
+All from the model (its block simulations of the extracted array and the other blocks'
+schematics): `signoff sim signoff/elmtap.toml model -j 2`, 2026-12-25, commit of the kick's
+short runs (the three corners and the ten mismatch samples of the dnl and inl rows, at tt).
+
+| run | SNDR dB | DNL / INL LSB | DNL at vrefh -0.25 / +0.25 mV | INL at -0.25 / +0.25 mV | trim code | DNL / INL before trim | offset LSB | gain |
+|---|---|---|---|---|---|---|---|---|
+| tt | 58.24 | 0.551 / 0.452 | 0.621 / 0.692 | 0.452 / 0.452 | 8 (held) | - | +0.002 | 0.9047 |
+| ss_cold | 57.98 | 0.656 / 0.564 | 0.751 / 0.798 | 0.564 / 0.564 | 8 (held) | - | +0.002 | 0.9107 |
+| ff_hot | 57.51 | 0.471 / 0.383 | 0.613 / 0.411 | 0.458 / 0.384 | 8 (held) | - | +0.002 | 0.8970 |
+| tt, samples 1..10 | 57.41 to 59.02 | 0.192 to 0.395 / 0.260 to 0.592 | 0.247 to 0.475 / 0.251 to 0.528 | 0.260 to 0.591 / 0.293 to 0.592 | 9 to 11 | 0.324 to 0.660 / 0.278 to 0.583 | -0.95 to +1.46 | 0.9034 to 0.9044 |
+
+Rows: sndr (at least 56 dB, every corner) met, 57.51 dB at ff_hot; sndr_stretch (58 dB) missed
+at ff_hot (57.51) and ss_cold (57.98); dnl (0.8) and inl (1.0) over the ten samples met, 0.395 and
+0.592 LSB; the project's dnl_vrefh_lo/hi and inl_vrefh_lo/hi met, at most 0.528 and 0.592 LSB.
+Offset is transition 512 against 0 V in nominal LSB; gain is the average code step over 1.8 V /
+1024 (the converter's own full scale +-0.807 to +-0.820 V); trim moves the gain by under 0.1 %.
+At a corner the code is held, so "before" and "after" are the same.
+
+Parameters (tt / ss_cold / ff_hot): alpha (P side, all plates' weights on their own top) 0.916 /
+0.921 / 0.910, its bow between 0.45 V and either end +0.02 / +0.11 / -0.02 %; top node 441 / 481 /
+401 fF; kT/C 0.137 / 0.125 / 0.161 mV rms (differential); comparator noise estimate 0.254 / 0.228 /
+0.344 mV rms; offset change from D9's to D8's common mode at 3 sigma (the pattern) 0.169 / 0.200 /
+0.213 LSB; largest kick offset 0.040 / 0.066 / 0.088 LSB; the top's own droop at D0's time 0.003 /
+0.00002 / 0.61 LSB at its worst level (ff_hot: the top at 0.02 V), the LSB node's 0.014 / 0.001 /
+2.5 mV. In the samples the comparator's own offsets were -1.67 to +2.57 mV with changes of 0.017
+to 0.150 LSB.
+
+What the model shows. Without the offset pattern and the kick, the tt corner's widest codes are
+255, 767 (-0.38 LSB) and the multiples of 128 less one (-0.27 LSB): the extracted array's b7 and b6
+each weigh about 0.013 b5-units (0.42 LSB) short of b5 plus the LSB sub-array. The extraction
+gives the cause: topp couples 1.05 fF to bp5, one unit, against 3.13 fF to bp7 and 1.55 fF to
+bp6, 0.78 fF a unit (docs/cdac.md), so b5 is about 0.5 % heavy, and the bridge, resized to centre
+b5 against the LSB sub-array, made the LSB sub-array as heavy. The production trim search takes
+the 64j codes, among them the multiples of 128, and picks 9 to 11 in the samples where the bridge
+alone would take 8: from sample 2's weights, code 8 leaves 0.05 LSB at the odd multiples of 64 and 0.42 at the
+others, code 10 0.23 and 0.22. The vrefh tolerance: with +-0.25 mV the rows hold with 0.53 LSB
+at most; at the corners, with the code held and the 3-sigma offset pattern, ss_cold reaches
+0.798 LSB at +0.25 mV, so the tolerance is not widened.
+
+Agree (`signoff sim signoff/elmtap.toml agree --corner tt -j 1`, 2026-12-25, transistors with
+the extracted array, the model's parameters from its own runs in each part's folder): transistor
+/ model codes 9/8, 669/669, 449/449, 888/889 (part 1: -0.80, +0.25, -0.10, +0.60 V); 1014/1015,
+261/260, 587/587, 166/166 (part 2); 72/71, 795/795, 493/493, 731/731 (part 3); 964/964, 386/386,
+524/524, 323/323 (part 4): code_diff_lsb 1, 1, 1, 0, row model_agreement (at most 1) met at its
+limit. The misses are at the ends (+-0.55 V and beyond), the model one code steeper: its gain is
+about 0.2 % above the transistors'. Parts 1 and 2 ran the model of the commit before the kick's
+short runs (the kick then in one transient); parts 3 and 4 the final one. The kick moves no
+agree code at tt (its largest term is 0.04 LSB).
+
+Planted fault (tests/faults/bridge_unit.patch, the bridge drawn at the unit's size): in a patched
+copy, `make layout` and `signoff sim signoff/elmtap.toml model --corner tt --samples 0 -j 1`,
+2026-12-25: SNDR 43.4 dB, DNL 3.09 LSB, INL 5.14 LSB; row sndr missed (caught).
 
 ## CI time
 
-TIMES
+Measured in the run above (each run one ngspice at a time on one core; wall minutes from its
+first deck to its last figure): a corner 2.0 to 2.1 minutes (the comparator's step pattern, 19
+steps at two common modes by bisection, is most of it), a mismatch sample 1.2 to 1.5 minutes; the
+13 runs 19.0 core minutes (time's user figure; 9.7 minutes wall at -j 2). In agree, each part's
+script adds about 1.0 core minute (the model's runs: top node without trim codes, offsets without
+steps, droop, kick): 4 core minutes. The planted fault reruns sndr at the three corners: about 6.5
+core minutes and the patched array's layout and extraction. In all about 30 core minutes, over the
+1 to 2 a run that the plan's CI budget leaves (listed with ci_time).
 
 ## Not done, and what is known to be rough
 
