@@ -16,8 +16,8 @@ offsets    the comparator alone, as benches/comparator_offset.sp feeds it: its o
 noise      the comparator held in evaluation: input-referred noise density from .noise, and the
            integration time from a transient (an estimate).
 kick       samplers, array, trim switches, the 18 drivers and the clocked comparator, plates held in
-           the states a conversion meets: the differential step of the top plates from the clock's
-           rise to the latch's split with zero input.
+           the states a conversion meets: the change of topp - topn averaged over stage 1's
+           integration, zero input.
 """
 import math
 
@@ -32,10 +32,8 @@ CM0 = 0.45                      # V: the input common mode, reference of the top
 ALPHA_LEVELS = [0.05, 0.25, 0.45, 0.65, 0.85]
 PART2_LEVEL = 0.85              # V: the tops' start for the single moves (about D8's level + 0.2 V)
 CHARGE = 2e-6 * 9.5e-9          # C: the test charge put into a top or LSB node
-DROOP_LEVELS = [0.02, 0.2, 0.45, 0.7, 0.88]
 DROOP_TIMES = [0.2e-6, 0.6e-6, 1.0e-6, 1.4e-6]
-OFFSET_CMS = [0.45, 0.66]
-NOISE_CMS = [0.45, 0.66]
+OFFSET_CMS = [0.45, 0.66]       # V: D9's (and the late decisions') and D8's common modes
 
 
 def pwl(points):
@@ -408,7 +406,7 @@ def noise(run, tint, dlevel):
     return {"cm": list(OFFSET_CMS), "sigma": out, "psd": [v[f"psd_{i}"] for i in range(len(OFFSET_CMS))]}
 
 
-def droop(run, code, c_lsb_unused=None):
+def droop(run, code):
     """Top-plate and LSB-node drift in hold against voltage and time. Three copies of the array
     (extracted), each with a sampler a side in hold from the operating point on and a trim-switch
     bank a side at the committed code; every bottom plate at vrefh. Each top and LSB node is set
