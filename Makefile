@@ -6,6 +6,7 @@
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
 #   make crossings  each block's shortest bench at the six crossings, once, outside CI
+#   make plots   the datasheet's plots (docs/plots/) from the last `signoff run signoff/elmtap.toml`
 #   make trim-sweep the array's carry errors at trim codes 0, 15 and the committed one, tt (weights bench)
 #   make trim    the trim procedure at tt (the trim bench), rewriting trim/trim_code.sp
 #   make trim-carry-sweep  the converter's carry deck at all 16 trim codes, tt, outside CI
@@ -17,11 +18,14 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sine build synth cosim layout tables crossings trim-sweep trim trim-carry-sweep pytest signoff test clean
+.PHONY: all sine plots build synth cosim layout tables crossings trim-sweep trim trim-carry-sweep pytest signoff test clean
 
 all: build
 
 build: synth cosim layout
+
+plots:
+	$(PYTHON) benches/datasheet_plots.py build/signoff/elmtap/spec docs/plots
 
 sine: build
 	signoff sim signoff/elmtap.toml sine --corner tt -j 2 --out build/sine

@@ -9,7 +9,7 @@ SPEC_DIR is a sign-off run's spec folder (default build/signoff/elmtap/spec, lef
   model/tt_sample_K/          the model's DNL and INL of the sample with the largest |DNL|
                               (model_transfer.csv: code, dnl_lsb, inl_lsb), for K = 1..10
   model/CORNER/               the model's spectrum at the corner with the lowest SNDR
-                              (model_spectrum.csv: bin, dbfs; model_figures: sndr_db)
+                              (model_spectrum.csv: bin, dbfs; command.log: sndr_db)
 It exits non-zero when a file is missing or a line is not understood: a plot is never drawn
 from part of a run.
 """
@@ -112,14 +112,16 @@ def spectrum(spec, out):
     worst = None
     for corner in ("tt", "ss_cold", "ff_hot"):
         folder = spec / "model" / corner
-        sndr = need(figures(folder / "run.log"), ["sndr_db"], folder / "run.log")[0]
+        sndr = need(figures(folder / "command.log"), ["sndr_db"], folder / "command.log")[0]
         if worst is None or sndr < worst[0]:
             worst = (sndr, corner, folder)
     sndr, corner, folder = worst
     f_bin, dbfs = table(folder / "model_spectrum.csv", ["bin", "dbfs"])
     fig, ax = plt.subplots(figsize=(6, 3), dpi=100)
-    ax.plot(f_bin, dbfs, lw=0.5)
-    ax.set_xlabel("bin (4096 points, 500 kS/s)")
+    keep = f_bin > 0          # the mean is taken out before the transform: no DC bin
+    ax.plot(f_bin[keep] * 500.0 / 4096, dbfs[keep], lw=0.5)
+    ax.set_ylim(max(-140.0, float(np.min(dbfs[keep])) - 5), 5)
+    ax.set_xlabel("frequency (kHz; 4096 points at 500 kS/s)")
     ax.set_ylabel("dBFS")
     ax.set_title(f"Spectrum, 237 kHz at -1 dBFS, {corner} (the lowest SNDR): {sndr:.1f} dB "
                  "(model)", fontsize=9)

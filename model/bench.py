@@ -94,14 +94,23 @@ def static_figures(p):
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), offset / cv.LSB_NOMINAL, gain
 
 
-def figures(p, seed):
-    """The printed figures of a parameter set (its trim code already chosen)."""
+def figures(p, seed, folder=None):
+    """The printed figures of a parameter set (its trim code already chosen); with FOLDER, its
+    spectrum and transfer are written there too."""
     out = {}
     rng = np.random.default_rng(NOISE_SEED + (seed or 0))
-    s, fs = cv.sndr(p, rng)
+    s, fs, bins = cv.sndr(p, rng, spectrum=True)
     out["sndr_db"] = s
     out["full_scale_v"] = fs
     out["dnl_lsb"], out["inl_lsb"], out["offset_lsb"], out["gain"] = static_figures(p)
+    if folder is not None:
+        # for the datasheet's plots (benches/datasheet_plots.py): the spectrum and the transfer
+        np.savetxt(folder / "model_spectrum.csv", np.column_stack([np.arange(len(bins)), bins]),
+                   delimiter=",", header="bin,dbfs", comments="", fmt=["%d", "%.3f"])
+        dnl, inl, _, _ = cv.static(p, per_lsb=64)
+        np.savetxt(folder / "model_transfer.csv",
+                   np.column_stack([np.arange(1, 1023), dnl, inl[:-1]]), delimiter=",",
+                   header="code,dnl_lsb,inl_lsb", comments="", fmt=["%d", "%.4f", "%.4f"])
     e = VREFH_TOL / (p.vref / 2)
     for tag, err in (("lo", -e), ("hi", e)):
         d, i, _, _ = static_figures(p.copy(vrefh_err=err))
@@ -127,7 +136,7 @@ def main():
         out["carry_after_lsb"] = cv.carry_error(p)
     p = p.copy(code=code)
     out["trim_code"] = code
-    out.update(figures(p, run.seed))
+    out.update(figures(p, run.seed, run.folder))
     # the parameters, for the record
     W = cv.weights(p)
     out["alpha_p"] = float(W[0, :, 0].sum())

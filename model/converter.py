@@ -280,11 +280,13 @@ def trim(p, cm=0.45):
     return min(errors, key=errors.get), errors
 
 
-def sndr(p, rng, n=4096, cycles=1941, fs=500e3, dbfs=-1.0, cm=0.45, full_scale=None):
+def sndr(p, rng, n=4096, cycles=1941, fs=500e3, dbfs=-1.0, cm=0.45, full_scale=None,
+         spectrum=False):
     """SNDR (dB) of a coherent sine: N samples, CYCLES periods (odd, so every code phase is
     distinct; 1941 / 4096 x 500 kS/s = 236.94 kHz), amplitude DBFS against FULL_SCALE (peak,
     differential; default the converter's own, 512 of its average code steps). Signal: its bin;
-    noise and distortion: every other bin but DC."""
+    noise and distortion: every other bin but DC. With SPECTRUM, also each bin's power in dB
+    against a full-scale sine's (0 dBFS), bins 0 .. N/2."""
     if full_scale is None:
         t1, t1023 = transitions(p, [1, 1023], cm)
         full_scale = 512 * (t1023 - t1) / 1022
@@ -295,4 +297,8 @@ def sndr(p, rng, n=4096, cycles=1941, fs=500e3, dbfs=-1.0, cm=0.45, full_scale=N
     spec = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     sig = spec[cycles]
     rest = spec[1:].sum() - sig
+    if spectrum:
+        # a sine of 512 codes' peak (the converter's full scale) puts (512 n / 2)^2 in its bin
+        dbfs_bins = 10 * np.log10(np.maximum(spec, 1e-30) / (512 * n / 2) ** 2)
+        return 10 * np.log10(sig / rest), full_scale, dbfs_bins
     return 10 * np.log10(sig / rest), full_scale

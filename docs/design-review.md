@@ -10,25 +10,25 @@ the run that made them.
 | id | fault | test or run that shows it | state |
 |---|---|---|---|
 | R1 | bit map off by one (nine moves for eight capacitors) | tests/test_logic.py: the synthesised netlist in Icarus against an ideal SAR computed from the input (floor(x + 512)), +100.5 LSB reads 612, 16 inputs; `convert` codes on transistors | logic: passing in CI; convert: run at tt (docs/benches.md), in CI at every corner |
-| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.92 for the whole top node from the convert codes at tt (endpoint gain 1.084 code/LSB); gain before and after trim in the datasheet | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha); datasheet not built (pending) |
-| R3 | model gain is not the transistors' gain | `agree.code_diff_lsb` with +-0.80 V among 16 inputs | transistor codes printed by `agree`; the model is not built (pending) |
-| R4 | code-dependent offset lands as DNL at 255/256 and 767/768 | comparator offset against common mode per matched pair (threshold and current factor), block runs; `model.dnl_lsb` over 10 samples | measured, over its budget at every corner (docs/comparator-attempts.md); model not built (pending) |
+| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.911 for the whole top node at tt from the convert codes (endpoint gain 1.0975, signoff sim, 2026-12-25), 0.916 from the model's extraction; the model's SNDR in dBFS against the converter's own full scale; gain and offset before and after trim in docs/datasheet.md | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha) |
+| R3 | model gain is not the transistors' gain | `agree.code_diff_lsb`: the model's codes (its parameters from its own short tt runs inside each agree run) against the transistors' at 16 inputs, +-0.80 V among them (model/agree.py) | in CI; 1 / 1 / 1 / 0 LSB over the four parts (signoff sim agree, 2026-12-25): met at its limit, the model one code steeper at +-0.55 V and beyond |
+| R4 | code-dependent offset lands as DNL at 255/256 and 767/768 | comparator offset against common mode per matched pair (threshold and current factor), block runs; the model takes each sample's own offsets at each decision's common mode; `model.dnl_lsb` over 10 samples | in CI: dnl at most 0.395 LSB over the samples (signoff sim model, 2026-12-25); the corner pattern 0.169 / 0.200 / 0.213 LSB at tt / ss_cold / ff_hot against its 0.2 budget (pending: budget_offset_change) |
 | R5 | first conversion after reset unjudged | `convert` starts cold (bootstrap capacitors at 0 V) and judges its first conversion; tests/test_logic.py: reset is a hold state (sample, valid low, no unknown output) and valid first rises 15 clock edges after the first track starts, whichever clock half the reset is released in | logic: passing; convert: in CI at every corner |
 | R6 | level-shift-down drives plates below ground | level-shift-up variant built (spice/elmtap_core.sp, rtl/sar_logic.sv); `convert` at ff_hot; `comparator` at 0.72 V; own row `convert.cm_max_v` at most 0.70 V | in CI |
 | R7 | off trim shunts float | every shunt switched between ground and a short to its LSB node (spice/cdac.sp); `carry` after conversions of each sign | in CI at every corner (schematic; the extracted array comes with the layout, pending) |
 | R8 | trim applied asynchronously | trim registered at the falling edge of cycle 1, in track (rtl/sar_logic.sv); tests/test_logic.py and the logic bench change the pins mid-conversion and check the code used and that trim changes only while tracking; planted fault tests/faults/logic_trim_late.patch must fail logic_bench | in CI |
-| R9 | comparator input charge bows the transfer | comparator input capacitance 17.9 to 18.7 fF over 0 to 0.9 V (block run, tt, third attempt), a quadratic part of about 0.1 LSB of bow on the 0.43 pF top plate (estimate from the end points); `agree` codes at tt lie on one line within +-0.54 LSB, the +-0.80 V inputs included (docs/benches.md); the model's alpha(V) | measured on transistors; model not built (pending) |
+| R9 | comparator input charge bows the transfer | comparator input capacitance 17.9 to 18.7 fF over 0 to 0.9 V (block run, tt, third attempt); `agree` codes at tt lie on one line within +-0.54 LSB, the +-0.80 V inputs included (docs/benches.md); the model's alpha(V) from b7's step at five top levels on the whole top node | in CI; the model's bow +0.02 / +0.11 / -0.02 % at tt / ss_cold / ff_hot (signoff sim model, 2026-12-25) |
 | R10 | bootstrapped gate above 1.5 V to the held plate | pre-track plain-VDD step in spice/sampler.sp; own row `sampler_stress` (stiff 50 Ohm + 10 pF source, 237 kHz), at most 1.5 V at every corner | in CI |
 | R11 | CI time under-estimated | every bench's wall and core minutes measured, docs/benches.md | recorded |
 | R12 | logic power under-budgeted | no enable latches (clock gates driven from the Gray-coded cycle count), control flops and reset synchroniser gated, each count bit clocked only when it toggles (docs/logic.md); `power` prints the logic's share | in CI at tt: logic with its buffers 4.70 uW, whole converter 7.29 uW (signoff sim, 2026-12-25); the logic alone about 4.19 against 4 (pending: budget_logic_power) |
-| R13 | hold droop of a wide off switch | first landing: three minimum switches in series with held inner nodes (0.19 mV at most over 1.44 us at ff_hot, block run); now a T-switch of two minimum devices (R14); `sampler_droop`, `convert` and `carry` at ff_hot | in CI; the model's droop parameter not built (pending) |
+| R13 | hold droop of a wide off switch | first landing: three minimum switches in series with held inner nodes (0.19 mV at most over 1.44 us at ff_hot, block run); now a T-switch of two minimum devices (R14); `sampler_droop`, `convert` and `carry` at ff_hot; the model's droop against top-plate voltage and time (model/extract.py) | in CI |
 
 ## Second review (cases found by reading the plan)
 
 | case | finding, in short | what was done | state |
 |---|---|---|---|
-| 1 | The corner "3 sigma pattern" from threshold steps on the input pair gives no code dependence: a threshold step is a series voltage, equal at 0.45 and 0.70 V. The change comes from current-factor mismatch and from later-stage mismatch over a common-mode-dependent stage-1 gain. | Held: the comparator block runs found the input pair's threshold step moving the offset change by under 0.01 mV, the latch's and hold devices' by 0.2 to 30 mV. The rule for the model (not built): at each corner, 1-sigma steps of threshold and current factor on every matched pair of the comparator, latch included; each pair's offset change between decision common modes, combined root-sum-square, times 3. Written into model/README.md. | not built yet; listed in signoff/pending |
-| 2 | DNL depends on vrefh being exactly vref/2: widths of codes 767/768 are 1 +- 255e LSB for vrefh = (vref/2)(1 + e); trim cannot correct it; every bench supplies an exact half. | Held (the analysis follows from the bit map: the shifted side moves by vref - vrefh, the other by vrefh). Stated at the top-level ports (spice/elmtap_core.sp, spice/elmtap.sp); the permitted error, its share of the DNL budget and the model's DNL and INL at both limits come with the model and datasheet (model/README.md). | not built yet; listed in signoff/pending |
+| 1 | The corner "3 sigma pattern" from threshold steps on the input pair gives no code dependence: a threshold step is a series voltage, equal at 0.45 and 0.70 V. The change comes from current-factor mismatch and from later-stage mismatch over a common-mode-dependent stage-1 gain. | Held: the comparator block runs found the input pair's threshold step moving the offset change by under 0.01 mV, the latch's and hold devices' by 0.2 to 30 mV. The rule for the model: at each corner, 1-sigma steps of threshold and current factor on every matched pair of the comparator, latch included; each pair's offset change between decision common modes, combined root-sum-square, times 3. Written into model/README.md. | built: the model steps threshold and current factor on 10 pairs (latch, resets and output inverters included; the SR latch's four pairs moved no offset by more than 1e-8 V in one stepped run and are left out, docs/model.md) |
+| 2 | DNL depends on vrefh being exactly vref/2: widths of codes 767/768 are 1 +- 255e LSB for vrefh = (vref/2)(1 + e); trim cannot correct it; every bench supplies an exact half. | Held (the analysis follows from the bit map: the shifted side moves by vref - vrefh, the other by vrefh). Stated at the top-level ports (spice/elmtap_core.sp, spice/elmtap.sp); the permitted error is vref/2 +- 0.25 mV, and the model's DNL and INL at both limits are own rows (R22). | built, in CI |
 | 3 | The highest common mode is measured with the inputs at 0.45 V, not at the 0.475 V the plan allows. | `convert` runs two of its four DC inputs at 0.475 V and two at 0.425 V common mode and judges `cm_max_v` on the 0.475 V ones; the `comparator` bench sits at 0.72 V, above the highest found. | fixed, in CI |
 
 ## Review of the first landing (R14 to R29)
@@ -44,14 +44,14 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R16 | convert judged two of four conversions | six inputs (+-0.80 V at the ends) giving every bit from D2 up both values; each conversion judged against the endpoint line of the others, so the extremes are judged too | tests/test_benches.py: the deck's own inputs with any bit D2..D9 stuck at 0 or 1 give more than 2 LSB, and pass with nothing stuck at gains 0.90 to 0.95 | in CI |
 | R17 | sampler_stress drove sample_b ahead of sample | sample_b derived from sample through an sg13g2 inverter, as in the logic; the crossing ss, 1.32 V, 0 C kept as an own row | `sampler_stress` and `sampler_stress_ss_hv` (at = {vdd = [1.32]} on ss_cold), at most 1.5 V | in CI; block runs 1.350 / 1.360 / 1.390 V, 1.434 V at the crossing |
 | R18 | carry loaded by a linear 5 fF | benches/carry.sp (written by benches/gen_carry.py) drives elmtap_core, with the clocked comparator on the top plates, in the logic's timing; each residue is read where the comparator's latch splits | `carry` at every corner; tests/test_benches.py checks the deck against its generator and the forced paths against the bit map | in CI |
-| R19 | well bias settles in 600 ns from vdd | cold starts begin with the comparator's well at vdd (benches/converter_harness.sp); the bias settles within 1 us, decisions meet 8 ns from about 0.5 us (docs/comparator.md) | `comparator_cold` (own row cold_delay, at most 8 ns, ss_cold); `convert` judges its first conversion from that start at every corner | in CI; least reset time in the datasheet (not built) |
+| R19 | well bias settles in 600 ns from vdd | cold starts begin with the comparator's well at vdd (benches/converter_harness.sp); the bias settles within 1 us, decisions meet 8 ns from about 0.5 us (docs/comparator.md) | `comparator_cold` (own row cold_delay, at most 8 ns, ss_cold); `convert` judges its first conversion from that start at every corner | in CI; least reset time stated in docs/datasheet.md |
 | R20 | two flops a decision | one latch a decision (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist; the `logic` bench: exactly one plate of each pair moved, every code | in CI |
 | R21 | top-to-LSB coupling adds to the bridge | grounded TopMetal1 shield between the top and LSB nets (layout/cdac.py); bridge resized after the first extraction (5.925 to 6.01 um) | signoff/cdac.toml: DRC, LVS, extraction, row cdac_carry (at most 0.2 LSB at the committed code, every corner); planted fault tests/faults/cdac_shield.patch must fail it | in CI; extracted: 0.474 fF a side (bridge's own fringe 0.300, wiring 0.174 against 0.3) |
-| R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); the vrefh tolerance comes with the model | extraction (docs/cdac.md); the model's DNL at both vrefh limits | layout: met; the routes between the array and the other blocks carry no estimated load yet (pending: route_loads); model: not built (pending: vrefh_tolerance) |
-| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met: 0.207 / 0.048 / 0.165 LSB at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md; pending: elmtap:spec:kick); five attempts in docs/comparator-attempts.md |
+| R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); vrefh tolerance vref/2 +- 0.25 mV stated at the ports (spice/elmtap_core.sp, docs/elmtap.md) and in docs/datasheet.md | extraction (docs/cdac.md); own rows dnl_vrefh_lo/hi and inl_vrefh_lo/hi (the model over the 10 samples at both limits) | in CI: at most 0.528 LSB DNL and 0.592 INL (signoff sim model, 2026-12-25); the routes between the array and the other blocks carry no estimated load yet (pending: route_loads) |
+| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes, the pair's drains reset; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB at decisions within 1 LSB of their threshold, every corner; benches/kick.sp from benches/gen_kick.py) | not met: 0.207 / 0.048 / 0.165 LSB at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md; pending: elmtap:spec:kick); five attempts in docs/comparator-attempts.md; the model applies its own extraction of the kick (0.04 / 0.07 / 0.09 LSB at tt / ss_cold / ff_hot, under the kick bench's, docs/model.md) |
 | R24 | plates below ground at the level shift | cause: the comparator's reset pulled the pair's charge out of the shifted side while its drivers' break-before-make left every bottom plate floating (docs/failures.md); the reset now waits about 3 ns behind the clock's fall, past that gap, and 6.3 fF from the reset clock to each input cancels part of the charge (docs/comparator.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | met: 3.8 / 7.8 / 4.3 mV at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md); 98 / 104 / 72 mV before the delayed reset |
-| R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn) | in CI |
+| R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample; the model simulates the weights in every run (model/extract.py) | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn); tests/test_model.py | in CI |
 | R26 | a 16-code trim bench takes 64 minutes | the code picked from the extracted array's carry errors at the 16 codes in one ngspice session (benches/trim_weights.sp, alterparam and reset), confirmed by one run of the carry deck at the chosen code (benches/trim.py); the 16-code carry sweep on the converter is `make trim-carry-sweep`, its record in docs/trim.md | `trim` command bench, own row trim_code_change (= 0 at tt); tests/test_trim.py (the pick, garbled output) | in CI; code 8, code_change 0, largest error 0.0036 LSB, confirming carry 0.112 LSB; the sweep picks code 8 too (make trim and the sweep, 2026-12-25, extracted array) |
-| R27 | model CI time | stage 3 (the model) | - | not built (pending) |
+| R27 | model CI time | each extraction one ngspice session with alterparam and short windows (model/extract.py); agree takes its parameters from short tt runs | run times in docs/benches.md | measured: the model's 13 runs about 19 core minutes (corners 2.0 to 2.1 min, samples 1.2 to 1.5), agree's model part about 4 (signoff sim, 2026-12-25); the whole CI time in docs/benches.md (pending: ci_time while over) |
 | R28 | output latches close as the flags clear | the code is read from the decision latches; the race left is the gating check of those latches' gates against the flags' clear (docs/logic.md) | `flow_hold` at the slow and fast corners, 5 % derate | in CI: 0.37 ns slow, 0.09 ns fast (signoff sim flow, 2026-12-25), held by the flow's hold repair: thin at the fast corner |
 | R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl); the kick bench holds the same at most 0.72 V, the comparator bench's common mode | `convert.cm_max_v` (own row, at most 0.70 V) and `kick.dcm_max_v` (own row kick_cm, at most 0.72 V) | met: read where the latch splits, cm_max is 0.683 to 0.685 V (signoff sim, 2026-12-25, extracted array; 0.701 to 0.707 V before the kick-cancelling capacitors); the comparator bench's 0.72 V stays above it (kick_cm 0.686 V at most) |
