@@ -467,7 +467,9 @@ def kick(run, code):
     down by 10 % of vdd), with zero input: what the integrating stage sees. Read at the latch's
     split instead, it would hold the regeneration's own kick, whose sign follows the decision.
     (Five 70 ns cycles in one transient stopped three samples of ten with 'timestep too small'
-    at the comparator's reset edge.) States (P plates / N plates, common mode):
+    at the comparator's reset edge. vdd has 10 pF of decoupling behind its 10 Ohm: without it the
+    run with the bridge drawn at the unit's size stopped with 'timestep too small' at node vdd as
+    the latch split, ss_cold.) States (P plates / N plates, common mode):
       s0 all at vrefh / all at vrefh, 0.45 V (the reference: its kick is subtracted)
       s1 all at vref (shifted) / all at vrefh, 0.66 V (D8)
       s2 all at vref / all at ground (moved, terminator at vrefh), 0.45 V (the ends, late decisions)
@@ -478,7 +480,8 @@ def kick(run, code):
     bits = [(code >> k) & 1 for k in range(4)]
     lines = [".option itl1=500", ".model swm sw(vt=0.5 vh=0.05 ron=100 roff=1e14)",
              ".param shp=0 dnp=0 shn=0 dnn=0 cm=0.45",
-             "vdd vdd0 0 {vdd}", "rdd vdd0 vdd 10", "vref vref0 0 {vref}", "rref vref0 vref 50",
+             "vdd vdd0 0 {vdd}", "rdd vdd0 vdd 10", "cdd vdd 0 10p",
+             "vref vref0 0 {vref}", "rref vref0 vref 50",
              "vh vh0 0 {vref/2}", "rh vh0 vh 50", "vset set 0 pwl(0 1 4.5n 1 5n 0)",
              "vlv lv 0 {cm}", "stp topp lv set 0 swm", "stn topn lv set 0 swm",
              "slp lsbp vh set 0 swm", "sln lsbn vh set 0 swm",
