@@ -1,32 +1,41 @@
 # Benches: figures and run times
 
 Unless a line says otherwise, every figure here is from the CI run of 2026-12-25 on a clean clone
-of commit 7d422a6 (`.ci/run`, 08:35 to 09:01 UTC, this machine: 8 cores, ngspice 45, one thread
-a run): `signoff run signoff/cdac.toml` (SIGNOFF PASS) and `signoff run signoff/elmtap.toml`,
-tables in build/signoff/NAME/spec/. In the models configuration the capacitor array is the
-extracted layout (Magic, capacitance only) and every other block its schematic with the kit's
-cparasitic wire estimates: "extracted array" below. The array's own configuration simulates the
-extracted array alone. The power bench of that run did not finish (see Power); its figure is
-from the run named there.
+of commit 2d74a70 (`.ci/run`, 15:27 UTC, this machine: 8 cores, ngspice 45, one thread a run):
+`signoff run signoff/cdac.toml` (SIGNOFF PASS) and `signoff run signoff/elmtap.toml` (every row
+met but kick, which is on signoff/pending), tables in build/signoff/NAME/spec/. In the models
+configuration the capacitor array is the extracted layout (Magic, capacitance only) and every
+other block its schematic with the kit's cparasitic wire estimates: "extracted array" below. The
+array's own configuration simulates the extracted array alone.
 
 ## Figures
 
 | bench | corner | figures | row |
 |---|---|---|---|
-| comparator | ss_cold | delay_ns 7.72 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
-| comparator_cold | ss_cold | cold_delay_ns 6.41 (well bias from vdd, decision at 1 us) | cold_delay, at most 8 ns: met |
-| comparator_offset | tt, 10 samples | offset_change_lsb 0.006 to 0.124 | offset_change, at most 0.2 LSB: met |
-| convert | tt | fit_error_lsb 0.56, cm_swing_mv 209.7, cm_max_v 0.703, rail_excursion_mv 98.1 (top plates -0.098 to 0.911 V, LSB nodes 0.033 to 1.042 V), endpoint gain 1.089; codes 703, 16, 1007, 78, 927, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V | function_corners, cm_swing: met; cm_max (0.70 V), rail_excursion (50 mV): missed |
-| convert | ss_cold | fit_error_lsb 0.60, cm_swing_mv 209.2, cm_max_v 0.701, rail_excursion_mv 103.6, endpoint gain 1.082; codes 702, 19, 1004, 80, 924, 505 | as at tt |
-| convert | ff_hot | fit_error_lsb 0.47, cm_swing_mv 209.5, cm_max_v 0.707, rail_excursion_mv 72.2, endpoint gain 1.098; codes 705, 12, 1011, 74, 930, 505 | as at tt |
-| sine | tt, parts 1 / 2 | fit_error_lsb 0.26 / 0.88 | function_typical, at most 2 LSB: met |
-| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.096 / 0.145 / 0.278 (widths of codes 64, 959, 63, 960: 0.961 0.943 1.084 1.096 / 0.855 0.855 0.942 0.955 / 1.123 1.107 1.263 1.278) | carry, at most 0.5 LSB: met; design target 0.2 LSB missed at ff_hot |
-| cdac_carry (array alone) | tt / ss_cold / ff_hot | carry_error_lsb 0.004 / 0.111 / 0.143 at code 8 | cdac_carry, at most 0.2 LSB: met |
-| weights | tt, 10 samples | needed code 4.26 to 7.66 over both sides (a straight line through codes 0 and 15, LSB nodes left floating; see below for the committed deck: 6.94 to 9.87); sigma of the P side's carry error at code 0: 0.059 LSB (committed deck 0.093) | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
-| kick | tt / ss_cold / ff_hot | kick_lsb 0.150 / 0.073 / 0.280; dcm_max_v 0.704 / 0.701 / 0.708 | kick, at most 0.1 LSB: missed at tt and ff_hot; kick_cm, at most 0.72 V: met |
+| comparator | ss_cold | delay_ns 6.69 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
+| comparator_cold | ss_cold | cold_delay_ns 6.46 (well bias from vdd, decision at 1 us) | cold_delay, at most 8 ns: met |
+| comparator_offset | tt, 10 samples | offset_change_lsb 0.019 to 0.164 | offset_change, at most 0.2 LSB: met |
+| convert | tt | fit_error_lsb 0.71, cm_swing_mv 206.8, cm_max_v 0.683, rail_excursion_mv 3.8 (top plates -0.004 to 0.914 V, LSB nodes 0.080 to 0.937 V), endpoint gain 1.104; codes 706, 9, 1014, 72, 933, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V; Vref 0.188 to 0.275 uA, Vref/2 -0.199 to +0.055 uA | function_corners, cm_swing, cm_max (0.70 V), rail_excursion (50 mV): met |
+| convert | ss_cold | fit_error_lsb 0.47, cm_swing_mv 206.3, cm_max_v 0.683, rail_excursion_mv 7.8, endpoint gain 1.098; codes 705, 12, 1011, 74, 930, 505; Vref 0.207 to 0.287 uA, Vref/2 -0.221 to +0.046 uA | as at tt |
+| convert | ff_hot | fit_error_lsb 0.33, cm_swing_mv 206.3, cm_max_v 0.685, rail_excursion_mv 4.3, endpoint gain 1.113; codes 708, 5, 1018, 68, 936, 505; Vref 0.181 to 0.270 uA, Vref/2 -0.154 to +0.098 uA | as at tt |
+| sine | tt, parts 1 / 2 | fit_error_lsb 0.16 / 0.83 | function_typical, at most 2 LSB: met |
+| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.112 / 0.174 / 0.313 | carry, at most 0.5 LSB: met; design target 0.2 LSB missed at ff_hot |
+| cdac_carry (array alone, signoff/cdac.toml) | tt / ss_cold / ff_hot | carry_error_lsb at code 8 at most 0.143 (ff_hot) | cdac_carry, at most 0.2 LSB: met |
+| weights | tt, 10 samples | needed codes 6.94 to 9.87 over both sides; weights_drawn 0.093 LSB (see below) | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
+| kick | tt / ss_cold / ff_hot | kick_lsb 0.207 / 0.048 / 0.165; dcm_max_v 0.684 / 0.682 / 0.686 | kick, at most 0.1 LSB: missed at tt and ff_hot (pending); kick_cm, at most 0.72 V: met |
 | sampler_stress | tt / ss_cold / ff_hot; ss_cold at 1.32 V | max_pair_v 1.350 / 1.360 / 1.390; 1.434 | sampler_stress, sampler_stress_ss_hv, at most 1.5 V: met |
-| sampler_droop | tt / ss_cold / ff_hot | droop_lsb 0.0037 / 0.0032 / 0.083 | sampler_droop, at most 0.25 LSB: met |
-| agree | tt, parts 1..4 | transistor codes printed (the model is not built) | model_agreement: not measured |
+| sampler_droop | tt / ss_cold / ff_hot | droop_lsb at most 0.083 (ff_hot, the shifted side at the low input) | sampler_droop, at most 0.25 LSB: met |
+| agree | tt, parts 1..4 | code_diff_lsb 1 / 1 / 1 / 0 (transistor against model codes; docs/model.md) | model_agreement, at most 1 LSB: met |
+| model | tt / ss_cold / ff_hot, code 8 held | sndr_db 58.24 / 57.98 / 57.51; dnl_lsb 0.546 / 0.657 / 0.471; inl_lsb 0.452 / 0.564 / 0.383 | sndr (56 dB): met; sndr_stretch (58 dB): missed at ss_cold and ff_hot |
+| model | tt, 10 samples, each trimmed | sndr_db 57.41 to 59.02; dnl_lsb 0.192 to 0.395; inl_lsb 0.260 to 0.592; at vrefh -0.25 / +0.25 mV DNL at most 0.474 / 0.529, INL 0.591 / 0.592; trim codes 9 to 11 | dnl (0.8), inl (1.0), dnl_vrefh_lo/hi, inl_vrefh_lo/hi: met |
+| logic | no corner | conversions 2069, failures 0, unknown_outputs 0 | logic_bench, logic_reset: met |
+| flow | no corner (its own slow and fast) | route_violations 0; setup slack 2.86 ns slow / 4.04 fast; hold 0.37 / 0.09 ns (5 % derate) | flow_route, flow_setup, flow_hold: met |
+| trim | tt | code 8 found again, code_change 0; confirming carry run 0.112 LSB | trim_code_change (= 0): met |
+| power | tt | power_uw 7.29: vdd core 2.225, vref 0.255, vrefh 0.109, the logic with its 29 output buffers 4.699 (64 %) | power (20 uW), power_stretch (10 uW): met |
+
+Planted faults, every one caught in that run: tests/faults/comparator_tail.patch (comparator_delay),
+tests/faults/logic_trim_late.patch (logic_bench), tests/faults/bridge_unit.patch (sndr at every
+corner), and in the array's configuration tests/faults/cdac_shield.patch (cdac_carry).
 
 The weights bench's needed code was then taken from a straight line through codes 0 and 15; the
 bank is not that straight (its smallest shunt's step is 13 % short), and the deck now takes the
@@ -55,60 +64,73 @@ The samples are other draws than before: the hold's four devices come before the
 netlist, and the draws follow the netlist's order.
 
 The sampling rows with samples = 10 run at the typical corner only (signoff draws mismatch there).
-The comparator's offset change at the other corners was run once while designing:
-`signoff sim signoff/elmtap.toml comparator_offset --corner ss_cold,ff_hot -j 2`, 2026-12-25,
-0.015 to 0.178 LSB at ss_cold and 0.012 to 0.109 LSB at ff_hot over 10 samples each.
+The comparator's offset change at the other corners was run while designing: `signoff sim
+signoff/elmtap.toml comparator_offset --corner ss_cold` and `--corner ff_hot`, `--samples 10 -j 2`,
+2026-12-25: 0.008 to 0.206 LSB at ss_cold and 0.029 to 0.206 LSB at ff_hot with the present
+comparator (one sample of ten over 0.2 at each; signoff/pending: budget_offset_change), 0.015 to
+0.178 and 0.012 to 0.109 LSB with the one before its delayed reset and kick-cancelling capacitors.
 
 The endpoint gain is above 1 because the array's top-plate parasitic scales every DAC step by
 alpha and not the sampled input: a code step is alpha*LSB of input, and the converter's own full
-scale is +-alpha*Vref (R2): alpha = 1/1.089 = 0.918 at tt on the extracted array.
+scale is +-alpha*Vref (R2): alpha = 1/1.104 = 0.906 at tt on the extracted array (0.918 before
+the comparator's kick-cancelling capacitors).
 
 Crossings: docs/crossings.md. Block figures from the runs made while designing are in each
 block's note (docs/sampler.md, docs/comparator.md, docs/driver.md, docs/cdac.md, docs/layout.md).
 
 ## Power
 
-From the CI run of 2026-12-25 on a clean clone of commit cee1c35 (`.ci/run`, 09:15 to 09:42 UTC,
-exit 0; its other figures equal the run above to the digits shown): power_uw 11.49 at tt, one
-whole conversion at +0.30 V: vdd core 2.09, vref 0.155, vrefh 0.022, the logic with its 29 output
-buffers 9.22 uW (80 %). Row power (at most 20 uW): met; power_stretch (10 uW): missed. The deck
-puts 1 fF from every node to ground (cshunt): without it the run stopped with 'timestep too
-small' at node vref (the run above, 1.13 us); the 1 fF adds to the logic's switching power, whose
-netlist has no wire loads of its own, so the figure errs high (docs/failures.md).
+power_uw 7.29 at tt, one whole conversion at +0.30 V: vdd core 2.225, vref 0.255, vrefh 0.109,
+the logic with its 29 output buffers 4.699 uW (64 %; 9.22 uW before the logic's clocking was
+reworked, docs/logic.md). Rows power (at most 20 uW) and power_stretch (10 uW): met. The deck puts
+1 fF from every node to ground (cshunt): without it an earlier run stopped with 'timestep too
+small' at node vref; the 1 fF adds to the logic's switching power, whose netlist has no wire loads
+of its own, so the figure errs high (docs/failures.md). The power by supply is plotted in
+docs/plots/power.png (benches/datasheet_plots.py, from this run).
 
 ## Run times (R11)
 
-From the same CI run: each run is one ngspice process on one core, so its core minutes equal its
-wall minutes (the run folder's deck to its log's last write). The whole `.ci/run` took 26.2
-minutes wall and 172 core minutes (time's user figure; the run of cee1c35 26.5 and 172), of which the array's configuration
-(DRC, LVS, extraction, its row and its planted fault) about 4 minutes wall.
+From the same CI run: each run is one ngspice process on one core (the flow two threads), so its
+core minutes are about its wall minutes (the run folder's first file to its last write). The whole
+`.ci/run` took 41.6 minutes wall and 249 core minutes (time's user figure), of which the array's
+configuration (DRC, LVS, extraction, its row and its planted fault) about 4 minutes, the models
+configuration's rows 32.8 minutes and its three planted faults 4.6 minutes.
 
 | bench | runs (corners x parts or samples) | wall minutes a run | core minutes |
 |---|---|---|---|
-| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.1 | 0.2 |
-| comparator_offset | 10 samples (tt) | 0.5 | 5 |
-| sampler_stress | 4 | 0.8 | 3.2 |
+| model | 3 corners + 10 samples (tt) | 2.0 to 2.3; samples 1.2 to 1.5 | 19.0 |
+| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.1, 0.3 | 0.4 |
+| comparator_offset | 10 samples (tt) | 0.6 to 0.8 | 6.9 |
+| sampler_stress | 4 | 0.8 to 1.0 | 3.6 |
 | sampler_droop | 3 | 0.2 | 0.6 |
-| weights | 10 samples (tt) | 2.1 to 2.7 (now about 0.3: see below) | 24 (now about 3) |
-| kick | 3 | 5.0 to 5.3 | 15.5 |
-| carry | 3 | 5.7 to 6.0 | 17.6 |
-| convert | 3 | 13.2 to 13.7 | 40.2 |
-| sine | 1 x 2 | 9.2 | 18.4 |
-| agree | 1 x 4 | 9.2 to 9.8 | 37.8 |
-| power | 1 (run of cee1c35) | 8.1 | 8.1 |
-| total | 42 | longest 13.7 | about 172 |
+| weights | 10 samples (tt) | 0.2 | 2.0 |
+| kick | 3 | 8.0 to 8.2 | 24.3 |
+| carry | 3 | 7.6 to 7.9 | 23.2 |
+| convert | 3 | 17.9 to 19.0 | 55.3 |
+| sine | 1 x 2 | 12.8 to 13.0 | 25.8 |
+| agree | 1 x 4 | 13.5 to 13.7 | 54.6 |
+| power | 1 | 9.3 | 9.3 |
+| trim | 1 (tt) | 9.2 | 9.2 |
+| logic, flow | 1 + 1 | 0.05, 1.2 | 1.2 (the flow on two threads: about 2) |
+| total of the rows' runs | 48 | longest 19.0 | 235 |
 
-Limits: at most 200 core minutes and no run over 25 minutes on 8 cores. No run exceeded 25 minutes. The
-last CI run (clean clone of f449cfc, 10:24 to 10:55 UTC, exit 0, the same figures) took 31.1
-minutes wall and 205 core minutes, over the 30-minute aim and the 200 core-minute cap (listed in
-signoff/pending: ci_time); the two before it took 26.2 and 26.5 minutes, 172 core minutes each. The transistor runs
-take 1 ns as their largest step (`.tran 1n`).
+Limits: at most 200 core minutes and no run over 25 minutes on 8 cores, the whole CI within 30
+minutes. No run exceeded 25 minutes; the whole is over both (signoff/pending: ci_time). Against
+the CI run of 7d422a6 (26.2 minutes, 172 core minutes), the model (19), the trim bench (9) and the
+flow (2) are new, the weights bench went from 24 to 2, and every transistor run of the converter
+became 30 to 60 % longer: convert 13.2-13.7 to 17.9-19.0 minutes, agree 9.2-9.8 to 13.5-13.7, sine
+9.2 to 12.8-13.0, kick 5.0-5.3 to 8.0-8.2, carry 5.7-6.0 to 7.6-7.9. Between the two runs the
+comparator gained its delayed reset and kick-cancelling capacitors and the logic its new clocking;
+the kick and carry benches drive the analog from forced paths with no logic and slowed alike, so
+the comparator's change is the likely cause, not yet measured apart. In the previous CI run (clean
+clone of 2ae6c87, 44.8 minutes, 255 core minutes, exit 2: the bridge fault's run failed,
+docs/failures.md) the trim bench started last and ran alone for 9 minutes; the project's rows now
+start with the kick and trim benches (signoff/elmtap.toml). The transistor runs take 1 ns as their
+largest step (`.tran 1n`).
 
-The weights bench was shortened after that run (not yet measured in CI): its LSB nodes held at
+The weights bench (shortened after the CI run of 7d422a6): its LSB nodes held at
 vref/2 until 4 ns, moves at 10, 25, 40 and 55 ns read 10 ns after each edge (67 ns a code against
 170; the figures at 5, 10 and 25 ns after the edges agree to 1e-4 LSB in a work copy of the deck,
 tt, no mismatch), and `.option itl1=500`: at code 0 the operating point needs 109 Newton
 iterations at the deck's tolerances, and with the default 100 it fell through gmin and source
-stepping to a transient operating point of 90 s, which was most of each sample's time. `signoff
-sim signoff/elmtap.toml weights --corner tt -j 2`, 2026-12-25, 10 samples: 1.6 minutes wall,
-3.1 core minutes (time's user figure) against 24.
+stepping to a transient operating point of 90 s, which was most of each sample's time.

@@ -44,8 +44,8 @@ otherwise.
 | source impedance at vref, vrefh as simulated | | 50 Ohm | |
 
 The vrefh tolerance is set by the model so that DNL and INL hold at both ends of it (R22): at
-vref/2 +- 0.25 mV the largest |DNL| over the ten mismatch samples is {DNL_VH} LSB and |INL|
-{INL_VH} LSB (model). An error e of vrefh from vref/2 widens codes 255/256 and 767/768 by 255 e
+vref/2 +- 0.25 mV the largest |DNL| over the ten mismatch samples is 0.529 LSB and |INL|
+0.592 LSB (model). An error e of vrefh from vref/2 widens codes 255/256 and 767/768 by 255 e
 LSB; trim cannot correct it.
 
 ## Timing
@@ -84,20 +84,20 @@ data     == previous code ============================================= new code
 | quantity | condition | figure | from |
 |---|---|---|---|
 | resolution | | 10 bits | |
-| full scale | differential, +-alpha*vref | {FS} | transistors (convert, endpoint gain) |
-| offset before trim | 10 mismatch samples, tt | {OFF_PRE} | model |
-| offset after trim | the same | {OFF_POST} | model |
-| gain before trim (code step over 1.8 V / 1024) | the same | {GAIN_PRE} | model |
-| gain after trim | the same | {GAIN_POST} | model |
-| DNL after trim | the same | {DNL} (limit +-0.8 LSB) | model |
-| INL after trim | the same | {INL} (limit +-1.0 LSB) | model |
-| DNL / INL before trim (committed code 8) | the same | {DNL_PRE} | model |
-| DNL / INL, code 8 held | tt / ss_cold / ff_hot | {DNL_CORNERS} | model |
-| SNDR | 237 kHz (236.94), -1 dBFS, after trim | {SNDR} (limit 56 dB, stretch 58) | model |
-| ENOB | (SNDR - 1.76) / 6.02 | {ENOB} | model |
-| carry step error | trim code 8 held | {CARRY} (limit 0.5 LSB) | transistors |
-| largest error from the endpoint line, six DC inputs to +-0.80 V | every corner | {FIT} (limit 2 LSB) | transistors |
-| model against transistors, 16 DC inputs | tt | {AGREE} (limit 1 LSB) | model and transistors |
+| full scale | differential, +-alpha*vref | +-0.815 V at tt (alpha 0.906), +-0.820 V at ss_cold, +-0.809 V at ff_hot | transistors (convert, endpoint gain) |
+| offset before trim | 10 mismatch samples, tt | -0.95 to +1.46 LSB | model |
+| offset after trim | the same | -0.95 to +1.46 LSB (trim moves the bridge, not the offset) | model |
+| gain before trim (code step over 1.8 V / 1024) | the same | 0.9045 to 0.9049 | model |
+| gain after trim | the same | 0.9034 to 0.9044 | model |
+| DNL after trim | the same | 0.19 to 0.40 LSB (each sample's largest DNL magnitude; limit +-0.8 LSB) | model |
+| INL after trim | the same | 0.26 to 0.59 LSB (limit +-1.0 LSB) | model |
+| DNL / INL before trim (committed code 8) | the same | 0.33 to 0.66 / 0.28 to 0.58 LSB | model |
+| DNL / INL, code 8 held | tt / ss_cold / ff_hot | 0.55 / 0.45, 0.66 / 0.56, 0.47 / 0.38 LSB | model |
+| SNDR | 237 kHz (236.94), -1 dBFS, after trim | 58.24 / 57.98 / 57.51 dB at tt / ss_cold / ff_hot (code 8 held); 57.41 to 59.02 dB over the 10 samples at tt (limit 56 dB, stretch 58) | model |
+| ENOB | (SNDR - 1.76) / 6.02 | 9.26 bits at the worst corner (ff_hot), 9.24 at the worst sample | model |
+| carry step error | trim code 8 held | 0.112 / 0.174 / 0.313 LSB at tt / ss_cold / ff_hot (limit 0.5 LSB) | transistors |
+| largest error from the endpoint line, six DC inputs to +-0.80 V | every corner | 0.71 / 0.47 / 0.33 LSB at tt / ss_cold / ff_hot (limit 2 LSB) | transistors |
+| model against transistors, 16 DC inputs | tt | 1 LSB at most (1, 1, 1, 0 over the four runs of four inputs) (limit 1 LSB) | model and transistors |
 
 Gain is below 1 because the array's top-plate parasitic scales every DAC step by alpha but not
 the sampled input (R2): a code step is alpha LSB of input, and the full scale is +-alpha*vref.
@@ -107,12 +107,23 @@ Trim moves the bridge, not the gain or offset; it sets the carry steps at the co
 
 | source | tt / ss_cold / ff_hot | from |
 |---|---|---|
-| comparator, input-referred rms | {NOISE_CMP} | model's .noise estimate of the comparator |
-| kT/C, both sides' top nodes, rms | {NOISE_KTC} | model, from the simulated top-node capacitance |
+| comparator, input-referred rms | 0.254 / 0.228 / 0.344 mV | model's .noise estimate of the comparator |
+| kT/C, both sides' top nodes, rms | 0.137 / 0.125 / 0.161 mV | model, from the simulated top-node capacitance |
 
 ## Power
 
-{POWER}
+At 1.2 V, 27 C, 500 kS/s, one conversion of a +0.30 V input (power bench, transistors):
+
+| supply | power |
+|---|---|
+| vdd, analog core (samplers, 18 drivers, comparator, trim switches) | 2.225 uW |
+| vref | 0.255 uW |
+| vrefh | 0.109 uW |
+| vdd, SAR logic with its 29 output buffers | 4.699 uW |
+| total | 7.29 uW (limit 20 uW, stretch 10 uW) |
+
+The logic's netlist carries no wire loads of its own; the bench puts 1 fF on every node for
+convergence, which adds to the logic's switching power, so its share errs high (docs/benches.md).
 
 ![power by supply](plots/power.png)
 
@@ -123,7 +134,11 @@ return and the next track), least and greatest over the convert bench's five per
 corner (inputs -0.80 to +0.80 V, transistors); negative means the converter pushes charge back
 into the source:
 
-{REFS}
+| corner | Vref | Vref/2 |
+|---|---|---|
+| tt | +0.188 to +0.275 uA | -0.199 to +0.055 uA |
+| ss_cold | +0.207 to +0.287 uA | -0.221 to +0.046 uA |
+| ff_hot | +0.181 to +0.270 uA | -0.154 to +0.098 uA |
 
 vrefh must hold vref/2 within +-0.25 mV while it sources and sinks these currents (and the
 switching charge within each cycle, which the mean does not show).
@@ -147,7 +162,7 @@ TRIM[3:0] is read while the converter tracks, so a new code holds from the next 
 
 One code step moves each side's carry by 0.08 to 0.13 LSB. The design's code at typical is 8
 (trim/trim_code.sp, written by `make trim`; the `trim` bench finds it again in every sign-off run:
-{TRIM}). This procedure is written from the carry deck's figures (docs/trim.md); it has not been
+code_change 0, the largest carry error of the two sides at code 8 0.0036 LSB in the array's 16-code session, 0.112 LSB in the confirming converter run). This procedure is written from the carry deck's figures (docs/trim.md); it has not been
 run on a simulated ramp. The model's own trim of each mismatch sample picks by the largest |DNL|
 at codes 64j - 1 and 64j and chose codes 9 to 11 (docs/model.md: the extracted array's b7 and b6
 are about 0.4 LSB light, which the 128j codes show; signoff/pending: cdac_msb_weights).
@@ -157,9 +172,9 @@ are about 0.4 LSB light, which the 128j codes show; signoff/pending: cdac_msb_we
 | part | area | from |
 |---|---|---|
 | capacitor array (both sides, bridges, trim shunts, 42 dummies) | 74.40 x 122.68 um = 9127 um^2 | drawn (layout/cdac.py, `make layout`) |
-| SAR logic | {AREA_LOGIC} | {AREA_LOGIC_FROM} |
-| 2 samplers, 18 drivers, comparator, 2 trim switch banks, 29 logic buffers | about {AREA_REST} um^2 | estimate: each device's (W + 0.6 um a finger) x (L + 0.9 um), each MIM's (W + 1.2 um) x (L + 1.2 um), times 3 for wells, spacing and wiring, not drawn |
-| total | about {AREA_TOTAL} um^2 | estimate |
+| SAR logic | 6439 um^2 core (the flow places it at 40 % utilisation; its cells 3665 um^2 after the flow's buffering and hold repair, 2676 um^2 from synthesis) | placed and routed by the stock flow (flow bench), not drawn into this IP's layout |
+| 2 samplers, 18 drivers, comparator, 2 trim switch banks, 29 logic buffers | about 5900 um^2 | estimate: each device's (W + 0.6 um a finger) x (L + 0.9 um), each MIM's (W + 1.2 um) x (L + 1.2 um), times 3 for wells, spacing and wiring, not drawn |
+| total | about 21500 (0.022 mm^2) um^2 | estimate |
 
 ## Plots
 
@@ -174,4 +189,12 @@ picture by layout/cdac.py.
 
 ## Runs
 
-{RUNS}
+- Sign-off run: `.ci/run` on a clean clone of commit 2d74a70, 2026-12-25 (15:27 UTC), this
+  machine (8 cores, ngspice 45): `signoff run signoff/elmtap.toml`, run folders in
+  build/signoff/elmtap/spec/ (power: power/tt; convert: convert/CORNER; carry: carry/CORNER;
+  agree: agree/tt_part_K; the model: model/CORNER and model/tt_sample_K; trim: trim/tt; flow:
+  flow/tt). The plots were made from that run's folders.
+- The trim code: `make trim` and `make trim-carry-sweep`, 2026-12-25 (docs/trim.md).
+- Comparator timing, R19: comparator_cold bench (docs/comparator.md).
+- The drawn array's area: `make layout` (layout/cdac.py); the other blocks' area is the estimate
+  stated above.

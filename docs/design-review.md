@@ -10,7 +10,7 @@ the run that made them.
 | id | fault | test or run that shows it | state |
 |---|---|---|---|
 | R1 | bit map off by one (nine moves for eight capacitors) | tests/test_logic.py: the synthesised netlist in Icarus against an ideal SAR computed from the input (floor(x + 512)), +100.5 LSB reads 612, 16 inputs; `convert` codes on transistors | logic: passing in CI; convert: run at tt (docs/benches.md), in CI at every corner |
-| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.911 for the whole top node at tt from the convert codes (endpoint gain 1.0975, signoff sim, 2026-12-25), 0.916 from the model's extraction; the model's SNDR in dBFS against the converter's own full scale; gain and offset before and after trim in docs/datasheet.md | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha) |
+| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.906 for the whole top node at tt from the convert codes (endpoint gain 1.104, CI run of 2d74a70), 0.916 from the model's extraction (each side's weights on its own top); the model's SNDR in dBFS against the converter's own full scale; gain and offset before and after trim in docs/datasheet.md | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha) |
 | R3 | model gain is not the transistors' gain | `agree.code_diff_lsb`: the model's codes (its parameters from its own short tt runs inside each agree run) against the transistors' at 16 inputs, +-0.80 V among them (model/agree.py) | in CI; 1 / 1 / 1 / 0 LSB over the four parts (signoff sim agree, 2026-12-25): met at its limit, the model one code steeper at +-0.55 V and beyond |
 | R4 | code-dependent offset lands as DNL at 255/256 and 767/768 | comparator offset against common mode per matched pair (threshold and current factor), block runs; the model takes each sample's own offsets at each decision's common mode; `model.dnl_lsb` over 10 samples | in CI: dnl at most 0.395 LSB over the samples (signoff sim model, 2026-12-25); the corner pattern 0.169 / 0.200 / 0.213 LSB at tt / ss_cold / ff_hot against its 0.2 budget (pending: budget_offset_change) |
 | R5 | first conversion after reset unjudged | `convert` starts cold (bootstrap capacitors at 0 V) and judges its first conversion; tests/test_logic.py: reset is a hold state (sample, valid low, no unknown output) and valid first rises 15 clock edges after the first track starts, whichever clock half the reset is released in | logic: passing; convert: in CI at every corner |

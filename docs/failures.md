@@ -226,8 +226,8 @@ schematic simulations in the work folders made while designing unless a bench is
   0.9456). Cause: the comparator's input pair, 16/0.3 um, about 18 fF of input capacitance where
   the second attempt had 9.3 fF. The full scale shrinks to about +-0.83 V; the +-0.80 V inputs
   still convert on the line. The kick-cancelling capacitors (6.3 fF a side, docs/comparator.md)
-  lower it further: the convert bench's endpoint gain 1.0975 at tt gives alpha = 0.911 (signoff
-  sim, 2026-12-25); the full scale is about +-0.82 V and the +-0.80 V inputs still convert (codes
+  lower it further: the convert bench's endpoint gain 1.104 at tt gives alpha = 0.906 (CI run of
+  2d74a70); the full scale is about +-0.815 V and the +-0.80 V inputs still convert (codes
   9 and 1014 at tt). Not fixed yet.
 - **Plates below ground at the level shift (R24).** The convert bench's extremes reach
   -0.26 V on a top plate (tt, 0.23 to 0.26 V beyond the rail at the three corners). A copy of its
@@ -270,3 +270,10 @@ schematic simulations in the work folders made while designing unless a bench is
   with the inputs at vrefh, three of ten stopped at node vdd about 2.5 ns after the clock's fall,
   at the comparator's delayed reset edge (signoff sim model, tt, 2026-12-25). Fix: one 16 ns run
   a state from the operating point, ending before the clock falls (ten of ten ran).
+- **Planted bridge fault not judged.** In the CI run of 2ae6c87 (2026-12-25) the bridge drawn at
+  the unit's size (tests/faults/bridge_unit.patch) left the model's kick run at ss_cold stopped
+  with 'timestep too small' at node vdd (10.5 ns, as the latch split), so that corner gave no
+  SNDR and signoff did not count the fault as caught (the other two corners read 43 to 44 dB).
+  Cause: vdd behind 10 Ohm with no capacitance, the latch's current edge on it. Fix: 10 pF of
+  decoupling on vdd in the kick deck; the faulted array then reads 42.9 to 43.7 dB at the three
+  corners and the unfaulted figures move by under 0.01 dB (signoff sim model, both, 2026-12-25).
