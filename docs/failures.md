@@ -244,6 +244,13 @@ schematic simulations in the work folders made while designing unless a bench is
   ground (convert, signoff sim, 2026-12-25).
 
 
+- **Trim bench refused its own carry figure.** The trim bench checks the confirming carry run's
+  carry_error_lsb against the largest |width - 1| of the four widths it prints; at code 10 of the
+  16-code sweep (make trim-carry-sweep, 2026-12-25) 0.296278 did not match the width 1.29628 to
+  the bench's tolerance. Cause: ngspice's echo prints six significant digits, so a width near 1.3
+  carries one digit fewer after the point than the error. Fix: the check takes that rounding
+  (benches/trim.py).
+
 ## Model (model/)
 - **Offset steps read from the latch's split.** A first cut of the corner pattern read each
   one-sigma step's offset from lp - ln at a fixed time after the clock (one trial a step, taken
