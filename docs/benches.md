@@ -121,8 +121,12 @@ flow (2) are new, the weights bench went from 24 to 2, and every transistor run 
 became 30 to 60 % longer: convert 13.2-13.7 to 17.9-19.0 minutes, agree 9.2-9.8 to 13.5-13.7, sine
 9.2 to 12.8-13.0, kick 5.0-5.3 to 8.0-8.2, carry 5.7-6.0 to 7.6-7.9. Between the two runs the
 comparator gained its delayed reset and kick-cancelling capacitors and the logic its new clocking;
-the kick and carry benches drive the analog from forced paths with no logic and slowed alike, so
-the comparator's change is the likely cause, not yet measured apart. In the previous CI run (clean
+the kick and carry benches drive the analog from forced paths with no logic and slowed alike.
+Measured apart afterwards (`signoff sim signoff/elmtap.toml kick --corner tt` in three work copies
+of c1681f4 run side by side, 2026-12-25, /usr/bin/time): 7.0 minutes with the comparator of
+bb0b1a8 (before the delayed reset), 8.2 with the present one, 8.1 with the present one less its
+two capacitors. The delayed reset costs about 17 %; the rest of the rise against the CI run of
+7d422a6 (5.0 to 5.3 minutes) is not the comparator's, and is not found yet. In the previous CI run (clean
 clone of 2ae6c87, 44.8 minutes, 255 core minutes, exit 2: the bridge fault's run failed,
 docs/failures.md) the trim bench started last and ran alone for 9 minutes; the project's rows now
 start with the kick and trim benches (signoff/elmtap.toml). The transistor runs take 1 ns as their

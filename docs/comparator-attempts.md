@@ -127,3 +127,10 @@ side; the kick bench's placing left at 1.106; signoff sim in a work copy, 2026-1
 array): kick_lsb 0.063 at tt (5 decisions judged) but 0.482 at ff_hot (11 judged), dcm_max_v
 0.694 / 0.697 V; the offset change at ff_hot 0.027 to 0.205 LSB over the same ten samples
 (0.029 to 0.206 with 6.3 fF), so the capacitors are not what moved the offset change. Not kept.
+
+The capacitors' share of the kick at tt, seen while timing the kick bench (signoff sim kick --corner
+tt in work copies, 2026-12-25): 0.145 LSB with the present comparator less its two capacitors,
+0.207 with them, 0.145 with the comparator before the delayed reset. At tt the capacitors worsen
+the kick; they are kept for the decision common mode (cm_max) and the rail excursion at every
+corner (attempt 5).
+
