@@ -2,7 +2,7 @@
 #   make build   synthesise the SAR logic, write its SPICE netlist and its d_cosim simulation
 #   make sine    the main job: the whole converter on transistors (tt) converting a 237 kHz sine;
 #                prints the codes and writes build/sine/sine.png (about 10 minutes on 2 cores)
-#   make test    build, then pytest, then `signoff run` on each configuration in signoff/
+#   make test    build, then pytest, then `signoff run` on each configuration in signoff/, side by side
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
 #   make crossings  each block's shortest bench at the six crossings, once, outside CI
@@ -114,9 +114,20 @@ trim-carry-sweep: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its log (build/signoff-NAME.log), printed in turn
+# when all have ended: the array's (about 4 minutes) then runs beside the models configuration's
+# first runs instead of before them. The target fails if any run fails.
 signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build; runs=""; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c (log build/signoff-$$n.log)"; \
+	  signoff run $$c > build/signoff-$$n.log 2>&1 & runs="$$runs $$!:$$c"; \
+	done; \
+	status=0; for r in $$runs; do wait $${r%%:*} || { status=1; failed="$$failed $${r#*:}"; }; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo; echo "== signoff run $$c"; \
+	  cat build/signoff-$$n.log; done; \
+	if [ $$status -ne 0 ]; then echo; echo "failed:$$failed"; fi; exit $$status
 
 test: pytest signoff
 

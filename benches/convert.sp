@@ -34,7 +34,11 @@ Vinn vinn_s 0 pwl(0 {cm1-vd1/2} {tc2} {cm1-vd1/2} {tc2+tramp} {cm2-vd2/2} {tc3} 
 
 .csparam nconv=6 vd1={vd1} vd2={vd2} vd3={vd3} vd4={vd4} vd5={vd5} vd6={vd6}
 .csparam cm1={cm1} cm2={cm2} cm3={cm3} cm4={cm4} cm5={cm5} cm6={cm6}
+* ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it
+* holds XSPICE devices (here the logic's bridges); xtrtol keeps the default that the decks without
+* them run at: 1.7 times fewer iterations, same codes (docs/benches.md)
 .control
+set xtrtol=7
 run
 echo "# convert.sp: input n vd cm; then benches/read_conversions.ctl's lines" > conversions.txt
 echo "input 1 $&vd1 $&cm1" >> conversions.txt

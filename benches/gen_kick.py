@@ -7,6 +7,8 @@
 The deck runs elmtap_core (samplers, array, the 18 drivers and the clocked comparator on
 transistors); its logic ports come from PWL sources through sg13g2_buf_2 cells, following the
 decision paths of the codes in CODES (the comparator's outputs are not read: the paths are forced).
+The six conversions run as two parts of three (PARTS), each a run of its own: the deck selects its
+sources with .if on the parameter part, which signoff sets for each run (the rows' at = {part}).
 ngspice's control language has no loops over typed-out paths, hence the generated lines.
 """
 import sys
@@ -21,6 +23,10 @@ DECK = ROOT / "benches/kick.sp"
 # D9 shifts); the input common mode of each conversion (0.475 V gives the highest decision common
 # mode, 0.425 V the lowest).
 CODES = [(20, 0.475), (1000, 0.425), (511, 0.425), (512, 0.475), (255, 0.475), (768, 0.425)]
+# the conversions of each part, in order: both ends and one side of mid-range, then the other side
+# of mid-range and the two D8 codes (two runs of about 3.5 minutes pack the CI's cores better
+# than one of 7)
+PARTS = [CODES[:3], CODES[3:]]
 # where each input sits, in codes: at the centre of the code (D0's residue about 1/2 LSB), or for
 # 255 and 768 a quarter code from the D8 threshold (D8's residue about 1/4 LSB)
 AT = {20: 20.5, 1000: 1000.5, 511: 511.5, 512: 512.5, 255: 255.75, 768: 768.25}
@@ -35,7 +41,7 @@ TRACK = 250.0         # ns of track a conversion (the converter's 500: the input
 CYCLE = 125.0         # ns, the 8 MHz clock
 PERIOD = TRACK + 62.5 + 10 * CYCLE   # track, then D9..D0; the array returns at D0's clock fall
 EDGE = 0.1            # ns, the PWL edge into each sg13g2_buf_2 (as the d_cosim bridges give)
-STOP = T_START + len(CODES) * PERIOD + 20
+STOP = T_START + max(len(codes) for codes in PARTS) * PERIOD + 20
 
 
 def bits(code):
@@ -47,14 +53,14 @@ def t_clock(n, k):
     return T_START + n * PERIOD + TRACK + 62.5 + (9 - k) * CYCLE
 
 
-def schedule():
-    """{line: [(t_ns, level 0/1)]} for every logic line that moves."""
+def schedule(codes):
+    """{line: [(t_ns, level 0/1)]} for every logic line that moves, conversions CODES in turn."""
     lines = {name: [(0.0, 0)] for name in
              ["sample", "sample_b", "comp_clk", "shift_p", "shift_n"]
              + [f"dn_p{k}" for k in range(7, -1, -1)] + [f"dn_n{k}" for k in range(7, -1, -1)]}
     lines["sample"] = [(0.0, 1), (50.0, 0)]
     lines["sample_b"] = [(0.0, 0), (50.0, 1)]
-    for n, (code, _) in enumerate(CODES):
+    for n, (code, _) in enumerate(codes):
         t0 = T_START + n * PERIOD
         lines["sample"] += [(t0, 1), (t0 + TRACK, 0)]
         lines["sample_b"] += [(t0, 0), (t0 + TRACK, 1)]
@@ -88,21 +94,22 @@ def pwl(events):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def inputs():
-    """PWL of vinp and vinn: each conversion's input set at the previous return."""
+def inputs(codes, tag):
+    """PWL of vinp and vinn: each conversion's input set at the previous return; the parameters
+    named with TAG (ngspice takes .param lines under .if from every branch)."""
     p, n = [], []
-    for i, (code, cm) in enumerate(CODES):
+    for i, (code, cm) in enumerate(codes):
         t = 0.0 if i == 0 else T_START + i * PERIOD - 60.0
         if i:
-            p.append(f"{t:.1f}n {{vp{i - 1}}}")
-            n.append(f"{t:.1f}n {{vn{i - 1}}}")
+            p.append(f"{t:.1f}n {{{tag}vp{i - 1}}}")
+            n.append(f"{t:.1f}n {{{tag}vn{i - 1}}}")
             t += 20.0
-        p.append(f"{t:.1f}n {{vp{i}}}")
-        n.append(f"{t:.1f}n {{vn{i}}}")
+        p.append(f"{t:.1f}n {{{tag}vp{i}}}")
+        n.append(f"{t:.1f}n {{{tag}vn{i}}}")
     params = []
-    for i, (code, cm) in enumerate(CODES):
+    for i, (code, cm) in enumerate(codes):
         vd = (AT[code] - MID) / GAIN * LSB
-        params.append(f".param vp{i}={cm + vd / 2:.6f} vn{i}={cm - vd / 2:.6f}")
+        params.append(f".param {tag}vp{i}={cm + vd / 2:.6f} {tag}vn{i}={cm - vd / 2:.6f}")
     return params, "pwl(" + " ".join(p) + ")", "pwl(" + " ".join(n) + ")"
 
 
@@ -111,8 +118,10 @@ HEAD = """Elmtap kick: the comparator's kick as a code-dependent offset, forced 
 * elmtap_core on transistors (both samplers, the array, the 18 drivers and the clocked comparator);
 * its logic ports come from PWL sources through sg13g2_buf_2 cells with the logic's edge timing
 * (the flags change at the comparator clock's fall, as from the logic's falling-edge registers),
-* following the decision paths of codes {codes} (input common mode {cms} V). The comparator's
-* outputs are loaded by the logic's sg13g2_buf_1 input cells and not read: the paths are forced.
+* following the decision paths of three codes a run (the sources under .if on part, which signoff
+* sets): part 1 codes {part1} (input common mode {cm1} V),
+* part 2 codes {part2} ({cm2} V). The comparator's outputs are loaded by the
+* logic's sg13g2_buf_1 input cells and not read: the paths are forced.
 * Inputs (gain {gain} code/LSB): at the centre of codes 20, 1000, 511, 512 (D0 within about 1/2 LSB
 * of its threshold) and a quarter code from the D8 threshold for 255 and 768 (the codes where the
 * DNL collects the comparator's errors); 250 ns of track a conversion.
@@ -133,58 +142,29 @@ HEAD = """Elmtap kick: the comparator's kick as a code-dependent offset, forced 
 .include $ROOT/trim/trim_code.sp
 * The switched-capacitor nodes have no DC path in hold but off devices: 1 TOhm to ground each.
 .option rshunt=1e12
+* KLU as the linear solver: about 10 % less time than Sparse on this netlist (docs/benches.md)
+.option klu
 """
 
 
-def deck():
-    sch = schedule()
-    params, vinp, vinn = inputs()
-    out = [HEAD.format(codes=", ".join(str(c) for c, _ in CODES),
-                       cms=", ".join(f"{m}" for _, m in CODES), gain=GAIN).rstrip("\n")]
-    out += params
-    out += ["Vdd vdd 0 {vdd}",
-            "Vref vref_s 0 {vref}", "Rref vref_s vref 50",
-            "Vrefh vrefh_s 0 {vref/2}", "Rrefh vrefh_s vrefh 50",
-            f"Vinp vinp_s 0 {vinp}", "Rinp vinp_s vinp 1k",
-            f"Vinn vinn_s 0 {vinn}", "Rinn vinn_s vinn 1k",
-            "* logic lines: PWL into sg13g2_buf_2 (pins X A VDD VSS)"]
-    for name, ev in sch.items():
+def sources(codes, tag):
+    """The input and logic-line sources of one part's conversions (their parameters apart)."""
+    params, vinp, vinn = inputs(codes, tag)
+    out = []
+    out += [f"Vinp vinp_s 0 {vinp}", f"Vinn vinn_s 0 {vinn}"]
+    for name, ev in schedule(codes).items():
         out.append(f"Va_{name} a_{name} 0 {pwl(ev)}")
-        out.append(f"xb_{name} {name} a_{name} vdd 0 sg13g2_buf_2")
-    out.append("* trim lines: the committed code, held")
-    for k in range(3, -1, -1):
-        bit = f"(floor(trim_code/{2 ** k})-2*floor(trim_code/{2 ** (k + 1)}))"
-        out.append(f"Va_trim{k} a_trim{k} 0 {{vdd*{bit}}}")
-        out.append(f"xb_trim{k} trim{k} a_trim{k} vdd 0 sg13g2_buf_2")
-        out.append(f"Va_trim_b{k} a_trim_b{k} 0 {{vdd*(1-{bit})}}")
-        out.append(f"xb_trim_b{k} trim_b{k} a_trim_b{k} vdd 0 sg13g2_buf_2")
-    dn = " ".join([f"dn_p{k}" for k in range(7, -1, -1)] + [f"dn_n{k}" for k in range(7, -1, -1)])
-    out += ["xk vinp vinn vref vrefh sample sample_b comp_clk shift_p shift_n",
-            f"+ {dn}",
-            "+ trim3 trim2 trim1 trim0 trim_b3 trim_b2 trim_b1 trim_b0 comp_p comp_n vdd 0 elmtap_core",
-            "* the logic's input cells on the decision lines",
-            "xbcp comp_p_l comp_p vdd 0 sg13g2_buf_1",
-            "xbcn comp_n_l comp_n vdd 0 sg13g2_buf_1",
-            ".save vref vrefh comp_clk xk.topp xk.topn xk.lsbp xk.lsbn xk.xcmp.lp xk.xcmp.ln",
-            f".tran 1n {STOP:.0f}n",
-            ".csparam vdd={vdd} vref={vref}",
-            ".control",
-            "run",
-            "let half = vdd/2",
-            "let vt = v(xk.topp) - v(xk.topn)",
-            "let vc = (v(xk.topp) + v(xk.topn))/2",
-            "let dl = abs(v(xk.xcmp.lp) - v(xk.xcmp.ln))",
-            "let thr = 0.02",
-            "let ok = 1",
-            "let kick = 0",
-            "let dcm = 0",
-            "let nj = 0"]
-    for n, (code, cm) in enumerate(CODES):
+    return out
+
+
+def judge(codes):
+    """Control lines: each decision's offset and residue, conversions CODES in turn."""
+    out = []
+    for n, (code, cm) in enumerate(codes):
         d = bits(code)
-        t_sh = t_clock(n, 9) + 62.5
         side = "p" if d[0] == 0 else "n"         # D9 = 0: P lower, P shifts
         out += [f"* conversion {n + 1}: code {code}, common mode {cm} V, {'P' if side == 'p' else 'N'} shifts",
-                f"let s0 = -1e3", f"let s1 = -1e3",
+                "let s0 = -1e3", "let s1 = -1e3",
                 f"meas tran s0 find v(xk.top{side}) at={t_clock(n, 9) - 1:.1f}n",
                 f"meas tran s1 find v(xk.top{side}) at={t_clock(n, 8) - 1:.1f}n",
                 f"meas tran h1 find v(vref) at={t_clock(n, 8) - 1:.1f}n",
@@ -216,6 +196,61 @@ def deck():
                     "  end",
                     "  if c1 > dcm", "    let dcm = c1", "  end",
                     "end"]
+    return out
+
+
+def deck():
+    def listed(codes):
+        return ", ".join(str(c) for c, _ in codes)
+    def cms(codes):
+        return ", ".join(f"{m}" for _, m in codes)
+    out = [HEAD.format(part1=listed(PARTS[0]), cm1=cms(PARTS[0]), part2=listed(PARTS[1]),
+                       cm2=cms(PARTS[1]), gain=GAIN).rstrip("\n")]
+    out += ["Vdd vdd 0 {vdd}",
+            "Vref vref_s 0 {vref}", "Rref vref_s vref 50",
+            "Vrefh vrefh_s 0 {vref/2}", "Rrefh vrefh_s vrefh 50",
+            "Rinp vinp_s vinp 1k", "Rinn vinn_s vinn 1k",
+            "* inputs and logic lines (PWL into sg13g2_buf_2, pins X A VDD VSS), for each part"]
+    for i, codes in enumerate(PARTS):
+        out += inputs(codes, f"p{i + 1}")[0]
+    for i, codes in enumerate(PARTS):
+        out.append(f".if (part == {i + 1})" if i == 0 else f".elseif (part == {i + 1})")
+        out += sources(codes, f"p{i + 1}")
+    out.append(".endif")
+    for name in schedule(PARTS[0]):
+        out.append(f"xb_{name} {name} a_{name} vdd 0 sg13g2_buf_2")
+    out.append("* trim lines: the committed code, held")
+    for k in range(3, -1, -1):
+        bit = f"(floor(trim_code/{2 ** k})-2*floor(trim_code/{2 ** (k + 1)}))"
+        out.append(f"Va_trim{k} a_trim{k} 0 {{vdd*{bit}}}")
+        out.append(f"xb_trim{k} trim{k} a_trim{k} vdd 0 sg13g2_buf_2")
+        out.append(f"Va_trim_b{k} a_trim_b{k} 0 {{vdd*(1-{bit})}}")
+        out.append(f"xb_trim_b{k} trim_b{k} a_trim_b{k} vdd 0 sg13g2_buf_2")
+    dn = " ".join([f"dn_p{k}" for k in range(7, -1, -1)] + [f"dn_n{k}" for k in range(7, -1, -1)])
+    out += ["xk vinp vinn vref vrefh sample sample_b comp_clk shift_p shift_n",
+            f"+ {dn}",
+            "+ trim3 trim2 trim1 trim0 trim_b3 trim_b2 trim_b1 trim_b0 comp_p comp_n vdd 0 elmtap_core",
+            "* the logic's input cells on the decision lines",
+            "xbcp comp_p_l comp_p vdd 0 sg13g2_buf_1",
+            "xbcn comp_n_l comp_n vdd 0 sg13g2_buf_1",
+            ".save vref vrefh comp_clk xk.topp xk.topn xk.lsbp xk.lsbn xk.xcmp.lp xk.xcmp.ln",
+            f".tran 1n {STOP:.0f}n",
+            ".csparam vdd={vdd} vref={vref} part={part}",
+            ".control",
+            "run",
+            "let half = vdd/2",
+            "let vt = v(xk.topp) - v(xk.topn)",
+            "let vc = (v(xk.topp) + v(xk.topn))/2",
+            "let dl = abs(v(xk.xcmp.lp) - v(xk.xcmp.ln))",
+            "let thr = 0.02",
+            "let ok = 1",
+            "let kick = 0",
+            "let dcm = 0",
+            "let nj = 0"]
+    for i, codes in enumerate(PARTS):
+        out.append(f"if part = {i + 1}" if i == 0 else "else")
+        out += ["  " + line for line in judge(codes)]
+    out.append("end")
     t_from = T_START
     out += [f"meas tran tpmin min v(xk.topp) from={t_from:.0f}n",
             f"meas tran tnmin min v(xk.topn) from={t_from:.0f}n",

@@ -22,7 +22,11 @@ Vinn vinn_s 0 sin(0.45 {-amp/2} {fsig} 0 0 {phase_deg})
 .tran 1n 8.6u
 
 .csparam nconv=4 amp={amp} fsig={fsig} phase0={phase0} toff={toff}
+* ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it
+* holds XSPICE devices (here the logic's bridges); xtrtol keeps the default that the decks without
+* them run at: 1.7 times fewer iterations, same codes (docs/benches.md)
 .control
+set xtrtol=7
 run
 echo "# sine.sp: sine amplitude frequency phase time-offset; then read_conversions.ctl's lines" > conversions.txt
 echo "sine $&amp $&fsig $&phase0 $&toff" >> conversions.txt

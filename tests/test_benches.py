@@ -341,6 +341,24 @@ def test_kick_deck_is_what_its_generator_writes():
     subprocess.run([sys.executable, str(ROOT / "benches/gen_kick.py"), "--check"], check=True)
 
 
+def test_kick_parts_hold_every_code_once():
+    """The kick deck's two runs (part 1, part 2) convert all six codes between them, three each,
+    and each part's sources sit in its own .if branch; the rows run both parts."""
+    gen = module("gen_kick")
+    assert [c for part in gen.PARTS for c in part] == gen.CODES
+    assert all(len(part) == 3 for part in gen.PARTS)
+    deck = (ROOT / "benches/kick.sp").read_text()
+    branches = re.findall(r"(?ms)^\.(?:if|elseif) \(part == (\d)\)\n(.*?)(?=^\.(?:elseif|endif))", deck)
+    assert [b[0] for b in branches] == ["1", "2"]
+    for number, body in branches:
+        assert body.count("\nVinp ") + body.startswith("Vinp ") == 1
+        assert f"{{p{number}vp0}}" in body and f"p{3 - int(number)}vp" not in body
+    toml = (ROOT / "signoff/elmtap.toml").read_text()
+    for row in ("kick", "kick_cm"):
+        block = re.search(rf'(?ms)^\[\[spec\]\]\nname = "{row}"\n(.*?)(?=^\[)', toml)[1]
+        assert "at = {part = [1, 2]}" in block
+
+
 def test_convert_reference_currents():
     """Mean currents of Vref and Vref/2 over each 2 us period, both signs kept: charges of 0.2,
     0.4, 0.3 pC and -0.1, +0.05, -0.3 pC give 0.1 .. 0.2 uA and -0.15 .. +0.025 uA."""

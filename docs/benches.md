@@ -138,3 +138,50 @@ vref/2 until 4 ns, moves at 10, 25, 40 and 55 ns read 10 ns after each edge (67 
 tt, no mismatch), and `.option itl1=500`: at code 0 the operating point needs 109 Newton
 iterations at the deck's tolerances, and with the default 100 it fell through gmin and source
 stepping to a transient operating point of 90 s, which was most of each sample's time.
+
+## What was done for the run time after the CI run of 2d74a70
+
+Each measure below was timed on copies of that run's decks or with `signoff sim` in a work copy
+(2026-12-25, this machine, one ngspice a run, four to seven runs side by side), and kept only where
+the figures stayed.
+
+- Where the time goes: the convert deck at tt cut to its first two conversions (4.6 us) with
+  `rusage all`: 383.5 s, of which 331 s loading the devices (the deck has 1116 MOS transistors:
+  860 in elmtap_core, 756 of them in its 18 drivers, and 256 in the logic's interface cells),
+  27.8 s factoring, 8.7 s solving; 64259 Newton iterations over 15492 accepted and 4385 rejected
+  time points.
+- trtol: ngspice lowers the truncation-error tolerance from its default 7 to 1 for the whole circuit
+  when it holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), which the convert,
+  sine and agree decks do (the logic's bridges); the kick, carry and power decks, which have none,
+  always ran at 7. `set xtrtol=7` before `run` keeps the default: the same cut deck took 232.7 s,
+  42466 iterations, 9967 accepted time points; codes equal (706, 9), the decisions' common modes
+  within 0.15 mV. Now in benches/convert.sp, sine.sp and agree.sp.
+- KLU in place of Sparse 1.3 (`.option klu`, transient decks only: KLU breaks .noise): 355.3 s
+  against 383.5 at trtol 1, 209.8 against 232.7 at trtol 7, codes equal. Now in
+  benches/converter_harness.sp, power.sp and the kick and carry generators' decks.
+- Not kept: a largest step of 4 ns in place of 1 on the cut convert deck (209.7 s against 209.8:
+  the edges, not the cap, set the steps); 1 ns in place of 0.5 on the carry deck (325 s against
+  425, but carry_error_lsb 0.1162 against 0.1123, the four widths moved by up to 0.005 LSB).
+- With both (`signoff sim signoff/elmtap.toml BENCH --corner tt`, runs against the CI run's):
+  convert 10.0 minutes (19.0), codes 706, 9, 1014, 72, 933, 505 as before, fit_error_lsb 0.714,
+  cm_swing_mv 206.7 (206.8), rail_excursion_mv 3.73 (3.8); agree 9.2 (13.7), all 16 codes as
+  before; sine 8.0 (13.0), fit_error_lsb 0.165 / 0.839 (0.16 / 0.83); kick 6.7 (8.2), kick_lsb
+  0.20743 as before; carry 6.5 (7.9), carry_error_lsb 0.11226 as before; power 7.1 (9.3),
+  power_uw 7.2885 as before; trim 8.3 (9.2), code 8, confirming carry 0.1123.
+- The kick bench in two parts of three conversions (at = {part = [1, 2]} on its rows; the deck
+  picks each part's sources with .if on part, and names each part's input parameters apart, since
+  ngspice takes .param lines from every .if branch): 3.2 minutes a part at tt against 6.7 for the
+  whole; kick_lsb 0.20743 (part 2) and dcm_max_v 0.68369 (part 1) as before, every judged decision's
+  offset as before; code 512, now the first conversion of its run, moved its unjudged decisions
+  (residues of 9 LSB and more) by up to 0.094 LSB. Two runs of 3.2 minutes fill the cores' last
+  minutes better than one of 6.7.
+- The model: the comparator's inputs and threshold steps, and the kick deck's states, altered in
+  place instead of alterparam and a re-parse each trial (model/extract.py). On the CI run's tt
+  header and netlist, the offsets deck took 61.6 s against 80.6 with the same offsets and step
+  changes but one, a step at 0.45 V read -70.3 against -54.7 uV (one trial of the bisection, 15.6
+  uV, apart); the kick deck 30.3 s against 34.5, the same kicks. `signoff sim ... model --corner tt
+  --samples 0`: 1.8 minutes (2.2), sndr_db 58.243 as before, offset_change_lsb 0.173 (0.169, that
+  one step), dnl_lsb 0.550 (0.546).
+- The trim bench's row now comes first of the project's rows, then the kick's.
+- The array's configuration runs beside the models configuration (Makefile, target signoff), each
+  into its log, printed in turn when both have ended.

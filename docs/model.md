@@ -40,14 +40,16 @@ model follows: model/README.md.
 
 ## Each parameter's extraction
 
-One ngspice session a deck, alterparam and reset between its runs, short windows (R25, R27);
+One ngspice session a deck, short windows (R25, R27); between its runs a source's value is
+altered in place where that is the change (the comparator's inputs and threshold steps, the kick's
+states), and alterparam with reset re-parses the deck where a device's size or a code changes;
 every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted array, the other
 blocks' schematics). The decks are written into the run's folder.
 
 | deck | circuit | gives |
 |---|---|---|
 | top_node | both samplers in hold, the array, both trim-switch banks, the comparator in reset; tops and LSB nodes set by ideal switches, plates from sources through 50 Ohm | each plate's step on both tops and on its LSB node (every run: a sample's capacitors are drawn only in simulation); the LSB sub-array at the committed code and the four codes one bit away (trim coefficients); a1, a2 from b7's step at five top levels 0.05..0.85 V; each top's and LSB node's capacitance from a test charge of 19 fC |
-| offsets | the comparator as benches/comparator_offset.sp feeds it | its offset at 0.45 V (D9 and the late decisions) and 0.66 V (D8) by bisection (13 trials, 7 uV); at a corner, again for a one-sigma step of threshold (a source in series with the gate) and of current factor (W scaled by 1 + sigma) on the first device of each matched pair (pair, cascodes, both resets, latch feet, latch NMOS and PMOS, latch resets, output inverters), bisection of 8 trials about the unstepped offset; the integration window T |
+| offsets | the comparator as benches/comparator_offset.sp feeds it | its offset at 0.45 V (D9 and the late decisions) and 0.66 V (D8) by bisection (13 trials, 7 uV); at a corner, again for a one-sigma step of threshold (a source in series with the gate) and of current factor (W scaled by 1 + sigma) on the first device of each matched pair (pair, cascodes, both resets, latch feet, latch NMOS and PMOS, latch resets, output inverters), bisection of 7 trials (15.6 uV) about the unstepped offset; the integration window T |
 | noise | the comparator held in evaluation, its integrating nodes held by 0 V sources | input-referred density at 100 MHz (Sparse 1.3, not KLU) |
 | droop | three arrays, a sampler and a trim-switch bank a side, in hold, tops and LSB nodes at 0.02..0.88 V | drift at 0.2, 0.6, 1.0 and 1.4 us |
 | kick | samplers, array, trim switches, the 18 drivers, the clocked comparator; one 16 ns run a state from the operating point | the change of topp - topn averaged over stage 1's integration (the clock's rise to the latch's take-over), zero input, plates in five states |
