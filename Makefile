@@ -1,7 +1,7 @@
 # Elmtap: build and test.
 #   make build   synthesise the SAR logic, write its SPICE netlist and its d_cosim simulation
 #   make sine    the main job: the whole converter on transistors (tt) converting a 237 kHz sine;
-#                prints the codes and writes build/sine/sine.png (about 10 minutes on 2 cores)
+#                prints the codes and writes build/sine/sine.png (about 9 minutes on 2 cores)
 #   make test    build, then pytest, then `signoff run` on each configuration in signoff/, side by side
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)

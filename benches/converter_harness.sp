@@ -36,8 +36,6 @@ xh vinp vinn vref vrefh clk rst_s t3 t2 t1 t0
 * reset but the off devices: the operating point ends in NaN without a shunt. 1 TOhm from every
 * node to ground draws at most 0.9 pA, under 1 % of the sampler's own leakage budget (0.15 nA).
 .option rshunt=1e12
-* KLU as the linear solver: about 10 % less time than Sparse on this netlist, same codes (docs/benches.md)
-.option klu
 
 .ic v(xh.xcore.xsp.ct)=0 v(xh.xcore.xsp.cb)=0 v(xh.xcore.xsn.ct)=0 v(xh.xcore.xsn.cb)=0
 .ic v(xh.xcore.xcmp.nb)={vdd}

@@ -54,8 +54,6 @@ HEAD = """Elmtap carry: the sub-array carry steps of both sides, committed trim 
 .include $ROOT/spice/elmtap_core.sp
 TRIM_CODE_LINE
 .option rshunt=1e12
-* KLU as the linear solver: about 10 % less time than Sparse on this netlist (docs/benches.md)
-.option klu
 Vdd vdd 0 {vdd}
 Vref vref_s 0 {vref}
 Rref vref_s vref 50

@@ -142,8 +142,6 @@ HEAD = """Elmtap kick: the comparator's kick as a code-dependent offset, forced 
 .include $ROOT/trim/trim_code.sp
 * The switched-capacitor nodes have no DC path in hold but off devices: 1 TOhm to ground each.
 .option rshunt=1e12
-* KLU as the linear solver: about 10 % less time than Sparse on this netlist (docs/benches.md)
-.option klu
 """
 
 

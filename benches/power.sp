@@ -19,8 +19,6 @@ Elmtap power: the whole converter on transistors, logic included, at 500 kS/s
 .include $ROOT/spice/elmtap_core.sp
 .include $ROOT/trim/trim_code.sp
 .option rshunt=1e12 cshunt=1e-15
-* KLU as the linear solver: about 10 % less time than Sparse on this netlist (docs/benches.md)
-.option klu
 .param cm=0.45 vd=0.30
 
 Vdd vdd 0 {vdd}

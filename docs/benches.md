@@ -156,13 +156,17 @@ the figures stayed.
   always ran at 7. `set xtrtol=7` before `run` keeps the default: the same cut deck took 232.7 s,
   42466 iterations, 9967 accepted time points; codes equal (706, 9), the decisions' common modes
   within 0.15 mV. Now in benches/convert.sp, sine.sp and agree.sp.
-- KLU in place of Sparse 1.3 (`.option klu`, transient decks only: KLU breaks .noise): 355.3 s
-  against 383.5 at trtol 1, 209.8 against 232.7 at trtol 7, codes equal. Now in
-  benches/converter_harness.sp, power.sp and the kick and carry generators' decks.
+- Not kept: KLU in place of Sparse 1.3 (`.option klu`): 355.3 s against 383.5 at trtol 1, 209.8
+  against 232.7 at trtol 7, codes equal; but in the CI run of 4dec3fa (clean clone, 2026-12-25
+  18:29 UTC) the convert deck's operating point at ss_cold failed under it ("singular matrix: check
+  node xh.xcore.fn3", gmin and source stepping failed, then 'timestep too small'), where Sparse
+  converges (every run before). A trim shunt's free plate held only by off switches and rshunt is
+  what KLU's pivoting gave up on; it is taken out of every deck (docs/failures.md).
 - Not kept: a largest step of 4 ns in place of 1 on the cut convert deck (209.7 s against 209.8:
   the edges, not the cap, set the steps); 1 ns in place of 0.5 on the carry deck (325 s against
   425, but carry_error_lsb 0.1162 against 0.1123, the four widths moved by up to 0.005 LSB).
-- With both (`signoff sim signoff/elmtap.toml BENCH --corner tt`, runs against the CI run's):
+- With xtrtol and KLU (`signoff sim signoff/elmtap.toml BENCH --corner tt`, runs against the CI
+  run's; the times without KLU are in the table above):
   convert 10.0 minutes (19.0), codes 706, 9, 1014, 72, 933, 505 as before, fit_error_lsb 0.714,
   cm_swing_mv 206.7 (206.8), rail_excursion_mv 3.73 (3.8); agree 9.2 (13.7), all 16 codes as
   before; sine 8.0 (13.0), fit_error_lsb 0.165 / 0.839 (0.16 / 0.83); kick 6.7 (8.2), kick_lsb

@@ -251,6 +251,15 @@ schematic simulations in the work folders made while designing unless a bench is
   carries one digit fewer after the point than the error. Fix: the check takes that rounding
   (benches/trim.py).
 
+- **Converter deck's operating point lost to KLU.** In the CI run of 4dec3fa (clean clone,
+  2026-12-25) the convert deck at ss_cold gave no figures: with `.option klu` (taken in for about
+  10 % less time) ngspice reported "singular matrix: check node xh.xcore.fn3", then gmin and source
+  stepping failed and the transient operating point stopped with 'timestep too small'. Sparse 1.3
+  converged on the same deck in every run before. Cause: the trim shunts' free plates, held at the
+  operating point only by off switches and the 1 TOhm rshunt, are nearly singular rows that KLU's
+  pivoting gives up on. Fix: KLU out of every deck (converter harness, power, kick and carry
+  generators); the speed kept comes from xtrtol (docs/benches.md).
+
 ## Model (model/)
 - **Offset steps read from the latch's split.** A first cut of the corner pattern read each
   one-sigma step's offset from lp - ln at a fixed time after the clock (one trial a step, taken
