@@ -22,7 +22,11 @@ MIM, VMIM, M5, TM1, TV1, V4, M4, V3, M3 = (36, 0), (129, 0), (67, 0), (126, 0), 
 PIN, TEXT = 2, 25                     # the kit's pin and text datatypes (sg13g2 cells: text on 8/25)
 
 CU = 5.7                              # unit: 50 fF (spice/cdac.sp)
-CB = 6.01                             # bridge
+# b5's unit is 0.02 um smaller (0.35 fF, 0.7 %): units in the upper MSB row m1 couple about 0.48 fF
+# more to the top through their bottom plates than those in m0 (extraction, docs/layout.md); b7
+# and b6 have half their units in m1, b5 its only one, so it is trimmed to their mean
+C5 = 5.68
+CB = 5.99                             # bridge (b5 and the LSB sub-array trimmed alike)
 TRIM = [2.215, 2.965, 4.08, 5.7]      # trim0..trim3 shunts
 PX, PY = 7.5, 8.0                     # column and row pitch: Metal5 0.6 um apart, TopMetal1 2.46 um
 STRIPE = 2.0                          # TopMetal1 between the plates of a column (>= 1.64, TM1.a)
@@ -137,7 +141,7 @@ def side(mirror):
             elif P_BITS[(c, r)] == "bridge":
                 cells.append((c, "bridge", None, CB))
             else:
-                cells.append((c, "unit", net_of[P_BITS[(c, r)]], CU))
+                cells.append((c, "unit", net_of[P_BITS[(c, r)]], C5 if P_BITS[(c, r)] == "b5" else CU))
         row_nets = []
         for c, kind, n, size in cells:
             if n and n not in row_nets and kind == "unit":

@@ -17,11 +17,13 @@ xcp7_3 topp bp7 cap_cmim w=5.7u l=5.7u
 * b6: 2 Cu
 xcp6_0 topp bp6 cap_cmim w=5.7u l=5.7u
 xcp6_1 topp bp6 cap_cmim w=5.7u l=5.7u
-* b5: 1 Cu
-xcp5_0 topp bp5 cap_cmim w=5.7u l=5.7u
-* bridge Cb = C_L/31 with C_L as extracted (docs/cdac.md): 6.01 um, 55.1 fF, centring the carry at
-* trim code 8 at tt; MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
-xcbp topp lsbp cap_cmim w=6.01u l=6.01u
+* b5: 1 Cu less 0.35 fF, 5.68 um: its unit sits in the upper MSB row, whose units couple about
+* 0.48 fF more to the top through their bottom plates (extracted); b7 and b6 have half their units there
+xcp5_0 topp bp5 cap_cmim w=5.68u l=5.68u
+* bridge Cb = C_L/31 with C_L as extracted (docs/cdac.md): 5.99 um, 54.8 fF (6.01 before b5 was
+* trimmed), centring the carry at trim code 8 at tt; MINUS on the LSB node, so its bottom-plate
+* parasitic joins C_L, which the trim covers
+xcbp topp lsbp cap_cmim w=5.99u l=5.99u
 * LSB sub-array on lsbp
 * b4: 16 Cu
 xcp4_0 lsbp bp4 cap_cmim w=5.7u l=5.7u
@@ -82,11 +84,13 @@ xcn7_3 topn bn7 cap_cmim w=5.7u l=5.7u
 * b6: 2 Cu
 xcn6_0 topn bn6 cap_cmim w=5.7u l=5.7u
 xcn6_1 topn bn6 cap_cmim w=5.7u l=5.7u
-* b5: 1 Cu
-xcn5_0 topn bn5 cap_cmim w=5.7u l=5.7u
-* bridge Cb = C_L/31 with C_L as extracted (docs/cdac.md): 6.01 um, 55.1 fF, centring the carry at
-* trim code 8 at tt; MINUS on the LSB node, so its bottom-plate parasitic joins C_L, which the trim covers
-xcbn topn lsbn cap_cmim w=6.01u l=6.01u
+* b5: 1 Cu less 0.35 fF, 5.68 um: its unit sits in the upper MSB row, whose units couple about
+* 0.48 fF more to the top through their bottom plates (extracted); b7 and b6 have half their units there
+xcn5_0 topn bn5 cap_cmim w=5.68u l=5.68u
+* bridge Cb = C_L/31 with C_L as extracted (docs/cdac.md): 5.99 um, 54.8 fF (6.01 before b5 was
+* trimmed), centring the carry at trim code 8 at tt; MINUS on the LSB node, so its bottom-plate
+* parasitic joins C_L, which the trim covers
+xcbn topn lsbn cap_cmim w=5.99u l=5.99u
 * LSB sub-array on lsbn
 * b4: 16 Cu
 xcn4_0 lsbn bn4 cap_cmim w=5.7u l=5.7u

@@ -13,8 +13,8 @@ the drawn dummies and the shield; in the schematic it has no device.
 
 | part | node (PLUS / MINUS) | units | size |
 |---|---|---|---|
-| MSB sub-array b7, b6, b5 | top / bp7, bp6, bp5 | 4, 2, 1 Cu | 5.7 um square each |
-| bridge Cb | top / lsb | 1 | 6.01 um square (55.1 fF); 5.925 um (53.6 fF) before the layout |
+| MSB sub-array b7, b6, b5 | top / bp7, bp6, bp5 | 4, 2, 1 Cu | 5.7 um square each; b5 5.68 um (0.35 fF less: docs/layout.md) |
+| bridge Cb | top / lsb | 1 | 5.99 um square (54.8 fF); 6.01 um before b5 was trimmed, 5.925 um (53.6 fF) before the layout |
 | LSB sub-array b4..b0 | lsb / bp4..bp0 | 16, 8, 4, 2, 1 Cu | 5.7 um square each |
 | terminator bt (moves only with the level shift) | lsb / btp | 1 Cu | 5.7 um square |
 | trim shunts trim0..trim3 | lsb / fp0..fp3 | 1/8, 1/4, 1/2, 1 Cu | 2.215, 2.965, 4.08, 5.7 um |
@@ -38,7 +38,10 @@ code 7.9, measured before the layout). The extracted array has more on its LSB n
 estimates (see below), so after the first extraction the bridge was resized, in 5 nm steps of its
 side (about 0.09 fF and -0.05 LSB of carry a step): with 5.925 um the first extraction read
 +0.69 LSB at code 8 (tt, free plates tied directly to ground or the LSB node, an earlier draw);
-6.01 um gives +0.004 at tt with the free plates switched by the kit's devices (cdac_carry, below).
+6.01 um gave +0.004 at tt with the free plates switched by the kit's devices (cdac_carry). When b5's
+unit was trimmed to 5.68 um (it sits in the MSB row whose units couple more to the top,
+docs/layout.md), the bridge went to 5.99 um with it, 0.7 % less, so that the LSB sub-array stays
+b5's match: -0.014 LSB at code 8, tt (below).
 
 **Trim bank.** Four binary shunts on the LSB node: about 0.1 LSB of carry a code step. A shunt that
 is on has its free plate grounded (it adds to C_L); one that is off has its free plate shorted to
@@ -97,7 +100,9 @@ simulates the extraction.
 
 ## Extracted (Magic, capacitance only)
 
-`signoff run signoff/cdac.toml` (2026-12-25, bridge 6.01 um): DRC clean, LVS match, 88 cap_cmim
+`signoff run signoff/cdac.toml` (2026-12-25, bridge 6.01 um, b5 5.7 um; with 5.99 and 5.68 um a
+scratch extraction of the same script reads the top's terms to bp7, bp6, bp5 and lsbp as 3.128,
+1.552, 1.048 and 0.476 fF, within 0.002 fF of these): DRC clean, LVS match, 88 cap_cmim
 and 42 shorted dummies, wiring 709.0 fF in all (cdac.wiring_fF). Each node's wiring capacitance,
 the largest terms (fF; "ground" is vss and the substrate):
 
@@ -126,15 +131,17 @@ the largest terms (fF; "ground" is vss and the substrate):
 Row `cdac_carry` of signoff/cdac.toml: benches/cdac_carry.sp, the array alone with its free plates
 switched through the kit's devices at trim_switches' sizes, its LSB nodes held at vref/2 and
 released as the sampler does; each side's carry error (carry step - 1 LSB). From
-`signoff run signoff/cdac.toml`, 2026-12-25, bridge 6.01 um (P / N side):
+`signoff run signoff/cdac.toml` in a work copy, 2026-12-25, b5 5.68 um, bridge 5.99 um (P / N
+side; with b5 at 5.7 and the bridge at 6.01 um the CI run of 2d74a70 read +0.004 / +0.002, -0.110 /
+-0.111 and +0.143 / +0.142 at code 8):
 
 | corner | code 0 | code 8 (committed) | code 15 |
 |---|---|---|---|
-| tt | -0.826 / -0.827 | +0.004 / +0.002 | +0.660 / +0.659 |
-| ss_cold | -0.952 / -0.953 | -0.110 / -0.111 | +0.564 / +0.563 |
-| ff_hot | -0.671 / -0.672 | +0.143 / +0.142 | +0.778 / +0.776 |
+| tt | -0.844 / -0.845 | -0.014 / -0.015 | +0.643 / +0.642 |
+| ss_cold | -0.970 / -0.971 | -0.128 / -0.129 | +0.547 / +0.546 |
+| ff_hot | -0.689 / -0.690 | +0.126 / +0.125 | +0.761 / +0.759 |
 
-The row (at most 0.2 LSB at the committed code, every corner) reads 0.143 LSB at ff_hot. The
+The row (at most 0.2 LSB at the committed code, every corner) reads 0.129 LSB at ss_cold. The
 corners spread the carry by -0.11 and +0.14 LSB about tt: the MIM scales by 1.1 (wcs) or 0.9 (bcs)
 and the extracted wiring does not, and the LSB node holds more wiring (about 4 % of C_L) than the
 bridge (under 1 %).

@@ -143,6 +143,14 @@ schematic simulations in the work folders made while designing unless a bench is
   off switches) and ngspice took eight minutes on its transient start. Fix: rshunt 1 TOhm (0.45 s
   against 170 ns): 35 s, the figures within 1e-4 LSB.
 
+- **b7 and b6 light against b5 on the extracted array.** The model read the widest codes at 255,
+  767 (-0.38 LSB) and the multiples of 128 less one (-0.27 LSB): b7 and b6 each about 0.42 LSB
+  short of b5 plus the LSB sub-array. Cause: the units of the upper MSB row m1 couple about
+  0.48 fF more to the top through their bottom plates than those of m0 (the top band above m1);
+  b5's one unit is in m1, b7 and b6 have half theirs there, and the bridge, centred on b5, made the
+  LSB sub-array as heavy. Fix: b5's unit 5.68 um, the bridge 5.99 um; model DNL 0.260 LSB at tt
+  against 0.550, trim code 8 kept (docs/layout.md).
+
 ## Logic (rtl/sar_logic.sv)
 - **Two flops a decision (R20).** Each decision was sampled by two flops (dn_p[k] and dn_n[k]), so a
   comparator still deciding at the falling edge could set both plates of a pair, or neither.

@@ -58,6 +58,22 @@ the LSB stripes across 4.9 um of band (0.6 fF a side more, the planted fault bel
 sits in m0's outer column, its Metal5 strapped down under the strip to its column's LSB landing:
 beside it only a dummy column, its own column's top stripe and one unit of its own side.
 
+**The MSB rows' bottom plates and the top (b5 trimmed).** The model read b7 and b6 each about
+0.42 LSB short of b5 plus the LSB sub-array (docs/model.md). Extraction of scratch copies of this
+script (Magic, 2026-12-25), each with one unit's bottom plate left unconnected so that its coupling
+to the top stands alone: a unit in m0 couples 0.532 fF to the top, one in m1 1.002 to 1.020 fF.
+Most of the difference comes from the top band above m1: without its Metal5 landings m1 reads
+0.919, without their TopVia1s 0.862, and with the whole band 4 um higher still 0.839; the stripe
+over m0's lower Metal5 edge would add 0.16 to m0 but cannot be drawn there (1.64 um from the
+shield). b7 and b6 have half their units in m1 and b5 its only one, so b5 weighed about 0.24 fF
+more a unit than they, and the bridge, centred on b5, made the LSB sub-array as heavy. Drawn now:
+b5's unit 5.68 um square (0.35 fF less) and the bridge 5.99 um (0.7 % less, the LSB sub-array
+scaled alike, the carry kept at code 8). With it (`signoff sim signoff/elmtap.toml model --corner
+tt --samples 0`, 2026-12-25, extracted array): DNL 0.260 LSB (0.550 before), INL 0.225 (0.452),
+SNDR 59.12 dB (58.24); the trim bench still finds code 8 (largest carry error 0.015 LSB, the
+converter's carry run 0.133 LSB); `signoff run signoff/cdac.toml`: DRC, LVS, cdac_carry 0.129 LSB
+at most (ss_cold), its planted fault caught.
+
 **Bottom plates (MINUS) from below.** Two Via4s under each driven plate, a Metal4 stub down to a
 Metal3 track under the row (P's in the even slots, N's in the odd, 0.6 um apart), each track out to
 its net's Metal4 bus under the dummy column of its side (P left, N right), the buses down to the

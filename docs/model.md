@@ -107,7 +107,9 @@ What the model shows. Without the offset pattern and the kick, the tt corner's w
 each weigh about 0.013 b5-units (0.42 LSB) short of b5 plus the LSB sub-array. The extraction
 gives the cause: topp couples 1.05 fF to bp5, one unit, against 3.13 fF to bp7 and 1.55 fF to
 bp6, 0.78 fF a unit (docs/cdac.md), so b5 is about 0.5 % heavy, and the bridge, resized to centre
-b5 against the LSB sub-array, made the LSB sub-array as heavy. The production trim search takes
+b5 against the LSB sub-array, made the LSB sub-array as heavy.
+(Since mended: b5's unit is 5.68 um and the bridge 5.99 um, docs/layout.md; the figures in this
+paragraph are from before.) The production trim search takes
 the 64j codes, among them the multiples of 128, and picks 9 to 11 in the samples where the bridge
 alone would take 8: from sample 2's weights, code 8 leaves 0.05 LSB at the odd multiples of 64 and 0.42 at the
 others, code 10 0.23 and 0.22. The vrefh tolerance: with +-0.25 mV the rows hold with 0.53 LSB
