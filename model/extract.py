@@ -1,8 +1,7 @@
 """The model's parameters, each from one short block simulation of the run's own netlist.
 
-Every deck here is one ngspice session (sources altered, or alterparam and reset, between its
-runs) at the run's corner and, in a mismatch sample, with the sample's draw (R25, R27). The decks
-and what they give:
+Every deck here is one ngspice session (alterparam and reset between its runs) at the run's corner
+and, in a mismatch sample, with the sample's draw (R25, R27). The decks and what they give:
 
 top_node   samplers (hold), the array (extracted), both trim-switch banks, the comparator in
            reset: each plate's step on both top plates and on its LSB node (the weights, bridge
@@ -298,13 +297,6 @@ def comparator_steps(text, sigmas):
     return "\n".join(out), steps
 
 
-def _inputs(value):
-    """ngspice control lines that set the inputs to the common mode cmv (a vector) +- VALUE/2 by
-    altering their sources: no re-parse of the deck, which a reset would cost every trial."""
-    return [f"let vpv = cmv + ({value})/2", f"let vnv = cmv - ({value})/2",
-            "alter vp dc = $&vpv", "alter vn dc = $&vnv"]
-
-
 def _bisect(tag, centre="0", span=SPAN, trials=TRIALS, check=True):
     """ngspice control lines: the offset at the present common mode by bisection over
     centre +- span; the result in the string variable os_TAG and printed as offset_TAG. With
@@ -313,11 +305,11 @@ def _bisect(tag, centre="0", span=SPAN, trials=TRIALS, check=True):
          'set hi = "$&hi"']
     if check:
         for end, test in (("$lo", "op > $half"), ("$hi", "op < $half")):
-            c += _inputs(end) + [TRAN, "let op = -1",
+            c += [f"alterparam vod = {end}", "reset", TRAN, "let op = -1",
                   "meas tran op find v(outp) at=13.5n", "if op < 0", "  set ok = 0", "end",
                   f"if {test}", "  set ok = 0", f"  echo {tag}: the offset lies outside the span", "end"]
     c += [f"repeat {trials}", "  let mid = ($lo + $hi)/2",
-          '  set m = "$&mid"'] + ["  " + x for x in _inputs("$m")] + ["  " + TRAN, "  let op = -1",
+          '  set m = "$&mid"', "  alterparam vod = $m", "  reset", "  " + TRAN, "  let op = -1",
           "  meas tran op find v(outp) at=13.5n", "  if op < 0", "    set ok = 0", "  end",
           "  if op > $half", "    set hi = $m", "  else", "    set lo = $m", "  end", "end",
           "let mid = ($lo + $hi)/2", f'set os_{tag} = "$&mid"', f"echo offset_{tag} = $&mid"]
@@ -346,23 +338,18 @@ def offsets(run, pattern):
     c = ["let h = vdd/2", 'set half = "$&h"', "let l9 = 0.9*vdd", 'set l9 = "$&l9"', "set ok = 1"]
     expect = []
     for i, cm in enumerate(OFFSET_CMS):
-        c += [f"let cmv = {cm}"] + _bisect(str(i))
+        c += [f"alterparam cm = {cm}"] + _bisect(str(i))
         # integration time: the clock's mid-rise to the latch's take-over (lp, ln down 10 %)
-        c += _inputs(f"$os_{i} + 0.002") + [TRAN,
+        c += ["let v = $os_" + str(i) + " + 0.002", 'set vs = "$&v"', "alterparam vod = $vs", "reset", TRAN,
               "meas tran tck when v(clk)=$half rise=1", "meas tran tlm when v(lm)=$l9 fall=1",
               "meas tran dmid find v(dm) at=$&tlm", "let ti = tlm - tck",
               f"echo tint_{i} = $&ti", f"echo dmid_{i} = $&dmid"]
         expect += [f"offset_{i}", f"tint_{i}", f"dmid_{i}"]
         if pattern:
             for j, (name, kind, sigma) in enumerate(steps):
-                # a threshold step is its gate source's value (altered in place); a current-factor
-                # step scales W, a parameter of the device's subcircuit, and needs a re-parse
-                if kind == "dvt":
-                    on, off = [f"alter v.x1.vst_{name} dc = {sigma:.6g}"], [f"alter v.x1.vst_{name} dc = 0"]
-                else:
-                    on = [f"alterparam {kind}_{name} = {sigma:.6g}", "reset"]
-                    off = [f"alterparam {kind}_{name} = 0", "reset"]
-                c += on + _bisect(f"{i}_{j}", f"$os_{i}", STEP_SPAN, STEP_TRIALS, check=False) + off
+                c += [f"alterparam {kind}_{name} = {sigma:.6g}"]
+                c += _bisect(f"{i}_{j}", f"$os_{i}", STEP_SPAN, STEP_TRIALS, check=False)
+                c += [f"alterparam {kind}_{name} = 0"]
                 expect.append(f"offset_{i}_{j}")
     c += ["if $ok = 0", "  echo a trial failed: no decision read", "  echo failed_trial = 1", "end"]
     v = simulate(run, "offsets", "\n".join(lines), "\n".join(c), expect)
@@ -472,8 +459,8 @@ def droop(run, code):
 def kick(run, code):
     """The kick's code-dependent offset: samplers in hold (their inputs at vrefh), the array
     (extracted), trim switches, the 18 drivers and the clocked comparator; one short run for each
-    state below (its sources altered in one session), each from the operating point with the
-    drivers' inputs holding the plates in that state. Both top plates (and LSB nodes) are set to the state's
+    state below (alterparam and reset), each from the operating point with the drivers' inputs
+    holding the plates in that state. Both top plates (and LSB nodes) are set to the state's
     common mode by ideal switches that open at 5 ns; the clock rises at 6 ns and the run ends at
     16 ns, before the clock falls. The kick is the change of topp - topn from 5.5 ns, averaged
     over stage 1's integration (the clock's rise to the latch's take-over: the mean of lp and ln
@@ -520,10 +507,8 @@ def kick(run, code):
     c = ["let l9 = 0.9*vdd", 'set l9 = "$&l9"']
     expect = []
     for i, (shp, dnp, shn, dnn, cm) in enumerate(states):
-        # the state's sources altered in place (no re-parse of the deck between states)
-        c += [f"alter vshp dc = {run.vdd * shp:g}", f"alter vdnp dc = {run.vdd * dnp:g}",
-              f"alter vshn dc = {run.vdd * shn:g}", f"alter vdnn dc = {run.vdd * dnn:g}",
-              f"alter vlv dc = {cm:g}", "tran 0.2n 16n",
+        c += [f"alterparam shp = {shp}", f"alterparam dnp = {dnp}", f"alterparam shn = {shn}",
+              f"alterparam dnn = {dnn}", f"alterparam cm = {cm}", "reset", "tran 0.2n 16n",
               "meas tran ts when v(sp)=$l9 fall=1",
               "meas tran p0 find v(topp) at=5.5n", "meas tran n0 find v(topn) at=5.5n",
               "meas tran p1 avg v(topp) from=6n to=$&ts", "meas tran n1 avg v(topn) from=6n to=$&ts",

@@ -179,13 +179,14 @@ the figures stayed.
   offset as before; code 512, now the first conversion of its run, moved its unjudged decisions
   (residues of 9 LSB and more) by up to 0.094 LSB. Two runs of 3.2 minutes fill the cores' last
   minutes better than one of 6.7.
-- The model: the comparator's inputs and threshold steps, and the kick deck's states, altered in
-  place instead of alterparam and a re-parse each trial (model/extract.py). On the CI run's tt
-  header and netlist, the offsets deck took 61.6 s against 80.6 with the same offsets and step
-  changes but one, a step at 0.45 V read -70.3 against -54.7 uV (one trial of the bisection, 15.6
-  uV, apart); the kick deck 30.3 s against 34.5, the same kicks. `signoff sim ... model --corner tt
-  --samples 0`: 1.8 minutes (2.2), sndr_db 58.243 as before, offset_change_lsb 0.173 (0.169, that
-  one step), dnl_lsb 0.550 (0.546).
+- Not kept: the model's trials by altered sources instead of alterparam and a re-parse each
+  (model/extract.py). On the CI run's tt header and netlist the offsets deck took 61.6 s against
+  80.6 (the same offsets and steps but one, a step at 0.45 V read -70.3 against -54.7 uV, one
+  bisection trial apart), the kick deck 30.3 s against 34.5 with the same kicks. But each run's
+  operating point then starts from the last point of the run before, with the latch decided: in
+  the CI run of e6be166 the kick deck's fourth state at sample 6 found no operating point ('timestep
+  too small' at node vdd). Taken out again; with alterparam and reset the ten samples ran (`signoff
+  sim signoff/elmtap.toml model --corner tt --samples 10`, 2026-12-25; docs/failures.md).
 - The trim bench's row now comes first of the project's rows, then the kick's.
 - The array's configuration runs beside the models configuration (Makefile, target signoff), each
   into its log, printed in turn when both have ended.

@@ -294,6 +294,13 @@ schematic simulations in the work folders made while designing unless a bench is
   with the inputs at vrefh, three of ten stopped at node vdd about 2.5 ns after the clock's fall,
   at the comparator's delayed reset edge (signoff sim model, tt, 2026-12-25). Fix: one 16 ns run
   a state from the operating point, ending before the clock falls (ten of ten ran).
+- **Kick deck without a re-parse.** To save time, the kick deck's five states were set by altering
+  their sources in one session instead of alterparam and reset (and the offsets deck's trials
+  likewise). In the CI run of e6be166 (2026-12-25) sample 6's fourth state found no operating point:
+  gmin and source stepping failed and the transient start stopped with 'timestep too small' at node
+  vdd, so dnl, inl and the vrefh rows had no value there. Cause: without a reset ngspice starts each
+  operating point from the last point of the run before, here with the latch split and the clock
+  high. Fix: back to alterparam and reset for both decks; the ten samples ran.
 - **Planted bridge fault not judged.** In the CI run of 2ae6c87 (2026-12-25) the bridge drawn at
   the unit's size (tests/faults/bridge_unit.patch) left the model's kick run at ss_cold stopped
   with 'timestep too small' at node vdd (10.5 ns, as the latch split), so that corner gave no

@@ -40,9 +40,7 @@ model follows: model/README.md.
 
 ## Each parameter's extraction
 
-One ngspice session a deck, short windows (R25, R27); between its runs a source's value is
-altered in place where that is the change (the comparator's inputs and threshold steps, the kick's
-states), and alterparam with reset re-parses the deck where a device's size or a code changes;
+One ngspice session a deck, alterparam and reset between its runs, short windows (R25, R27);
 every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted array, the other
 blocks' schematics). The decks are written into the run's folder.
 
