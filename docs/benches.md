@@ -1,12 +1,13 @@
 # Benches: figures and run times
 
 Unless a line says otherwise, every figure here is from the CI run of 2026-12-25 on a clean clone
-of commit 2d74a70 (`.ci/run`, 15:27 UTC, this machine: 8 cores, ngspice 45, one thread a run):
+of commit adcb467 (`.ci/run`, 19:37 UTC, this machine: 8 cores, ngspice 45, one thread a run):
 `signoff run signoff/cdac.toml` (SIGNOFF PASS) and `signoff run signoff/elmtap.toml` (every row
 met but kick, which is on signoff/pending), tables in build/signoff/NAME/spec/. In the models
 configuration the capacitor array is the extracted layout (Magic, capacitance only) and every
 other block its schematic with the kit's cparasitic wire estimates: "extracted array" below. The
-array's own configuration simulates the extracted array alone.
+array's own configuration simulates the extracted array alone. That commit has b5's unit at
+5.68 um and the bridge at 5.99 um (docs/layout.md); figures from earlier runs name their run.
 
 ## Figures
 
@@ -15,23 +16,23 @@ array's own configuration simulates the extracted array alone.
 | comparator | ss_cold | delay_ns 6.69 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
 | comparator_cold | ss_cold | cold_delay_ns 6.46 (well bias from vdd, decision at 1 us) | cold_delay, at most 8 ns: met |
 | comparator_offset | tt, 10 samples | offset_change_lsb 0.019 to 0.164 | offset_change, at most 0.2 LSB: met |
-| convert | tt | fit_error_lsb 0.71, cm_swing_mv 206.8, cm_max_v 0.683, rail_excursion_mv 3.8 (top plates -0.004 to 0.914 V, LSB nodes 0.080 to 0.937 V), endpoint gain 1.104; codes 706, 9, 1014, 72, 933, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V; Vref 0.188 to 0.275 uA, Vref/2 -0.199 to +0.055 uA | function_corners, cm_swing, cm_max (0.70 V), rail_excursion (50 mV): met |
-| convert | ss_cold | fit_error_lsb 0.47, cm_swing_mv 206.3, cm_max_v 0.683, rail_excursion_mv 7.8, endpoint gain 1.098; codes 705, 12, 1011, 74, 930, 505; Vref 0.207 to 0.287 uA, Vref/2 -0.221 to +0.046 uA | as at tt |
-| convert | ff_hot | fit_error_lsb 0.33, cm_swing_mv 206.3, cm_max_v 0.685, rail_excursion_mv 4.3, endpoint gain 1.113; codes 708, 5, 1018, 68, 936, 505; Vref 0.181 to 0.270 uA, Vref/2 -0.154 to +0.098 uA | as at tt |
-| sine | tt, parts 1 / 2 | fit_error_lsb 0.16 / 0.83 | function_typical, at most 2 LSB: met |
-| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.112 / 0.174 / 0.313 | carry, at most 0.5 LSB: met; design target 0.2 LSB missed at ff_hot |
-| cdac_carry (array alone, signoff/cdac.toml) | tt / ss_cold / ff_hot | carry_error_lsb at code 8 at most 0.143 (ff_hot) | cdac_carry, at most 0.2 LSB: met |
-| weights | tt, 10 samples | needed codes 6.94 to 9.87 over both sides; weights_drawn 0.093 LSB (see below) | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
-| kick | tt / ss_cold / ff_hot | kick_lsb 0.207 / 0.048 / 0.165; dcm_max_v 0.684 / 0.682 / 0.686 | kick, at most 0.1 LSB: missed at tt and ff_hot (pending); kick_cm, at most 0.72 V: met |
+| convert | tt | fit_error_lsb 0.37, cm_swing_mv 206.8, cm_max_v 0.683, rail_excursion_mv 3.8 (top plates -0.004 to 0.915 V, LSB nodes 0.080 to 0.936 V), endpoint gain 1.104; codes 706, 9, 1014, 72, 932, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V; Vref 0.186 to 0.274 uA, Vref/2 -0.199 to +0.055 uA | function_corners, cm_swing, cm_max (0.70 V), rail_excursion (50 mV): met |
+| convert | ss_cold | fit_error_lsb 0.60, cm_swing_mv 206.2, cm_max_v 0.683, rail_excursion_mv 7.8, endpoint gain 1.098; codes 705, 12, 1011, 75, 930, 505; Vref 0.206 to 0.285 uA, Vref/2 -0.219 to +0.048 uA | as at tt |
+| convert | ff_hot | fit_error_lsb 0.33, cm_swing_mv 206.5, cm_max_v 0.685, rail_excursion_mv 4.3, endpoint gain 1.113; codes 708, 5, 1018, 68, 936, 505; Vref 0.180 to 0.268 uA, Vref/2 -0.152 to +0.099 uA | as at tt |
+| sine | tt, parts 1 / 2 | fit_error_lsb 0.66 / 0.84 | function_typical, at most 2 LSB: met |
+| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.133 / 0.193 / 0.288 | carry, at most 0.5 LSB: met; design target 0.2 LSB missed at ff_hot |
+| cdac_carry (array alone, signoff/cdac.toml) | tt / ss_cold / ff_hot | carry error at code 8 (P / N) -0.014 / -0.015, -0.128 / -0.129, +0.126 / +0.125 LSB | cdac_carry, at most 0.2 LSB: met |
+| weights | tt, 10 samples | needed codes 7.29 to 10.09 over both sides; weights_drawn 0.089 LSB (see below) | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
+| kick | tt / ss_cold / ff_hot, parts 1 and 2 | kick_lsb 0.129, 0.200 / 0.048, 0.046 / 0.169, 0.178; dcm_max_v at most 0.684 / 0.682 / 0.686 | kick, at most 0.1 LSB: missed at tt and ff_hot (pending); kick_cm, at most 0.72 V: met |
 | sampler_stress | tt / ss_cold / ff_hot; ss_cold at 1.32 V | max_pair_v 1.350 / 1.360 / 1.390; 1.434 | sampler_stress, sampler_stress_ss_hv, at most 1.5 V: met |
 | sampler_droop | tt / ss_cold / ff_hot | droop_lsb at most 0.083 (ff_hot, the shifted side at the low input) | sampler_droop, at most 0.25 LSB: met |
 | agree | tt, parts 1..4 | code_diff_lsb 1 / 1 / 1 / 0 (transistor against model codes; docs/model.md) | model_agreement, at most 1 LSB: met |
-| model | tt / ss_cold / ff_hot, code 8 held | sndr_db 58.24 / 57.98 / 57.51; dnl_lsb 0.546 / 0.657 / 0.471; inl_lsb 0.452 / 0.564 / 0.383 | sndr (56 dB): met; sndr_stretch (58 dB): missed at ss_cold and ff_hot |
-| model | tt, 10 samples, each trimmed | sndr_db 57.41 to 59.02; dnl_lsb 0.192 to 0.395; inl_lsb 0.260 to 0.592; at vrefh -0.25 / +0.25 mV DNL at most 0.474 / 0.529, INL 0.591 / 0.592; trim codes 9 to 11 | dnl (0.8), inl (1.0), dnl_vrefh_lo/hi, inl_vrefh_lo/hi: met |
+| model | tt / ss_cold / ff_hot, code 8 held | sndr_db 59.12 / 59.50 / 57.43; dnl_lsb 0.256 / 0.240 / 0.617; inl_lsb 0.220 / 0.225 / 0.537 | sndr (56 dB): met; sndr_stretch (58 dB): missed at ff_hot |
+| model | tt, 10 samples, each trimmed | sndr_db 58.69 to 59.49; dnl_lsb 0.116 to 0.362; inl_lsb 0.129 to 0.318; at vrefh -0.25 / +0.25 mV DNL at most 0.432 / 0.434, INL 0.352 / 0.432; trim codes 6 to 8 | dnl (0.8), inl (1.0), dnl_vrefh_lo/hi, inl_vrefh_lo/hi: met |
 | logic | no corner | conversions 2069, failures 0, unknown_outputs 0 | logic_bench, logic_reset: met |
 | flow | no corner (its own slow and fast) | route_violations 0; setup slack 2.86 ns slow / 4.04 fast; hold 0.37 / 0.09 ns (5 % derate) | flow_route, flow_setup, flow_hold: met |
-| trim | tt | code 8 found again, code_change 0; confirming carry run 0.112 LSB | trim_code_change (= 0): met |
-| power | tt | power_uw 7.29: vdd core 2.225, vref 0.255, vrefh 0.109, the logic with its 29 output buffers 4.699 (64 %) | power (20 uW), power_stretch (10 uW): met |
+| trim | tt | code 8 found again, code_change 0 (largest carry error at code 8 0.015 LSB in the 16-code session); confirming carry run 0.133 LSB | trim_code_change (= 0): met |
+| power | tt | power_uw 7.29: vdd core 2.226, vref 0.255, vrefh 0.109, the logic with its 29 output buffers 4.699 (64 %) | power (20 uW), power_stretch (10 uW): met |
 
 Planted faults, every one caught in that run: tests/faults/comparator_tail.patch (comparator_delay),
 tests/faults/logic_trim_late.patch (logic_bench), tests/faults/bridge_unit.patch (sndr at every
@@ -53,15 +54,15 @@ fault was met and mended in the carry bench before (docs/failures.md, cdac).
 
 The committed deck holds each LSB node at vref/2 by a transmission gate of the kit's devices until
 4 ns, as the sampler does in tracking and as cdac_carry does, and feeds vdd through 50 Ohm and the
-trim gates through 1 kOhm. `signoff sim signoff/elmtap.toml weights --corner tt -j 2`,
-2026-12-25, 10 samples, extracted array: carry error at code 0 -1.010 to -0.723 (P, sigma 0.093)
-and -0.927 to -0.717 (N, sigma 0.067); at code 15 +0.484 to +0.760 (P, sigma 0.089) and +0.562
-to +0.761 (N, sigma 0.064); at code 8 -0.176 to +0.110; needed codes 6.94 to 9.87 over both sides
-(needed_code_low 6.94, needed_code_high 9.87, rows met); weights_drawn 0.093 LSB. The spread at
-code 15 is now that of code 0. Without mismatch (`make trim-sweep`) it reads -0.826 / -0.827,
-+0.004 / +0.002 and +0.660 / +0.659 LSB at codes 0, 8 and 15, cdac_carry's figures at tt to 1e-4.
-The samples are other draws than before: the hold's four devices come before the array in the
-netlist, and the draws follow the netlist's order.
+trim gates through 1 kOhm. `signoff sim signoff/elmtap.toml weights --corner tt -j 2`, 2026-12-25,
+10 samples, extracted array (b5 at 5.7 um, the bridge at 6.01 um then): carry error at code 0
+-1.010 to -0.723 (P, sigma 0.093) and -0.927 to -0.717 (N, sigma 0.067); at code 15 +0.484 to
++0.760 (P, sigma 0.089) and +0.562 to +0.761 (N, sigma 0.064); at code 8 -0.176 to +0.110; needed
+codes 6.94 to 9.87 over both sides (needed_code_low 6.94, needed_code_high 9.87, rows met);
+weights_drawn 0.093 LSB. The spread at code 15 is now that of code 0. Without mismatch (`make
+trim-sweep`) it reads -0.826 / -0.827, +0.004 / +0.002 and +0.660 / +0.659 LSB at codes 0, 8 and
+15, cdac_carry's figures at tt to 1e-4. The samples are other draws than before: the hold's four
+devices come before the array in the netlist, and the draws follow the netlist's order.
 
 The sampling rows with samples = 10 run at the typical corner only (signoff draws mismatch there).
 The comparator's offset change at the other corners was run while designing: `signoff sim
@@ -80,7 +81,7 @@ block's note (docs/sampler.md, docs/comparator.md, docs/driver.md, docs/cdac.md,
 
 ## Power
 
-power_uw 7.29 at tt, one whole conversion at +0.30 V: vdd core 2.225, vref 0.255, vrefh 0.109,
+power_uw 7.29 at tt, one whole conversion at +0.30 V: vdd core 2.226, vref 0.255, vrefh 0.109,
 the logic with its 29 output buffers 4.699 uW (64 %; 9.22 uW before the logic's clocking was
 reworked, docs/logic.md). Rows power (at most 20 uW) and power_stretch (10 uW): met. The deck puts
 1 fF from every node to ground (cshunt): without it an earlier run stopped with 'timestep too
@@ -92,45 +93,43 @@ docs/plots/power.png (benches/datasheet_plots.py, from this run).
 
 From the same CI run: each run is one ngspice process on one core (the flow two threads), so its
 core minutes are about its wall minutes (the run folder's first file to its last write). The whole
-`.ci/run` took 41.6 minutes wall and 249 core minutes (time's user figure), of which the array's
-configuration (DRC, LVS, extraction, its row and its planted fault) about 4 minutes, the models
-configuration's rows 32.8 minutes and its three planted faults 4.6 minutes.
+`.ci/run` took 26.5 minutes wall and 179 core minutes (time's user figure). The two configurations
+run side by side (Makefile, target signoff): the array's (DRC, LVS, extraction, its row and its
+planted fault) took 4.6 minutes beside the models configuration's first runs; the models
+configuration's rows took 22.0 minutes and its three planted faults 4.2 minutes after them.
 
 | bench | runs (corners x parts or samples) | wall minutes a run | core minutes |
 |---|---|---|---|
-| model | 3 corners + 10 samples (tt) | 2.0 to 2.3; samples 1.2 to 1.5 | 19.0 |
-| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.1, 0.3 | 0.4 |
-| comparator_offset | 10 samples (tt) | 0.6 to 0.8 | 6.9 |
-| sampler_stress | 4 | 0.8 to 1.0 | 3.6 |
+| model | 3 corners + 10 samples (tt) | 2.3 to 2.7; samples 1.3 to 1.6 | 22.3 |
+| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.05, 0.24 | 0.3 |
+| comparator_offset | 10 samples (tt) | 0.6 to 0.7 | 6.4 |
+| sampler_stress | 4 | 0.8 to 0.9 | 3.3 |
 | sampler_droop | 3 | 0.2 | 0.6 |
 | weights | 10 samples (tt) | 0.2 | 2.0 |
-| kick | 3 | 8.0 to 8.2 | 24.3 |
-| carry | 3 | 7.6 to 7.9 | 23.2 |
-| convert | 3 | 17.9 to 19.0 | 55.3 |
-| sine | 1 x 2 | 12.8 to 13.0 | 25.8 |
-| agree | 1 x 4 | 13.5 to 13.7 | 54.6 |
-| power | 1 | 9.3 | 9.3 |
-| trim | 1 (tt) | 9.2 | 9.2 |
-| logic, flow | 1 + 1 | 0.05, 1.2 | 1.2 (the flow on two threads: about 2) |
-| total of the rows' runs | 48 | longest 19.0 | 235 |
+| kick | 3 x 2 parts | 3.4 to 3.7 | 21.6 |
+| carry | 3 | 7.0 to 7.2 | 21.1 |
+| convert | 3 | 10.3 to 10.9 | 31.9 |
+| sine | 1 x 2 | 7.0 to 7.1 | 14.1 |
+| agree | 1 x 4 | 8.0 to 8.3 | 32.5 |
+| power | 1 | 8.7 | 8.7 |
+| trim | 1 (tt) | 8.0 | 8.0 |
+| logic, flow | 1 + 1 | 0.03, 1.1 | 1.1 (the flow on two threads: about 2) |
+| total of the rows' runs | 51 | longest 10.9 | 174 |
 
 Limits: at most 200 core minutes and no run over 25 minutes on 8 cores, the whole CI within 30
-minutes. No run exceeded 25 minutes; the whole is over both (signoff/pending: ci_time). Against
-the CI run of 7d422a6 (26.2 minutes, 172 core minutes), the model (19), the trim bench (9) and the
-flow (2) are new, the weights bench went from 24 to 2, and every transistor run of the converter
-became 30 to 60 % longer: convert 13.2-13.7 to 17.9-19.0 minutes, agree 9.2-9.8 to 13.5-13.7, sine
-9.2 to 12.8-13.0, kick 5.0-5.3 to 8.0-8.2, carry 5.7-6.0 to 7.6-7.9. Between the two runs the
-comparator gained its delayed reset and kick-cancelling capacitors and the logic its new clocking;
-the kick and carry benches drive the analog from forced paths with no logic and slowed alike.
-Measured apart afterwards (`signoff sim signoff/elmtap.toml kick --corner tt` in three work copies
-of c1681f4 run side by side, 2026-12-25, /usr/bin/time): 7.0 minutes with the comparator of
-bb0b1a8 (before the delayed reset), 8.2 with the present one, 8.1 with the present one less its
-two capacitors. The delayed reset costs about 17 %; the rest of the rise against the CI run of
-7d422a6 (5.0 to 5.3 minutes) is not the comparator's, and is not found yet. In the previous CI run (clean
-clone of 2ae6c87, 44.8 minutes, 255 core minutes, exit 2: the bridge fault's run failed,
-docs/failures.md) the trim bench started last and ran alone for 9 minutes; the project's rows now
-start with the kick and trim benches (signoff/elmtap.toml). The transistor runs take 1 ns as their
-largest step (`.tran 1n`).
+minutes: met. Against the CI run of 2d74a70 (41.6 minutes, 249 core minutes): the convert, sine
+and agree decks hold XSPICE bridges, for which ngspice had lowered trtol from 7 to 1; they now set
+xtrtol back to 7 (convert 17.9-19.0 to 10.3-10.9 minutes, agree 13.5-13.7 to 8.0-8.3, sine
+12.8-13.0 to 7.0-7.1); the kick bench runs in two parts; the trim bench's row comes first of the
+project's; the array's configuration runs beside the other (next section). The kick and carry
+runs, which have no XSPICE device, are as long as before (a kick part about half a whole run).
+The CI run of 7d422a6 (26.2 minutes, 172 core minutes) ran convert in 13.2 to 13.7 minutes and kick
+in 5.0 to 5.3; measured apart on the kick bench (work copies of c1681f4 side by side, 2026-12-25)
+the comparator's delayed reset costs about 17 % of a kick run, and the rest of that rise is not
+found (the kick deck changed only in its inputs). The transistor runs take 1 ns as their largest
+step (`.tran 1n`). Before this run, the CI runs of 4dec3fa (exit 2: the convert deck at ss_cold
+found no operating point under KLU) and e6be166 (exit 2: one model sample's kick deck found no
+operating point without a re-parse) took 22.6 and 24.8 minutes wall (docs/failures.md).
 
 The weights bench (shortened after the CI run of 7d422a6): its LSB nodes held at
 vref/2 until 4 ns, moves at 10, 25, 40 and 55 ns read 10 ns after each edge (67 ns a code against
@@ -140,6 +139,8 @@ iterations at the deck's tolerances, and with the default 100 it fell through gm
 stepping to a transient operating point of 90 s, which was most of each sample's time.
 
 ## What was done for the run time after the CI run of 2d74a70
+
+Recorded as it was measured; the run times that resulted are in the table above.
 
 Each measure below was timed on copies of that run's decks or with `signoff sim` in a work copy
 (2026-12-25, this machine, one ngspice a run, four to seven runs side by side), and kept only where

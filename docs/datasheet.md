@@ -44,8 +44,8 @@ otherwise.
 | source impedance at vref, vrefh as simulated | | 50 Ohm | |
 
 The vrefh tolerance is set by the model so that DNL and INL hold at both ends of it (R22): at
-vref/2 +- 0.25 mV the largest |DNL| over the ten mismatch samples is 0.529 LSB and |INL|
-0.592 LSB (model). An error e of vrefh from vref/2 widens codes 255/256 and 767/768 by 255 e
+vref/2 +- 0.25 mV the largest |DNL| over the ten mismatch samples is 0.434 LSB and |INL|
+0.432 LSB (model). An error e of vrefh from vref/2 widens codes 255/256 and 767/768 by 255 e
 LSB; trim cannot correct it.
 
 ## Timing
@@ -87,16 +87,16 @@ data     == previous code ============================================= new code
 | full scale | differential, +-alpha*vref | +-0.815 V at tt (alpha 0.906), +-0.820 V at ss_cold, +-0.809 V at ff_hot | transistors (convert, endpoint gain) |
 | offset before trim | 10 mismatch samples, tt | -0.95 to +1.46 LSB | model |
 | offset after trim | the same | -0.95 to +1.46 LSB (trim moves the bridge, not the offset) | model |
-| gain before trim (code step over 1.8 V / 1024) | the same | 0.9045 to 0.9049 | model |
-| gain after trim | the same | 0.9034 to 0.9044 | model |
-| DNL after trim | the same | 0.19 to 0.40 LSB (each sample's largest DNL magnitude; limit +-0.8 LSB) | model |
-| INL after trim | the same | 0.26 to 0.59 LSB (limit +-1.0 LSB) | model |
-| DNL / INL before trim (committed code 8) | the same | 0.33 to 0.66 / 0.28 to 0.58 LSB | model |
-| DNL / INL, code 8 held | tt / ss_cold / ff_hot | 0.55 / 0.45, 0.66 / 0.56, 0.47 / 0.38 LSB | model |
-| SNDR | 237 kHz (236.94), -1 dBFS, after trim | 58.24 / 57.98 / 57.51 dB at tt / ss_cold / ff_hot (code 8 held); 57.41 to 59.02 dB over the 10 samples at tt (limit 56 dB, stretch 58) | model |
-| ENOB | (SNDR - 1.76) / 6.02 | 9.26 bits at the worst corner (ff_hot), 9.24 at the worst sample | model |
-| carry step error | trim code 8 held | 0.112 / 0.174 / 0.313 LSB at tt / ss_cold / ff_hot (limit 0.5 LSB) | transistors |
-| largest error from the endpoint line, six DC inputs to +-0.80 V | every corner | 0.71 / 0.47 / 0.33 LSB at tt / ss_cold / ff_hot (limit 2 LSB) | transistors |
+| gain before trim (code step over 1.8 V / 1024) | the same | 0.9044 to 0.9048 | model |
+| gain after trim | the same | 0.9044 to 0.9052 | model |
+| DNL after trim | the same | 0.12 to 0.36 LSB (each sample's largest DNL magnitude; limit +-0.8 LSB) | model |
+| INL after trim | the same | 0.13 to 0.32 LSB (limit +-1.0 LSB) | model |
+| DNL / INL before trim (committed code 8) | the same | 0.12 to 0.36 / 0.13 to 0.42 LSB | model |
+| DNL / INL, code 8 held | tt / ss_cold / ff_hot | 0.26 / 0.22, 0.24 / 0.22, 0.62 / 0.54 LSB | model |
+| SNDR | 237 kHz (236.94), -1 dBFS, after trim | 59.12 / 59.50 / 57.43 dB at tt / ss_cold / ff_hot (code 8 held); 58.69 to 59.49 dB over the 10 samples at tt (limit 56 dB, stretch 58) | model |
+| ENOB | (SNDR - 1.76) / 6.02 | 9.25 bits at the worst corner (ff_hot), 9.46 at the worst sample | model |
+| carry step error | trim code 8 held | 0.133 / 0.193 / 0.288 LSB at tt / ss_cold / ff_hot (limit 0.5 LSB) | transistors |
+| largest error from the endpoint line, six DC inputs to +-0.80 V | every corner | 0.37 / 0.60 / 0.33 LSB at tt / ss_cold / ff_hot (limit 2 LSB) | transistors |
 | model against transistors, 16 DC inputs | tt | 1 LSB at most (1, 1, 1, 0 over the four runs of four inputs) (limit 1 LSB) | model and transistors |
 
 Gain is below 1 because the array's top-plate parasitic scales every DAC step by alpha but not
@@ -116,7 +116,7 @@ At 1.2 V, 27 C, 500 kS/s, one conversion of a +0.30 V input (power bench, transi
 
 | supply | power |
 |---|---|
-| vdd, analog core (samplers, 18 drivers, comparator, trim switches) | 2.225 uW |
+| vdd, analog core (samplers, 18 drivers, comparator, trim switches) | 2.226 uW |
 | vref | 0.255 uW |
 | vrefh | 0.109 uW |
 | vdd, SAR logic with its 29 output buffers | 4.699 uW |
@@ -136,9 +136,9 @@ into the source:
 
 | corner | Vref | Vref/2 |
 |---|---|---|
-| tt | +0.188 to +0.275 uA | -0.199 to +0.055 uA |
-| ss_cold | +0.207 to +0.287 uA | -0.221 to +0.046 uA |
-| ff_hot | +0.181 to +0.270 uA | -0.154 to +0.098 uA |
+| tt | +0.186 to +0.274 uA | -0.199 to +0.055 uA |
+| ss_cold | +0.206 to +0.285 uA | -0.219 to +0.048 uA |
+| ff_hot | +0.180 to +0.268 uA | -0.152 to +0.099 uA |
 
 vrefh must hold vref/2 within +-0.25 mV while it sources and sinks these currents (and the
 switching charge within each cycle, which the mean does not show).
@@ -162,10 +162,10 @@ TRIM[3:0] is read while the converter tracks, so a new code holds from the next 
 
 One code step moves each side's carry by 0.08 to 0.13 LSB. The design's code at typical is 8
 (trim/trim_code.sp, written by `make trim`; the `trim` bench finds it again in every sign-off run:
-code_change 0, the largest carry error of the two sides at code 8 0.0036 LSB in the array's 16-code session, 0.112 LSB in the confirming converter run). This procedure is written from the carry deck's figures (docs/trim.md); it has not been
+code_change 0, the largest carry error of the two sides at code 8 0.015 LSB in the array's 16-code
+session, 0.133 LSB in the confirming converter run). This procedure is written from the carry deck's figures (docs/trim.md); it has not been
 run on a simulated ramp. The model's own trim of each mismatch sample picks by the largest |DNL|
-at codes 64j - 1 and 64j and chose codes 9 to 11 (docs/model.md: the extracted array's b7 and b6
-are about 0.4 LSB light, which the 128j codes show; signoff/pending: cdac_msb_weights).
+at codes 64j - 1 and 64j and chose codes 6 to 8 (five of the ten samples 8).
 
 ## Area
 
@@ -189,7 +189,7 @@ picture by layout/cdac.py.
 
 ## Runs
 
-- Sign-off run: `.ci/run` on a clean clone of commit 2d74a70, 2026-12-25 (15:27 UTC), this
+- Sign-off run: `.ci/run` on a clean clone of commit adcb467, 2026-12-25 (19:37 UTC), this
   machine (8 cores, ngspice 45): `signoff run signoff/elmtap.toml`, run folders in
   build/signoff/elmtap/spec/ (power: power/tt; convert: convert/CORNER; carry: carry/CORNER;
   agree: agree/tt_part_K; the model: model/CORNER and model/tt_sample_K; trim: trim/tt; flow:

@@ -52,6 +52,6 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R24 | plates below ground at the level shift | cause: the comparator's reset pulled the pair's charge out of the shifted side while its drivers' break-before-make left every bottom plate floating (docs/failures.md); the reset now waits about 3 ns behind the clock's fall, past that gap, and 6.3 fF from the reset clock to each input cancels part of the charge (docs/comparator.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | met: 3.8 / 7.8 / 4.3 mV at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md); 98 / 104 / 72 mV before the delayed reset |
 | R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample; the model simulates the weights in every run (model/extract.py) | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn); tests/test_model.py | in CI |
 | R26 | a 16-code trim bench takes 64 minutes | the code picked from the extracted array's carry errors at the 16 codes in one ngspice session (benches/trim_weights.sp, alterparam and reset), confirmed by one run of the carry deck at the chosen code (benches/trim.py); the 16-code carry sweep on the converter is `make trim-carry-sweep`, its record in docs/trim.md | `trim` command bench, own row trim_code_change (= 0 at tt); tests/test_trim.py (the pick, garbled output) | in CI; code 8, code_change 0, largest error 0.0036 LSB, confirming carry 0.112 LSB; the sweep picks code 8 too (make trim and the sweep, 2026-12-25, extracted array) |
-| R27 | model CI time | each extraction one ngspice session with alterparam and short windows (model/extract.py); agree takes its parameters from short tt runs | run times in docs/benches.md | measured: the model's 13 runs about 19 core minutes (corners 2.0 to 2.1 min, samples 1.2 to 1.5), agree's model part about 4 (signoff sim, 2026-12-25); the whole CI time in docs/benches.md (pending: ci_time while over) |
+| R27 | model CI time | each extraction one ngspice session with alterparam and short windows (model/extract.py); agree takes its parameters from short tt runs | run times in docs/benches.md | measured: the model's 13 runs about 19 core minutes (corners 2.0 to 2.1 min, samples 1.2 to 1.5), agree's model part about 4 (signoff sim, 2026-12-25); in the CI run of adcb467 the 13 runs 22.3 core minutes and the whole CI 26.5 minutes wall, 179 core minutes, within its 30 and 200 (docs/benches.md) |
 | R28 | output latches close as the flags clear | the code is read from the decision latches; the race left is the gating check of those latches' gates against the flags' clear (docs/logic.md) | `flow_hold` at the slow and fast corners, 5 % derate | in CI: 0.37 ns slow, 0.09 ns fast (signoff sim flow, 2026-12-25), held by the flow's hold repair: thin at the fast corner |
 | R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl); the kick bench holds the same at most 0.72 V, the comparator bench's common mode | `convert.cm_max_v` (own row, at most 0.70 V) and `kick.dcm_max_v` (own row kick_cm, at most 0.72 V) | met: read where the latch splits, cm_max is 0.683 to 0.685 V (signoff sim, 2026-12-25, extracted array; 0.701 to 0.707 V before the kick-cancelling capacitors); the comparator bench's 0.72 V stays above it (kick_cm 0.686 V at most) |

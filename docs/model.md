@@ -137,7 +137,9 @@ steps at two common modes by bisection, is most of it), a mismatch sample 1.2 to
 script adds about 1.0 core minute (the model's runs: top node without trim codes, offsets without
 steps, droop, kick): 4 core minutes. The planted fault reruns sndr at the three corners: about 6.5
 core minutes and the patched array's layout and extraction. In all about 30 core minutes, over the
-1 to 2 a run that the plan's CI budget leaves (listed with ci_time).
+1 to 2 a run that the plan's CI budget leaves; the whole CI is within its 30 minutes and 200 core
+minutes (the CI run of adcb467: 26.5 minutes, 179 core minutes; the model's 13 runs 22.3 core
+minutes there; docs/benches.md).
 
 ## Not done, and what is known to be rough
 

@@ -62,8 +62,16 @@ hold the figures of the run that wrote it. Do not edit it by hand.
 
 ## Figures
 
-**The run that wrote trim/trim_code.sp:** `make trim` (`signoff sim signoff/elmtap.toml trim
---corner tt --out build/trim/run`), 2026-12-25, on commit b50793c; the extracted array (Magic,
+**The run that now writes trim/trim_code.sp:** the bench of `make trim` (`signoff sim
+signoff/elmtap.toml trim --corner tt`, then trim/gen_trim_code.py), 2026-12-25, with b5's unit at
+5.68 um and the bridge at 5.99 um (docs/layout.md): code 8 chosen again, largest error 0.0152 LSB
+(P -0.0138, N -0.0151 at code 8; codes 0 and 15 -0.844 / -0.845 and +0.643 / +0.642), the
+confirming carry run 0.133 LSB (widths 0.880, 0.867, 1.079, 1.092); the file holds its table. The
+CI run of adcb467 found the same (code_change 0, 0.0152, 0.1333).
+
+**The run before it,** with b5 at 5.7 um and the bridge at 6.01 um: `make trim` (`signoff sim
+signoff/elmtap.toml trim --corner tt --out build/trim/run`), 2026-12-25, on commit b50793c; the
+extracted array (Magic,
 capacitance only), every other block its schematic, transistors. Carry error of each side at the
 64j transitions, LSB (weights session):
 
@@ -152,7 +160,8 @@ about 0.07 LSB on the worse side. The design's code at typical is 8 (trim/trim_c
 
 ## Not done
 
-- The trim bench has not yet run in a CI run; its time above is from `make trim` on this machine.
+- The time above is from `make trim` on this machine; in the CI run of adcb467 the trim bench
+  took 8.0 minutes (docs/benches.md).
 - The production procedure above is written for the datasheet; it has not been run on a
   simulated ramp (the model, which would convert one, is not built). Its choice of transitions
   and its averaging follow the carry deck's figures above.
