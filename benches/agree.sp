@@ -29,7 +29,7 @@ Vinn vinn_s 0 pwl(0 {cm-vd1/2} {tc2} {cm-vd1/2} {tc2+tramp} {cm-vd2/2} {tc3} {cm
 .csparam nconv=4 part={part} vd1={vd1} vd2={vd2} vd3={vd3} vd4={vd4} cm={cm}
 * ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it
 * holds XSPICE devices (here the logic's bridges); xtrtol keeps the default that the decks without
-* them run at: 1.7 times fewer iterations, same codes (docs/benches.md)
+* them run at: a third fewer Newton iterations and 40 % less time, same codes (docs/benches.md)
 .control
 set xtrtol=7
 run

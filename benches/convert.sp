@@ -36,7 +36,7 @@ Vinn vinn_s 0 pwl(0 {cm1-vd1/2} {tc2} {cm1-vd1/2} {tc2+tramp} {cm2-vd2/2} {tc3} 
 .csparam cm1={cm1} cm2={cm2} cm3={cm3} cm4={cm4} cm5={cm5} cm6={cm6}
 * ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it
 * holds XSPICE devices (here the logic's bridges); xtrtol keeps the default that the decks without
-* them run at: 1.7 times fewer iterations, same codes (docs/benches.md)
+* them run at: a third fewer Newton iterations and 40 % less time, same codes (docs/benches.md)
 .control
 set xtrtol=7
 run

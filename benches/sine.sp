@@ -24,7 +24,7 @@ Vinn vinn_s 0 sin(0.45 {-amp/2} {fsig} 0 0 {phase_deg})
 .csparam nconv=4 amp={amp} fsig={fsig} phase0={phase0} toff={toff}
 * ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it
 * holds XSPICE devices (here the logic's bridges); xtrtol keeps the default that the decks without
-* them run at: 1.7 times fewer iterations, same codes (docs/benches.md)
+* them run at: a third fewer Newton iterations and 40 % less time, same codes (docs/benches.md)
 .control
 set xtrtol=7
 run
