@@ -229,6 +229,15 @@ schematic simulations in the work folders made while designing unless a bench is
   2 fF on each LSB node, 5 fF on each bottom plate, in elmtap_core) made it stop again, at
   1.56 us at node clk (CI run of 70efdb4, 2026-12-25); those loads were taken out again and stay
   listed (signoff/pending: route_loads).
+- **Route loads and the full scale (open).** The same route loads tried again on f4f0ba5 (work
+  copy, `signoff sim signoff/elmtap.toml BENCH --corner CORNER`, 2026-12-25): the power bench now
+  runs (7.49 uW at tt, 5.48 at ss_cold); the convert deck at ss_cold stopped with 'timestep too
+  small' at node vref at 1.69 us; with 1 fF on every node (cshunt, as in the power deck) it ran,
+  but its endpoint gain rose from 1.098 to 1.124 (alpha 0.890) and the -0.80 V and +0.80 V inputs
+  converted to codes 0 and 1023, clipped: function_corners 2.31 LSB against 2 (codes 711, 0, 1023,
+  62, 942, 505). Cause: the routes' 3 fF and the 1 fF on each top plate lower alpha until the full
+  scale, +-alpha*vref, falls under the bench's +-0.80 V at ss_cold. The top plate's own parasitic
+  has to come down first (signoff/pending: budget_alpha, route_loads); the loads stay out.
 - **Top-plate attenuation below its budget (open).** With the third comparator, the codes of the
   agree bench give alpha = 0.92 for the whole top node, against the plan's 0.93 (the cdac alone:
   0.9456). Cause: the comparator's input pair, 16/0.3 um, about 18 fF of input capacitance where
