@@ -117,7 +117,9 @@ configuration's rows took 22.0 minutes and its three planted faults 4.2 minutes 
 | total of the rows' runs | 51 | longest 10.9 | 174 |
 
 Limits: at most 200 core minutes and no run over 25 minutes on 8 cores, the whole CI within 30
-minutes: met. Against the CI run of 2d74a70 (41.6 minutes, 249 core minutes): the convert, sine
+minutes: met. A last CI run on a clean clone of 28854ac (2026-12-25, 20:22 UTC; its decks differ
+from adcb467's only in comments, its docs and signoff/pending in text): exit 0, every figure the
+same as above, 26.8 minutes wall, 180 core minutes, longest run 10.7 minutes (convert). Against the CI run of 2d74a70 (41.6 minutes, 249 core minutes): the convert, sine
 and agree decks hold XSPICE bridges, for which ngspice had lowered trtol from 7 to 1; they now set
 xtrtol back to 7 (convert 17.9-19.0 to 10.3-10.9 minutes, agree 13.5-13.7 to 8.0-8.3, sine
 12.8-13.0 to 7.0-7.1); the kick bench runs in two parts; the trim bench's row comes first of the
