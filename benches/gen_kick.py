@@ -147,9 +147,8 @@ HEAD = """Elmtap kick: the comparator's kick as a code-dependent offset, forced 
 
 def sources(codes, tag):
     """The input and logic-line sources of one part's conversions (their parameters apart)."""
-    params, vinp, vinn = inputs(codes, tag)
-    out = []
-    out += [f"Vinp vinp_s 0 {vinp}", f"Vinn vinn_s 0 {vinn}"]
+    _, vinp, vinn = inputs(codes, tag)
+    out = [f"Vinp vinp_s 0 {vinp}", f"Vinn vinn_s 0 {vinn}"]
     for name, ev in schedule(codes).items():
         out.append(f"Va_{name} a_{name} 0 {pwl(ev)}")
     return out
