@@ -54,21 +54,25 @@ XM2   c2  inn ts  nb  sg13_lv_pmos w=16u l=0.3u ng=4
 * the least that keeps the ss_cold delay under 8 ns (8/0.13 um: 10.6 ns; 1/0.3 um: weaker cut)
 XMc1  d1  vss c1  nb  sg13_lv_pmos w=2u l=0.3u
 XMc2  d2  vss c2  nb  sg13_lv_pmos w=2u l=0.3u
-* reset of the pair's drains to vss (left floating they decayed in reset to levels set by the
-* previous decisions, 0.06 vs 0.26 V, and gave 1.5 LSB of memory). Weak, 0.15/0.5 um: the pair's
-* charge leaves the top plates over a few ns after the clock falls, not within the drivers'
-* break-before-make gap at the level shift (R24; 0.3/0.13 um let a low top plate reach -0.23 V)
-XMq1  c1  ckb vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMq2  c2  ckb vss vss sg13_lv_nmos w=0.15u l=0.5u
-* reset of the integrating nodes: minimum, d1/d2 reach vss within the 62 ns reset half
-XMr1  d1  ckb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMr2  d2  ckb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* the pair's drains are shorted together in reset (XMqe below), not pulled to vss: no memory of
+* the last decision (floating apart, they kept 0.06 vs 0.26 V and 1.5 LSB of it), and they start
+* at about the cascodes' threshold, so their charging no longer adds 0.7 ns at ss_cold
+* hold of the integrating nodes: d1/d2 stay at vss until ckr falls (below), so stage 1 integrates
+* only after the pair has turned on and the plates have returned its charge through their
+* drivers. That return, through unequal impedances (vref PMOS, vrefh gate, vss NMOS), had moved
+* D8's threshold by -0.55 LSB at tt and D6's by -0.27 LSB at ff_hot; now within 0.02 LSB.
+* 2/0.13 um: d1/d2 under 6 mV at 0.72 V common mode while the pair's current flows (0.5 um: 75 mV
+* at ff_hot, and up to 0.43 LSB of offset change over the 10 samples at tt)
+XMr1  d1  ckr vss vss sg13_lv_nmos w=2u l=0.13u
+XMr2  d2  ckr vss vss sg13_lv_nmos w=2u l=0.13u
 
 * --- stage 2: a latch released by d1/d2 themselves ---
-* feet: 2/0.4 um (sigma Vth 4.4 mV, the largest term of the offset change; 1/0.13 um gave 0.8 mV
-* at 3 sigma); L = 0.4 um has the lower threshold and releases the latch sooner at ss_cold
-XMi1  x1  d1  vss vss sg13_lv_nmos w=2u l=0.4u
-XMi2  x2  d2  vss vss sg13_lv_nmos w=2u l=0.4u
+* feet: 4/0.4 um (sigma Vth 3.1 mV), the largest term of the offset change; stage 1 no longer
+* counts the pair's drains charging from vss, which halved its gain, so the feet doubled from
+* 2 um (offset change over 10 samples at tt: 0.19 LSB at most, 0.27 with 2 um; 1/0.13 um gave
+* 0.8 mV at 3 sigma); L = 0.4 um has the lower threshold and releases the latch sooner at ss_cold
+XMi1  x1  d1  vss vss sg13_lv_nmos w=4u l=0.4u
+XMi2  x2  d2  vss vss sg13_lv_nmos w=4u l=0.4u
 * latch NMOS 2/0.26 um (sigma Vth 5.4 mV, the second term); PMOS 0.6 um, a light load on lp/ln
 XMna  lp  ln  x1  vss sg13_lv_nmos w=2u l=0.26u
 XMnb  ln  lp  x2  vss sg13_lv_nmos w=2u l=0.26u
@@ -95,6 +99,24 @@ XS4n  outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XS3p  s2   sp   vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XS4p  outp outn s2  vdd sg13_lv_pmos w=1.5u l=0.13u
 
+* --- delayed start of stage 1's integration (listed last: the kit draws mismatch in the netlist's
+* order, so the devices above keep the draws the offset figures were taken with)
+* the pair's drains shorted in reset (see above); minimum
+XMqe  c1  ckb c2  vss sg13_lv_nmos w=0.3u l=0.13u
+* ckr = ckb delayed on its fall only, 2.0 / 3.0 / 1.7 ns after clk's rise at tt / ss_cold /
+* ff_hot: a weak 0.15/4 um pull-up (0.15/2 um, 1.2 ns at tt, fell within the pair's turn-on and
+* moved nothing), then three inverters of rising size for a sharp edge (one minimum inverter
+* released d1/d2 over about 0.3 ns, and the feet's and holds' mismatch gave up to 2 LSB of offset
+* change); ckr rises with ckb, so the reset is not delayed further
+XMxP  ckx ckb vdd vdd sg13_lv_pmos w=0.15u l=4u
+XMxN  ckx ckb vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XMaP  cka ckx vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+XMaN  cka ckx vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XMbP  ckc cka vdd vdd sg13_lv_pmos w=0.9u  l=0.13u
+XMbN  ckc cka vss vss sg13_lv_nmos w=0.6u  l=0.13u
+XMyP  ckr ckc vdd vdd sg13_lv_pmos w=1.8u  l=0.13u
+XMyN  ckr ckc vss vss sg13_lv_nmos w=1.2u  l=0.13u
+
 * --- estimated wire loads until drawn (compact layout: 0.5 fF on the integrating nodes)
 XCd1  d1  vss cparasitic c=0.5f
 XCd2  d2  vss cparasitic c=0.5f
@@ -104,4 +126,5 @@ XClp  lp  vss cparasitic c=1f
 XCln  ln  vss cparasitic c=1f
 XCts  ts  vss cparasitic c=1f
 XCck  ckb vss cparasitic c=1f
+XCcr  ckr vss cparasitic c=1f
 .ends comparator
