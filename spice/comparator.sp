@@ -99,8 +99,7 @@ XS4n  outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XS3p  s2   sp   vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XS4p  outp outn s2  vdd sg13_lv_pmos w=1.5u l=0.13u
 
-* --- delayed start of stage 1's integration (listed last: the kit draws mismatch in the netlist's
-* order, so the devices above keep the draws the offset figures were taken with)
+* --- delayed start of stage 1's integration
 * the pair's drains shorted in reset (see above); minimum
 XMqe  c1  ckb c2  vss sg13_lv_nmos w=0.3u l=0.13u
 * ckr = ckb delayed on its fall only, 2.0 / 3.0 / 1.7 ns after clk's rise at tt / ss_cold /

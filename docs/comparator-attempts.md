@@ -134,3 +134,57 @@ tt in work copies, 2026-12-25): 0.145 LSB with the present comparator less its t
 the kick; they are kept for the decision common mode (cm_max) and the rail excursion at every
 corner (attempt 5).
 
+
+## Attempt 6: integration held until the charge has returned (R30, R38, R39)
+
+Judged where the running converter's decisions flip, attempt 5 moved D8's threshold by about
+0.6 LSB at tt and the carry decision's by about 0.3 LSB at ff_hot (the kick bench reads the top
+plates at the latch split, where this offset has acted and largely gone). The waveform of D8 at
+its flipping input (forced path of code 256, tt, extracted array, steps of at most 20 ps): the
+top plates' difference -0.94 mV settled, -10.8 mV at 0.3 ns after the clock's rise (the
+capacitors' charge as ckb falls; bp7, on the vref PMOS, dips 22 mV and bn7, on the vrefh gate,
+9 mV), back by 0.5 ns, then +0.4 to +0.5 mV, 1.4 mV above its settled value, from 0.75 to 1.0 ns
+while the pair's drains charge through the cascodes' threshold and stage 1 starts to integrate
+(d1/d2 leave vss at about 1.1 ns; the latch splits at about 1.8 ns).
+
+Each variant below was judged by the threshold of one decision on a forced path: elmtap_core
+with the extracted array, trim code 8, the logic's lines from PWL sources through sg13g2_buf_2,
+one conversion a run up to the decision, the DC input found by bisection to 0.03 LSB; the figure
+is the settled residue (top plates' difference 1 ns before the clock) at the flip, in LSB of the
+input (1.758 mV). Scratch decks in a work folder, 2026-12-26; the comparator's figures are
+signoff sim runs of work copies (comparator and comparator_cold at ss_cold, comparator_offset over
+the 10 samples at tt).
+
+| variant | D8 of 256, tt | D6 of 64, tt | D6 of 64, ff_hot | D8 of 256, ss_cold | delay ss_cold | offset change, tt, 10 samples |
+|---|---|---|---|---|---|---|
+| attempt 5 | -0.553 | -0.286 | -0.268 | +0.018 | 6.69 ns | 0.019 to 0.164 |
+| b7, b6, b5 drivers 3x wider (every device) | -0.272 | - | -0.248 | - | - | - |
+| all 18 drivers 3x wider | -0.268 | - | - | - | - | - |
+| vref PMOS 3x (its resistance the vrefh gate's at tt) | -0.023 | - | - | - | - | - |
+| vref PMOS and vss NMOS 3x | - | - | -0.222 | - | - | - |
+| kick-cancelling capacitors removed | -0.786 | - | - | - | - | - |
+| d1/d2 held by 1 um NMOS until ckr, one slow inverter, released 1.1 ns after the clock at tt | -0.538 | - | - | - | - | - |
+| the same, released 2.1 ns after | -0.006 | -0.005 | 0.000 | 0.000 | 7.07 ns | 0.04 to 2.04 (holds 0.5 um) |
+| the pair's drains held at vss until ckr (d1/d2 as before) | -0.526 | - | -0.117 (released 0.9 ns after) | - | 8.71 ns | 0.029 to 0.109 |
+| d1/d2 held by 2 um, ckr sharpened by three inverters | -0.019 | - | - | - | 7.57 ns | 0.006 to 0.232 |
+| the same, the pair's drains shorted in reset, feet 2/0.4 um | - | - | - | - | 6.91 ns | 0.004 to 0.269 |
+| kept: the same, feet 4/0.4 um | -0.001 | - | +0.004 | +0.003 | 7.68 ns | 0.003 to 0.186 |
+
+- Equal driver resistance at tt mends D8 at tt, but not the carry decision at ff_hot, where the
+  latch splits about 1 ns after the clock, inside the charge's first and fastest part; there the
+  plates' capacitive paths as much as their switches' resistances set the difference. No sizing
+  matches the three switches at every corner (docs/driver.md).
+- Holding the integrating nodes until the charge has returned removes the offset at every corner
+  tried. What it costs is stage 1's gain: the pair's drains no longer charge from vss inside the
+  integration, a step that had about doubled the gain. A slow release (one minimum inverter on a
+  weak pull-up) let the holds' and the feet's mismatch act during about 0.3 ns and gave up to
+  2 LSB of offset change; three inverters sharpen it. Holding the pair's drains instead of d1/d2
+  keeps the gain but moves the drains at the release, and their gate-drain charge acts within the
+  integration (-0.53 LSB). The kept design doubles the latch's feet to win the offset change back,
+  and shorts the pair's drains together in reset rather than pulling them to vss, which buys back
+  0.7 ns at ss_cold.
+- The gain is lower still at ff_hot: the feet's sensitivity (offset per mV of their threshold) is
+  0.276 / 0.219 mV/mV at the two common modes against attempt 5's 0.097 / 0.084 (scratch, nominal
+  devices with 2 mV steps). Over the 10 samples the offset change is 0.025 to 0.247 LSB at ss_cold
+  and 0.059 to 0.455 LSB at ff_hot, against attempt 5's 0.008 to 0.206 and 0.029 to 0.206 (signoff
+  sim comparator_offset --samples 10 in work copies, 2026-12-26); the row holds it at tt only.
