@@ -79,7 +79,7 @@ schematic simulations in the work folders made while designing unless a bench is
   and put a 6 fF step into the input capacitance where inp crosses inn. Removed.
 - **Model range.** The well-bias sink was drawn as 0.15/20 um devices, beyond the model's 10 um
   length. Fix: eight 0.15/10 um in series (the same total length).
-- **Code-dependent kick (R23, open).** At each clock rise the comparator put 7 to 12 mV of common
+- **Code-dependent kick (R23).** At each clock rise the comparator put 7 to 12 mV of common
   mode onto the top plates; plates held through unequal resistance (vref PMOS, vrefh TG, vss NMOS)
   turned it into 0.3 to 0.6 LSB of offset near the ends of the range (kick bench, tt). Cause: the
   pair's gate charge follows its tail node and its drains at the clock edge. Fix so far: PMOS
@@ -87,10 +87,34 @@ schematic simulations in the work folders made while designing unless a bench is
   vref switch: 0.11 LSB at tt, 0.21 LSB at ff_hot against 0.1 (docs/comparator-attempts.md);
   with the extracted array 0.150 / 0.073 / 0.280 LSB at tt / ss_cold / ff_hot (CI run). With the
   delayed reset and the kick-cancelling capacitors (attempt 5): 0.207 / 0.048 / 0.165 LSB (signoff
-  sim, 2026-12-25). Still missed at tt and ff_hot after five attempts (signoff/pending).
+  sim, 2026-12-25). Still missed at tt and ff_hot after five attempts; then found far larger
+  where the converter's decisions flip (next entry), and mended there.
+- **Decision thresholds moved with the array's state (R30, R38, R39).** On the whole converter,
+  DC inputs converted back to back, code 256 was 1.66 LSB wide and 255 0.45 at tt, 767/768
+  1.59/0.48, and at ff_hot code 63 was 0.74 and 64 1.54 LSB (carry error 0.54 against the carry
+  row's 0.5): D8 flipped 0.60 LSB from its settled residue's zero at tt, the carry decision D6
+  0.29 LSB at ff_hot. The kick, carry and trim benches and the model had read the top plates
+  where the latch splits and seen 0.2 LSB at most. Cause: the comparator's clock-edge charge
+  returns through the plates' unequal impedances while stage 1 integrates: the top plates'
+  difference swings by -10 mV at 0.3 ns and +1.4 mV from 0.75 to 1 ns at tt in D8's state, and
+  is back by the split. Wider drivers halved D8's shift at tt (3x) or mended it at tt only (the
+  vref PMOS matched to the vrefh gate); the carry decision at ff_hot, where the latch splits
+  within 1 ns, barely moved. Fix: stage 1's integrating nodes held at vss until 2.0 / 3.0 / 1.7 ns
+  after the clock's rise (tt / ss_cold / ff_hot); on forced paths the shifts fell to 0.004 LSB at
+  most (docs/comparator-attempts.md, attempt 6). The benches now find each threshold where the
+  running converter's decision flips (the carry and thresholds benches, docs/benches.md).
+- **Offset change from a slow release.** The first hold was released through one minimum
+  inverter after the weak pull-up: the offset change over the 10 samples at tt reached 2.04 LSB
+  (0.43 LSB at most with a sharp edge and 0.5 um holds). Cause: during the slow edge the holds'
+  and the latch feet's mismatch acted on d1/d2 before the pair's current did; the delayed start
+  also halves stage 1's gain (the pair's drains charging from vss no longer counts). Fix: three
+  inverters for a sharp edge, 2 um holds, latch feet 4/0.4 um: 0.003 to 0.186 LSB; the delay at
+  ss_cold 7.68 ns. At ff_hot, where the gain is lowest, the offset change reaches 0.455 LSB in one
+  sample of ten (no row there; signoff/pending: budget_offset_change).
 - **Memory in the cascodes.** With the cascodes' pair-side nodes floating in reset, they decayed to
   levels set by the previous decisions (0.06 against 0.26 V) and the next D9 read 1.5 LSB of
-  offset. Fix: both nodes reset to vss.
+  offset. Fix: both nodes reset to vss; since the delayed start, shorted together in reset
+  instead (no memory, and 0.7 ns less at ss_cold).
 - **Top plate below ground at the level shift (R24).** A low top plate went to -0.20 to
   -0.24 V for about 0.5 ns at the level shift (kick bench). Cause: the shifted side's plates float
   for the drivers' break-before-make gap on the same clock edge where the comparator's reset pulls
