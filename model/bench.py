@@ -16,6 +16,9 @@ committed code (trim/trim_code.sp) is held. Prints, as 'name = number':
     offset_before_lsb, gain_before, offset_lsb, gain   offset (transition 512 against 0 V, in
                       nominal LSB) and gain (average code step over 1.8 V / 1024) before trim (the
                       committed code) and after
+    width_C_lsb       the width of code C after trim, in LSB of the endpoint line, for the codes
+                      of WIDTH_CODES: D8's (255/256, 767/768) and the carry decision's (63/64,
+                      959/960), which the converter's closed-loop benches measure too
 and the parameters. Exits non-zero, printing no figure, when a simulation fails or a figure is
 missing or not a number.
 """
@@ -33,6 +36,7 @@ from .spice import ExtractionError, Run
 ROOT = Path(__file__).resolve().parents[1]
 VREFH_TOL = 0.25e-3      # V: the permitted error of vrefh from vref/2 (datasheet, R22)
 NOISE_SEED = 20261225    # the sine's noise draws: fixed, offset by the mismatch sample's seed
+WIDTH_CODES = [63, 64, 255, 256, 767, 768, 959, 960]
 
 
 def committed_code():
@@ -89,8 +93,12 @@ def parameters(run, code0, pattern=None, with_noise=True):
     return p, info
 
 
-def static_figures(p):
+def static_figures(p, widths=None):
+    """Largest |DNL| and |INL|, offset (LSB) and gain from the dense ramp; with WIDTHS (a dict),
+    the widths of WIDTH_CODES are put into it as width_C_lsb (dnl[c - 1] is code c's)."""
     dnl, inl, offset, gain = cv.static(p, per_lsb=64)
+    if widths is not None:
+        widths.update({f"width_{c}_lsb": 1 + float(dnl[c - 1]) for c in WIDTH_CODES})
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), offset / cv.LSB_NOMINAL, gain
 
 
@@ -102,7 +110,9 @@ def figures(p, seed, folder=None):
     s, fs, bins = cv.sndr(p, rng, spectrum=True)
     out["sndr_db"] = s
     out["full_scale_v"] = fs
-    out["dnl_lsb"], out["inl_lsb"], out["offset_lsb"], out["gain"] = static_figures(p)
+    widths = {}
+    out["dnl_lsb"], out["inl_lsb"], out["offset_lsb"], out["gain"] = static_figures(p, widths)
+    out.update(widths)
     if folder is not None:
         # for the datasheet's plots (benches/datasheet_plots.py): the spectrum and the transfer
         np.savetxt(folder / "model_spectrum.csv", np.column_stack([np.arange(len(bins)), bins]),
