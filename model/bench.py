@@ -18,7 +18,8 @@ committed code (trim/trim_code.sp) is held. Prints, as 'name = number':
                       committed code) and after
     width_C_lsb       the width of code C after trim, in LSB of the endpoint line, for the codes
                       of WIDTH_CODES: D8's (255/256, 767/768) and the carry decision's (63/64,
-                      959/960), which the converter's closed-loop benches measure too
+                      959/960), which the converter's closed-loop benches measure too; at a
+                      corner without the 3-sigma offset pattern (those benches have no mismatch)
 and the parameters. Exits non-zero, printing no figure, when a simulation fails or a figure is
 missing or not a number.
 """
@@ -110,9 +111,7 @@ def figures(p, seed, folder=None):
     s, fs, bins = cv.sndr(p, rng, spectrum=True)
     out["sndr_db"] = s
     out["full_scale_v"] = fs
-    widths = {}
-    out["dnl_lsb"], out["inl_lsb"], out["offset_lsb"], out["gain"] = static_figures(p, widths)
-    out.update(widths)
+    out["dnl_lsb"], out["inl_lsb"], out["offset_lsb"], out["gain"] = static_figures(p)
     if folder is not None:
         # for the datasheet's plots (benches/datasheet_plots.py): the spectrum and the transfer
         np.savetxt(folder / "model_spectrum.csv", np.column_stack([np.arange(len(bins)), bins]),
@@ -147,6 +146,11 @@ def main():
     p = p.copy(code=code)
     out["trim_code"] = code
     out.update(figures(p, run.seed, run.folder))
+    # the widths the closed-loop benches measure (no mismatch there): at a corner without the
+    # 3-sigma offset pattern, the nominal offsets instead; in a sample its own offsets (as above)
+    widths = {}
+    static_figures(p.copy(os=np.asarray(info["off"]["offset"])), widths)
+    out.update(widths)
     # the parameters, for the record
     W = cv.weights(p)
     out["alpha_p"] = float(W[0, :, 0].sum())
