@@ -5,9 +5,10 @@ converter's equations (model/converter.py) on a sine and a ramp.
 
 Order: the top node's weights, trim gain, alpha(V) and capacitances; the comparator's offsets
 (at a corner with the one-sigma steps of every matched pair); its noise (an estimate); hold
-droop; the kick. A mismatch sample (SIGNOFF_SEED set) is trimmed first, as production would
-(the code with the smallest largest carry error at the 64j transitions); at a corner the
-committed code (trim/trim_code.sp) is held. Prints, as 'name = number':
+droop; the decisions' thresholds in the plate states a conversion meets. A mismatch sample
+(SIGNOFF_SEED set) is trimmed first, as production would (the code with the smallest largest
+carry error at the 64j transitions); at a corner the committed code (trim/trim_code.sp) is
+held. Prints, as 'name = number':
     sndr_db           4096-point coherent sine, 236.94 kHz, -1 dBFS of the converter's own full
                       scale, sampled and comparator noise drawn from a fixed seed
     dnl_lsb, inl_lsb  largest |DNL| and |INL| (endpoint) from a dense noiseless ramp, after trim
@@ -20,6 +21,11 @@ committed code (trim/trim_code.sp) is held. Prints, as 'name = number':
                       of WIDTH_CODES: D8's (255/256, 767/768) and the carry decision's (63/64,
                       959/960), which the converter's closed-loop benches measure too; at a
                       corner without the 3-sigma offset pattern (those benches have no mismatch)
+    shift_max_lsb     the largest threshold shift of the threshold runs (extract.thresholds), in
+                      nominal LSB at the top plates; shift_STATE_lsb each state's;
+                      threshold_trials and threshold_retries, the decisions it took and the
+                      trials it had to run again; tail_45_v, tail_66_v the comparator's tail
+                      node 125 ns after a clock rise, where every trial starts it
 and the parameters. Exits non-zero, printing no figure, when a simulation fails or a figure is
 missing or not a number.
 """
@@ -70,13 +76,8 @@ def parameters(run, code0, pattern=None, with_noise=True):
     else:
         nz = {"cm": off["cm"], "sigma": [0.0] * len(off["cm"])}
     dr = extract.droop(run, code0)
-    kk = extract.kick(run, code0)
+    th = extract.thresholds(run, code0, top["lam"], dict(zip(off["cm"], off["offset"])))
     W = top["W"]
-    units = 8 * W[[0, 1], :, [0, 1]] / W[[0, 1], :, [0, 1]].sum(axis=1, keepdims=True)
-    m_gnd = 8 - units[1][-1]                     # s2 / s4: N's plates grounded, its terminator not
-    k = kk["kick"]
-    kref = np.array([k[3] / 8, k[1] / 8])        # at 0.45 V (s3) and 0.66 V (s1)
-    kgnd = np.array([(8 * kref[0] - k[2]) / m_gnd, -k[4] / m_gnd])
     if pattern:
         os, pat = corner_pattern(off)
     else:
@@ -87,11 +88,36 @@ def parameters(run, code0, pattern=None, with_noise=True):
                   c_top=np.array([top["caps"]["topp"], top["caps"]["topn"]]),
                   c_lsb=np.array([top["caps"]["lsbp"], top["caps"]["lsbn"]]), temp=run.temp,
                   os_cm=np.array(off["cm"]), os=os, noise_cm=np.array(nz["cm"]), noise=np.array(nz["sigma"]),
-                  kick_cm=np.array([0.45, 0.66]), kappa_ref=kref, kappa_gnd=kgnd,
+                  shift=shift_tables(th["shift"]),
                   droop_v=np.array(dr["v"]), droop_t=np.array(dr["t"]),
                   droop_top=dr["top"] - np.mean(bridge) * dr["lsb"], droop_lsb=dr["lsb"])
-    info = {"off": off, "pattern": pat, "noise": nz, "droop": dr, "kick": kk, "top": top}
+    info = {"off": off, "pattern": pat, "noise": nz, "droop": dr, "thresholds": th, "top": top}
     return p, info
+
+
+def _ratio(num, den):
+    """NUM / DEN, or 1 when DEN is under the floor (a shift that small scales nothing)."""
+    return num / den if abs(den) >= cv.FLOOR else 1.0
+
+
+def shift_tables(sh):
+    """converter.Shift from the threshold shifts of extract.thresholds (its docstring names the
+    states; converter's docstring has the equation). When P all at vref shifts less than the
+    floor, a partial state that shifts more than twice the floor does not fit the equation's
+    form: ExtractionError rather than a shift the model cannot carry."""
+    full = sh["p45"]
+    if abs(full) < cv.FLOOR:
+        worse = [k for k in ("p45_b5", "p45_b6", "p45_b7") if abs(sh[k]) > 2 * cv.FLOOR]
+        if worse:
+            raise ExtractionError(f"thresholds: {worse[0]} shifts {sh[worse[0]] * 1e6:.0f} uV where "
+                                  f"every plate at vref shifts {full * 1e6:.0f} uV: the shift's "
+                                  f"shape does not hold")
+    rho = _ratio(-sh["n66"], sh["p66"])
+    gnd_n = sh["end_lo"] - full                          # N all grounded, P's part removed
+    return cv.Shift(cm=(0.45, 0.66), ref=(full, sh["p66"]),
+                    phi={(1, 1, 0): _ratio(sh["p45_b5"], full), (1, 0, 1): _ratio(sh["p45_b6"], full),
+                         (0, 1, 1): _ratio(sh["p45_b7"], full)},
+                    gnd=-gnd_n / rho, h0=_ratio(sh["n45_g76"], gnd_n), rho=rho)
 
 
 def static_figures(p, widths=None):
@@ -164,8 +190,15 @@ def main():
     out["comparator_noise_estimate_mv"] = 1e3 * float(max(p.noise))
     out["offset_d9_mv"], out["offset_d8_mv"] = 1e3 * p.os[0], 1e3 * p.os[-1]
     out["offset_change_lsb"] = abs(p.os[-1] - p.os[0]) / cv.LSB_NOMINAL
-    k = info["kick"]["kick"]
-    out["kick_max_lsb"] = max(abs(x) for x in k) / cv.LSB_NOMINAL
+    shifts = info["thresholds"]["shift"]
+    out["shift_max_lsb"] = max(abs(x) for x in shifts.values()) / cv.LSB_NOMINAL
+    for name, value in shifts.items():
+        if not name.startswith("ref"):
+            out[f"shift_{name}_lsb"] = value / cv.LSB_NOMINAL
+    out["threshold_trials"] = len(info["thresholds"]["trials"])
+    out["threshold_retries"] = len(info["thresholds"]["retries"])
+    for cm, level in info["thresholds"]["tail"].items():
+        out[f"tail_{round(cm * 100)}_v"] = level
     t0 = cv.t_decision(0)
     own = [np.interp(t0, p.droop_t, row) for row in p.droop_top]
     lsb = [np.interp(t0, p.droop_t, row) for row in p.droop_lsb]

@@ -35,14 +35,37 @@ interpolated from the droop simulation; the LSB node's drift reaches the top thr
     V_lsb,s = vrefh + sum_k L[k -> s] dV_k   (L: each plate's step on its own LSB node).
 
 Comparator. Decision k (clock rise t_k) sees
-    x_k = V_P(t_k) - V_N(t_k) + kick_k - os(cm_k) + sigma_c(cm_k) N(0, 1),
+    x_k = V_P(t_k) - V_N(t_k) - os(cm_k) - s_k + sigma_c(cm_k) N(0, 1),
     cm_k = (V_P(t_k) + V_N(t_k)) / 2,   D_k = [x_k > 0],
 os(cm) the offset at the decision's common mode (a sample's own, or at a corner the nominal
 offset plus the 3-sigma pattern of the one-sigma steps, combined root-sum-square), sigma_c the
-noise estimate from .noise, and the kick's code-dependent offset
-    kick_k = kappa_ref(cm_k) (m_ref,P - m_ref,N) + kappa_gnd(cm_k) (m_gnd,P - m_gnd,N),
-m_level,s being the share (MSB units, 8 in all) of side s's array whose plates sit at that level
-(vref, or ground; plates at vrefh are the reference), kappa from the kick simulation.
+noise estimate from .noise, and s_k the code-dependent shift of the decision's threshold: the
+input at which the comparator flips with the plates where this decision finds them, less the
+same with every plate at vrefh (the threshold runs, extract.thresholds). It comes mostly from
+the comparator's clock-edge charge, which the plates return through unequal paths (vref PMOS,
+vrefh transmission gate, ground NMOS) while stage 1 integrates. What the threshold runs showed
+(tt, extracted array; docs/model.md): the two sides' parts add (to 14 uV); the common mode
+scales every part alike (to 5 %); within a side the plates' parts do not add (b7 and b6 moved
+together leave 0.4 % of the shift of all plates at vref, b7 alone 18 %, b6 alone 59 %), but a
+side's plates at ground follow the same pattern over b7, b6 and b5 as its plates at vref (b7
+alone grounded gives 58.6 % of all grounded, at vref 58.5 %). So each side's part is an
+amplitude times a shape over its three largest plates:
+    s_k = sum over sides s of  tau_s [ F_ref(cm_k) phi(c7_s, c6_s, c5_s)
+                                       + q(cm_k) F_gnd phi(g7_s, g6_s, 1) h(g5_s) ],
+c_j,s = 1 when side s's plate b_j sits at vref, g_j,s = 1 when it sits at ground (b5 standing
+for b5 and the LSB plates behind it). From the threshold runs:
+    F_ref(cm)   P all at vref (N at vrefh): at 0.45 V and at D8's 0.66 V, linear between, held
+                beyond; q(cm) = F_ref(cm) / F_ref(0.45)
+    phi         phi(1,1,1) = 1; phi(1,1,0) = r5, phi(1,0,1), phi(0,1,1): P with b5, b6 or b7
+                moved to vrefh, over F_ref(0.45); phi(1,0,0) = phi(1,0,1) r5, phi(0,1,0) =
+                phi(0,1,1) r5 (b5 as a factor); phi(0,0,c5) = 0 (b7 and b6 moved: 0.4 %)
+    F_gnd       P all grounded (N at vrefh), from its mirror: P all at vref against N all
+                grounded, less F_ref(0.45), over -rho
+    h           h(1) = 1, h(0) = N's b7 and b6 grounded (b5 not) over N all grounded
+    tau_P = 1, tau_N = -rho: N's part mirrors P's, rho from N all at vref at 0.66 V against P's
+                (the same rho taken for ground: 1.006 and 1.02 at tt).
+A ratio whose denominator is under FLOOR (10 times the runs' 16 uV resolution) is taken as 1
+(nothing to scale). A positive s_k moves the threshold up: the code below it widens.
 
 The code is D9..D0, offset binary.
 """
@@ -65,6 +88,43 @@ def t_decision(k):
     return T_FIRST + (9 - k) * T_CLOCK
 
 
+FLOOR = 160e-6                          # V: a shift this small scales nothing (10 x 16 uV)
+
+
+@dataclass
+class Shift:
+    """The threshold shift's amplitudes and shape of the module's docstring (volts at the top)."""
+    cm: tuple = (0.45, 0.66)
+    ref: tuple = (0.0, 0.0)                      # F_ref at the two common modes
+    phi: dict = field(default_factory=lambda: {(1, 1, 0): 1.0, (1, 0, 1): 1.0, (0, 1, 1): 1.0})
+    gnd: float = 0.0                             # F_gnd (0.45 V, P's)
+    h0: float = 1.0                              # h(0)
+    rho: float = 1.0
+
+    def q(self, cm):
+        full = np.interp(cm, self.cm, self.ref)
+        return full / self.ref[0] if abs(self.ref[0]) >= FLOOR else np.ones_like(full)
+
+    def shape(self, b7, b6, b5):
+        """phi over arrays of booleans."""
+        r5, p10, p01 = self.phi[(1, 1, 0)], self.phi[(1, 0, 1)], self.phi[(0, 1, 1)]
+        out = np.where(b7 & b6, 1.0, np.where(b7, p10, np.where(b6, p01, 0.0)))
+        return out * np.where(b5, 1.0, r5)
+
+    def __call__(self, at_ref, at_gnd, cm):
+        """s for each conversion: AT_REF[s][j], AT_GND[s][j] booleans of side s's plates b7, b6,
+        b5 (j = 0, 1, 2) at vref and at ground; CM the decisions' common modes."""
+        full = np.interp(cm, self.cm, self.ref)
+        q = self.q(cm)
+        out = np.zeros(np.shape(cm))
+        for s, tau in enumerate([1.0, -self.rho]):
+            c7, c6, c5 = (np.asarray(a, bool) for a in at_ref[s])
+            g7, g6, g5 = (np.asarray(a, bool) for a in at_gnd[s])
+            out = out + tau * full * self.shape(c7, c6, c5)
+            out = out + tau * q * self.gnd * self.shape(g7, g6, np.ones_like(g5)) * np.where(g5, 1.0, self.h0)
+        return out
+
+
 @dataclass
 class Params:
     """Everything the converter's equations need; see the module's docstring."""
@@ -84,9 +144,7 @@ class Params:
     os: np.ndarray = field(default_factory=lambda: np.zeros(2))
     noise_cm: np.ndarray = field(default_factory=lambda: np.array([0.45, 0.66]))
     noise: np.ndarray = field(default_factory=lambda: np.zeros(2))
-    kick_cm: np.ndarray = field(default_factory=lambda: np.array([0.45, 0.66]))
-    kappa_ref: np.ndarray = field(default_factory=lambda: np.zeros(2))
-    kappa_gnd: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    shift: "Shift" = None                         # threshold shifts (default: none)
     droop_v: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.9]))
     droop_t: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.5e-6]))
     droop_top: np.ndarray = field(default_factory=lambda: np.zeros((2, 2)))   # [level, time]
@@ -165,7 +223,6 @@ def convert(p, vinp, vinn, rng=None, noise=True):
     vlsb = np.full((2, n), vh)
     level = np.full((2, 9, n), vh)                  # each plate's voltage
     shifted = np.zeros((2, n), bool)
-    msb_units = 8 * W[[0, 1], :, [0, 1]] / W[[0, 1], :, [0, 1]].sum(axis=1, keepdims=True)
     code = np.zeros(n, int)
     for k in range(9, -1, -1):
         t = t_decision(k)
@@ -176,11 +233,11 @@ def convert(p, vinp, vinn, rng=None, noise=True):
             v = v + p.bridge[s] * _interp2(p.droop_v, p.droop_t, p.droop_lsb, vlsb[s], t)
             tops.append(v)
         cm = (tops[0] + tops[1]) / 2
-        m_ref = [(msb_units[s][:, None] * np.isclose(level[s], vref)).sum(axis=0) for s in range(2)]
-        m_gnd = [(msb_units[s][:, None] * np.isclose(level[s], 0.0)).sum(axis=0) for s in range(2)]
-        kick = (np.interp(cm, p.kick_cm, p.kappa_ref) * (m_ref[0] - m_ref[1]) +
-                np.interp(cm, p.kick_cm, p.kappa_gnd) * (m_gnd[0] - m_gnd[1]))
-        x = tops[0] - tops[1] + kick - np.interp(cm, p.os_cm, p.os)
+        x = tops[0] - tops[1] - np.interp(cm, p.os_cm, p.os)
+        if p.shift is not None:
+            at_ref = [[np.isclose(level[s][j], vref) for j in range(3)] for s in range(2)]
+            at_gnd = [[np.isclose(level[s][j], 0.0) for j in range(3)] for s in range(2)]
+            x = x - p.shift(at_ref, at_gnd, cm)
         if noise:
             x = x + np.interp(cm, p.noise_cm, p.noise) * rng.standard_normal(n)
         d = x > 0

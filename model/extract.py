@@ -15,15 +15,16 @@ offsets    the comparator alone, as benches/comparator_offset.sp feeds it: its o
            one-sigma step of threshold and of current factor on one device of every matched pair.
 noise      the comparator held in evaluation: input-referred noise density from .noise, and the
            integration time from a transient (an estimate).
-kick       samplers, array, trim switches, the 18 drivers and the clocked comparator, plates held in
-           the states a conversion meets: the change of topp - topn averaged over stage 1's
-           integration, zero input.
+thresholds samplers, array, trim switches, the 18 drivers and the clocked comparator, plates held in
+           the states a conversion meets: the input at which the comparator's decision flips in
+           each state (a search on the released top plates' difference, as the converter's
+           threshold is found), and its shift from the all-vrefh state at the same common mode.
 """
 import math
 
 import numpy as np
 
-from .spice import ExtractionError, mismatch_sigmas, simulate, subckt
+from .spice import ExtractionError, Session, mismatch_sigmas, simulate, subckt
 
 PLATES = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bt"]
 LSB_PLATES = ["b4", "b3", "b2", "b1", "b0"]
@@ -456,68 +457,243 @@ def droop(run, code):
     return out
 
 
-def kick(run, code):
-    """The kick's code-dependent offset: samplers in hold (their inputs at vrefh), the array
-    (extracted), trim switches, the 18 drivers and the clocked comparator; one short run for each
-    state below (alterparam and reset), each from the operating point with the drivers' inputs
-    holding the plates in that state. Both top plates (and LSB nodes) are set to the state's
-    common mode by ideal switches that open at 5 ns; the clock rises at 6 ns and the run ends at
-    16 ns, before the clock falls. The kick is the change of topp - topn from 5.5 ns, averaged
-    over stage 1's integration (the clock's rise to the latch's take-over: the mean of lp and ln
-    down by 10 % of vdd), with zero input: what the integrating stage sees. Read at the latch's
-    split instead, it would hold the regeneration's own kick, whose sign follows the decision.
-    (Five 70 ns cycles in one transient stopped three samples of ten with 'timestep too small'
-    at the comparator's reset edge. vdd has 10 pF of decoupling behind its 10 Ohm: without it the
-    run with the bridge drawn at the unit's size stopped with 'timestep too small' at node vdd as
-    the latch split, ss_cold.) States (P plates / N plates, common mode):
-      s0 all at vrefh / all at vrefh, 0.45 V (the reference: its kick is subtracted)
-      s1 all at vref (shifted) / all at vrefh, 0.66 V (D8)
-      s2 all at vref / all at ground (moved, terminator at vrefh), 0.45 V (the ends, late decisions)
-      s3 all at vref / all at vrefh, 0.45 V
-      s4 all at vrefh / all at ground, 0.66 V"""
-    states = [(0, 0, 0, 0, 0.45), (1, 0, 0, 0, 0.66), (1, 0, 0, 1, 0.45), (1, 0, 0, 0, 0.45),
-              (0, 0, 0, 1, 0.66)]
+# --------------------------------------------------------------------------------------------
+# thresholds: each decision's threshold shift at the plate states the converter meets
+
+# The states (name, common mode, P plates, N plates). A side's plates are all at one level ('r'
+# vref, 'h' vrefh, 'g' ground) but those named after it, which sit at vrefh: 'r-b6' is every plate
+# at vref but b6. The terminator follows its side's shift (vref on a side with plates at vref,
+# else vrefh), as in the converter. See thresholds() for what each gives.
+STATES = [
+    ("ref66", 0.66, "h", "h"), ("p66", 0.66, "r", "h"), ("n66", 0.66, "h", "r"),
+    ("ref45", 0.45, "h", "h"), ("p45", 0.45, "r", "h"),
+    ("p45_b5", 0.45, "r-b5", "h"), ("p45_b6", 0.45, "r-b6", "h"), ("p45_b7", 0.45, "r-b7", "h"),
+    ("n45_g76", 0.45, "h", "g-b5-b4-b3-b2-b1-b0"), ("end_lo", 0.45, "r", "g")]
+REFERENCE = {0.66: "ref66", 0.45: "ref45"}
+MIRROR = {"n66": "p66"}   # a mirror state's search starts at the other's mirror
+HALF_BRACKET = 8e-6       # V: each threshold is bracketed by two opposite decisions 16 uV apart
+MAX_TRIALS = 14           # a state's search that has not bracketed its threshold by then fails
+SLOPE_STEP = 30e-6        # V: the reference's second trial, for the readout's slope
+T_RELEASE = 0.1           # ns: the ideal switches open (tops and LSB nodes float from here)
+T_CLOCK = 0.15            # ns: the clock starts to rise (1 ns edge, through 100 Ohm)
+T_STOP = 16.0             # ns: a trial whose latch has not split by then took no decision
+TSTEPS = ["0.5n", "0.1n"]  # a trial's step: the first, and the finer one of a trial run again
+
+
+def _levels(spec):
+    """{plate: 'r' | 'h' | 'g'} of a side's state string ('r', 'g-b7', ...)."""
+    base, *others = spec.split("-")
+    return {p: ("h" if p in others else base) for p in PLATES if p != "bt"}
+
+
+def _search(trial, x0, slope=None):
+    """The input at which trial(x) -> (decision, readout) flips, bracketed by two opposite
+    decisions at most 2 HALF_BRACKET apart; returns (threshold, trials, slope). Each next trial
+    is placed by the readout (the integrating nodes' difference where the latch takes over, about
+    linear in x: x - readout / slope), kept HALF_BRACKET inside the bracket found so far; a
+    readout that points against the last decision moves the trial 2 HALF_BRACKET the decision's
+    way; a bracket of 8 HALF_BRACKET or less is halved. Without SLOPE it is taken from the first
+    two trials, SLOPE_STEP apart. A decision against the bracket (non-monotonic), or no bracket
+    within MAX_TRIALS, raises ExtractionError."""
+    h = HALF_BRACKET
+    lo = hi = None                       # the largest x decided low, the smallest decided high
+    x, last = x0, None
+    for n in range(1, MAX_TRIALS + 1):
+        d, r = trial(x)
+        if d:
+            hi = x if hi is None else min(hi, x)
+        else:
+            lo = x if lo is None else max(lo, x)
+        if lo is not None and hi is not None:
+            if lo >= hi:
+                raise ExtractionError(f"thresholds: decisions against the input at {lo:.6g} and {hi:.6g} V")
+            if hi - lo <= 2 * h * (1 + 1e-6):
+                return (lo + hi) / 2, n, slope
+        if slope is None:
+            if last is None:
+                last = (x, r)
+                x = x - SLOPE_STEP if d else x + SLOPE_STEP
+                continue
+            slope = (r - last[1]) / (x - last[0])
+            if not (math.isfinite(slope) and slope < 0):
+                raise ExtractionError(f"thresholds: the integrating nodes' difference does not fall "
+                                      f"with the input (slope {slope:.3g})")
+        if lo is not None and hi is not None and hi - lo <= 8 * h:
+            x = (lo + hi) / 2
+            continue
+        est = x - r / slope
+        if (est < x) != d or abs(est - x) < h:
+            est = x - 2 * h if d else x + 2 * h
+        if lo is not None:
+            est = max(est, lo + h)
+        if hi is not None:
+            est = min(est, hi - h)
+        x = est
+    raise ExtractionError(f"thresholds: no threshold bracketed within {MAX_TRIALS} trials")
+
+
+def decision(f, vdd, what):
+    """(D, readout) of one trial's figures F: trial_d (lp - ln where the run stopped), trial_t
+    (that time), trial_split (the latch's take-over) and trial_r (the readout there). A run that
+    stopped without lp and ln half vdd apart (the falling one past the inverters' trip), or at
+    T_STOP, took no decision; a take-over before the clock is not this evaluation's: both raise
+    ExtractionError."""
+    if abs(f["trial_d"]) < 0.5 * vdd * (1 - 1e-3) or f["trial_t"] > (T_STOP - 0.01) * 1e-9:
+        raise ExtractionError(f"thresholds: {what}: no decision within {T_STOP:g} ns")
+    if not T_CLOCK * 1e-9 < f["trial_split"] < f["trial_t"]:
+        raise ExtractionError(f"thresholds: {what}: the latch took over at {f['trial_split']:.3g} s, "
+                              f"not between the clock's start and the decision")
+    return f["trial_d"] > 0, f["trial_r"]
+
+
+def thresholds(run, code, lam, guess=None):
+    """Each state's decision threshold, found as the converter finds it: the input at which the
+    clocked comparator's decision flips. Samplers in hold (inputs at vrefh), the array
+    (extracted), both trim-switch banks at CODE, the 18 drivers holding the plates in the state,
+    the comparator; vdd as the converter's benches feed it, vref and vrefh through 50 Ohm each
+    (vdd behind 10 Ohm moved D8's shift by 4 uV, tt). Ideal
+    switches hold the tops at cm + x/2 and cm - x/2 and each LSB node where the state's plates
+    put it in the converter (vrefh + the LSB plates' moves times LAM, their steps on it) and
+    open at T_RELEASE; the clock rises from T_CLOCK through 100 Ohm in 1 ns; a trial ends where
+    lp and ln are half vdd apart (the decision: lp above ln is P higher, outp high), and one that
+    has not split by T_STOP fails. One ngspice session in pipe mode: each trial is `alter` of
+    the sources and a transient from the operating point (no re-parse). ngspice starts that
+    operating point from the last run's end, which failed once in the kick deck before
+    (docs/failures.md), and a latch's split can stop a run with 'timestep too small': a trial
+    that fails is run again with a finer step, then after a reset (a re-parse, which keeps a
+    sample's draw) with the state's sources set again; the retries are counted, and a trial that
+    fails all three fails the extraction.
+    Each threshold is bracketed by two opposite decisions 16 uV apart (_search); GUESS gives the
+    references' first trials ({cm: V}, the comparator's own offsets).
+
+    The comparator's stage-1 tail node (ts) floats in reset, and where it sits at the clock's rise
+    moves the kick: in the converter a decision comes 125 ns after the last, which left ts at
+    0.81 V (tt, 0.66 V), against 0.60 V at the operating point; D8's shift from its reference
+    was -0.99 mV after two whole cycles, -1.27 mV from the operating point, and -0.99 mV with ts
+    alone held at 0.81 V until the release (tt, the extracted array; the well bias nb held at its
+    cycled level moved nothing). So at each common mode one whole cycle (rise, fall 62.5 ns later,
+    the next rise 125 ns after the first) is run first in the reference state, and every trial
+    then starts with ts held at the level that cycle left it at until T_RELEASE, by an ideal
+    switch like the tops'.
+
+    Returns {"x": {state: threshold}, "shift": {state: threshold - its reference's}, "trials",
+    "states"}. What the states give (converter.Shift):
+      ref66, ref45   every plate at vrefh: the references at D8's and the late decisions' cm
+      p66, n66       one side all at vref (shifted), the other at vrefh: D8 after each D9
+      p45            P all at vref, at 0.45 V (the common mode's scaling, the shape's whole)
+      p45_b5/b6/b7   the same with b5, b6 or b7 moved to vrefh (the shape)
+      n45_g76        N's b7 and b6 grounded, b5 and the rest not (the carry decision's ground part)
+      end_lo         P all at vref, N all grounded: the low end of the range (ground's amplitude)"""
+    vdd = run.vdd
     bits = [(code >> k) & 1 for k in range(4)]
-    lines = [".option itl1=500", ".model swm sw(vt=0.5 vh=0.05 ron=100 roff=1e14)",
-             ".param shp=0 dnp=0 shn=0 dnn=0 cm=0.45",
-             "vdd vdd0 0 {vdd}", "rdd vdd0 vdd 10", "cdd vdd 0 10p",
-             "vref vref0 0 {vref}", "rref vref0 vref 50",
-             "vh vh0 0 {vref/2}", "rh vh0 vh 50", "vset set 0 pwl(0 1 4.5n 1 5n 0)",
-             "vlv lv 0 {cm}", "stp topp lv set 0 swm", "stn topn lv set 0 swm",
-             "slp lsbp vh set 0 swm", "sln lsbn vh set 0 swm",
+    lines = [".option noopiter itl1=500", ".model swm sw(vt=0.5 vh=0.05 ron=100 roff=1e14)",
+             "vdd vdd 0 {vdd}", "vref vref0 0 {vref}", "rref vref0 vref 50",
+             "vh vh0 0 {vref/2}", "rh vh0 vh 50",
+             f"vset set 0 pwl(0 1 {T_RELEASE - 0.05:g}n 1 {T_RELEASE:g}n 0)",
+             "vtp ltp 0 0.45", "vtn ltn 0 0.45", "vlp llp 0 0.45", "vln lln 0 0.45",
+             "stp topp ltp set 0 swm", "stn topn ltn set 0 swm",
+             "slp lsbp llp set 0 swm", "sln lsbn lln set 0 swm",
+             # the comparator's stage-1 tail node, floating in reset, where the cycle before left it
+             "vts lts 0 0.6", "sts xcmp.ts lts set 0 swm",
              "vsm smp 0 0", "vsmb smpb 0 {vdd}",
              "xsp vh topp lsbp smp smpb vh vdd 0 sampler", "xsn vh topn lsbn smp smpb vh vdd 0 sampler",
              "xc topp topn lsbp lsbn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 btp bn7 bn6 bn5 bn4 bn3 bn2 "
              "bn1 bn0 btn fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 0 cdac",
-             "vshp shp 0 {vdd*shp}", "vdnp dnp 0 {vdd*dnp}", "vshn shn 0 {vdd*shn}", "vdnn dnn 0 {vdd*dnn}"]
+             "vshp shp 0 0", "vshn shn 0 0"]
     for k in range(4):
-        lines += [f"vt{k} t{k} 0 {run.vdd * bits[k]}", f"vtb{k} tb{k} 0 {run.vdd * (1 - bits[k])}"]
+        lines += [f"vt{k} t{k} 0 {vdd * bits[k]}", f"vtb{k} tb{k} 0 {vdd * (1 - bits[k])}"]
     lines += ["xtp lsbp fp3 fp2 fp1 fp0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd 0 trim_switches",
               "xtn lsbn fn3 fn2 fn1 fn0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd 0 trim_switches"]
     for s in SIDES:
         for p in PLATES:
-            dn = "0" if p == "bt" else f"dn{s}"
-            lines += [f"xd_{plate(s, p)} sh{s} {dn} {plate(s, p)} vref vh vdd 0 driver"]
-    lines += ["vck clk0 0 pwl(0 0 6n 0 7n {vdd})", "rck clk0 clk 100",
+            name = plate(s, p)
+            if p == "bt":
+                lines += [f"xd_{name} sh{s} 0 {name} vref vh vdd 0 driver"]
+            else:
+                lines += [f"vdn_{name} dn_{name} 0 0", f"xd_{name} sh{s} dn_{name} {name} vref vh vdd 0 driver"]
+    lines += [f"vck clk0 0 pulse(0 {{vdd}} {T_CLOCK:g}n 1n 1n 61.5n 125n)", "rck clk0 clk 100",
               "xcmp topp topn clk outp outn vdd 0 comparator",
               "xo1 outp 0 cparasitic c=10f", "xo2 outn 0 cparasitic c=10f",
               ".ic v(outp)=0 v(outn)={vdd}",
-              "bsp sp 0 v=(v(xcmp.lp)+v(xcmp.ln))/2", ".save v(topp) v(topn) v(sp)",
-              ".csparam vdd={vdd}"]
-    c = ["let l9 = 0.9*vdd", 'set l9 = "$&l9"']
-    expect = []
-    for i, (shp, dnp, shn, dnn, cm) in enumerate(states):
-        c += [f"alterparam shp = {shp}", f"alterparam dnp = {dnp}", f"alterparam shn = {shn}",
-              f"alterparam dnn = {dnn}", f"alterparam cm = {cm}", "reset", "tran 0.2n 16n",
-              "meas tran ts when v(sp)=$l9 fall=1",
-              "meas tran p0 find v(topp) at=5.5n", "meas tran n0 find v(topn) at=5.5n",
-              "meas tran p1 avg v(topp) from=6n to=$&ts", "meas tran n1 avg v(topn) from=6n to=$&ts",
-              "let k = (p1 - n1) - (p0 - n0)", "let cmk = (p1 + n1)/2", "let dt = ts - 6.5e-9",
-              f"echo kick_{i} = $&k", f"echo kcm_{i} = $&cmk", f"echo kdelay_{i} = $&dt"]
-        expect += [f"kick_{i}", f"kcm_{i}", f"kdelay_{i}"]
-    v = simulate(run, "kick", "\n".join(lines), "\n".join(c), expect)
-    for i in range(len(states)):
-        if not 0 < v[f"kdelay_{i}"] < 9e-9:
-            raise ExtractionError(f"kick: state {i}: the latch took no decision within 9 ns of the clock")
-    k = [v[f"kick_{i}"] - v["kick_0"] for i in range(len(states))]
-    return {"kick": k, "cm": [v[f"kcm_{i}"] for i in range(len(states))], "states": states}
+              "bsp sp 0 v=(v(xcmp.lp)+v(xcmp.ln))/2", "bdl dl 0 v=v(xcmp.lp)-v(xcmp.ln)",
+              "bda da 0 v=abs(v(xcmp.lp)-v(xcmp.ln))", "bdd dd 0 v=v(xcmp.d1)-v(xcmp.d2)",
+              ".save v(sp) v(dl) v(da) v(dd) v(xcmp.ts)"]
+    vh, vref = run.vref / 2, run.vref
+    volts = {"r": vref, "h": vh, "g": 0.0}
+    trials, retries = [], []
+
+    with Session(run, "thresholds", "\n".join(lines)) as ngs:
+        ngs.command(f"let l9 = {0.9 * vdd}\nset l9 = \"$&l9\"\nlet l5 = {0.5 * vdd}\nset l5 = \"$&l5\"")
+        state = {}
+
+        def trial(x):
+            cm = state["cm"]
+            run_it = [f"alter vtp dc = {cm + x / 2:.10g}", f"alter vtn dc = {cm - x / 2:.10g}",
+                      "stop when v(da) > $l5", f"tran {TSTEPS[0]} {T_STOP:g}n",
+                      "let n = length(time)", "let t_end = time[n-1]", "let d_end = dl[n-1]",
+                      "meas tran t_split when v(sp)=$l9 fall=1",
+                      "meas tran r_split find v(dd) at=$&t_split",
+                      "echo trial_t = $&t_end", "echo trial_d = $&d_end",
+                      "echo trial_split = $&t_split", "echo trial_r = $&r_split"]
+            want = ["trial_t", "trial_d", "trial_split", "trial_r"]
+            try:
+                f = ngs.command("\n".join(["destroy all", "delete all"] + run_it), want)
+            except ExtractionError as first:
+                # again with a finer step; then from a re-parsed circuit (reset keeps the
+                # sample's draw; the operating point no longer starts from the last run's end)
+                # with the state's sources set again
+                f = None
+                for again in (["destroy all", "delete all"], ["destroy all", "delete all", "reset"] + state["alters"]):
+                    try:
+                        f = ngs.command("\n".join(again + [r.replace(f"tran {TSTEPS[0]}", f"tran {TSTEPS[1]}")
+                                                           for r in run_it]), want)
+                        break
+                    except ExtractionError:
+                        continue
+                if f is None:
+                    raise first
+                retries.append((state["name"], x, str(first)[:120]))
+            trials.append((state["name"], x, f["trial_d"], f["trial_split"]))
+            return decision(f, vdd, f"{state['name']} at x = {x:.6g} V")
+
+        x, shift, slope, tail = {}, {}, {}, {}
+        for name, cm, sp, sn in STATES:
+            levels = {"p": _levels(sp), "n": _levels(sn)}
+            control = []
+            for s in SIDES:
+                lv = levels[s]
+                shifted = "r" in lv.values()
+                if shifted and "g" in lv.values():
+                    raise ExtractionError(f"thresholds: {name}: a side with plates at vref and at ground")
+                control.append(f"alter vsh{s} dc = {vdd if shifted else 0}")
+                for p, l in lv.items():
+                    control.append(f"alter vdn_{plate(s, p)} dc = {vdd if (l == 'g' or (shifted and l == 'h')) else 0}")
+                si = SIDES.index(s)
+                moves = sum(lam[si, PLATES.index(p)] * (volts[l] - vh) for p, l in lv.items()
+                            if p in LSB_PLATES)
+                moves += lam[si, PLATES.index("bt")] * ((vref - vh) if shifted else 0.0)
+                control.append(f"alter vl{s} dc = {vh + moves:.10g}")
+            ref = REFERENCE[cm]
+            if name == ref:
+                # the tail node's level at a clock rise 125 ns after the last (one whole cycle
+                # from the operating point, the references' state, zero input)
+                f = ngs.command("\n".join(["destroy all", "delete all"] + control + [
+                    f"alter vtp dc = {cm:.10g}", f"alter vtn dc = {cm:.10g}",
+                    f"tran 1n {T_CLOCK + 124.7:g}n",
+                    f"meas tran ts_end find v(xcmp.ts) at={T_CLOCK + 124.5:g}n",
+                    "echo tail_end = $&ts_end"]), ["tail_end"])
+                if not 0 < f["tail_end"] < vdd:
+                    raise ExtractionError(f"thresholds: the tail node at {f['tail_end']:.4g} V after a cycle")
+                tail[cm] = f["tail_end"]
+            control.append(f"alter vts dc = {tail[cm]:.10g}")
+            ngs.command("\n".join(control))
+            state.update(name=name, cm=cm, alters=control)
+            if name == ref:
+                start = (guess or {}).get(cm, 0.0)
+                x[name], _, slope[cm] = _search(trial, start)
+            else:
+                start = x[ref] - shift[MIRROR[name]] if name in MIRROR else x[ref]
+                x[name], _, _ = _search(trial, start, slope[cm])
+            shift[name] = x[name] - x[ref]
+    return {"x": x, "shift": shift, "trials": trials, "retries": retries, "states": STATES,
+            "tail": tail}

@@ -5,10 +5,18 @@ temperature, vdd, vref and, in a mismatch sample, the seed and the mismatch libr
 cells' netlist ($SIGNOFF_NETLIST: the extracted array, the other blocks' schematics). Figures come
 back as 'name = number' lines; a session that reports an error, exits non-zero, or leaves a figure
 unprinted raises ExtractionError, and the bench then exits non-zero.
+
+simulate() runs a deck with its whole .control block in batch mode. Session runs one deck in
+ngspice's pipe mode and takes its commands one group at a time, for a search whose next trial
+depends on the last decision (the threshold search of extract.py): still one ngspice session, one
+parse of the netlist, so a mismatch sample keeps its draw through every trial.
 """
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -74,8 +82,13 @@ def simulate(run, name, body, control, expect=()):
     bad = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERROR.search(line)]
     if done.returncode != 0 or bad:
         raise ExtractionError(f"{name}: ngspice failed ({(bad or ['exit code %d' % done.returncode])[0][:160]}); see {log}")
+    return _figures(done.stdout, expect, name, log)
+
+
+def _figures(text, expect, name, log):
+    """{figure: value} of the 'name = number' lines of TEXT; every name in EXPECT must be there."""
     values = {}
-    for line in done.stdout.split("\n"):
+    for line in text.split("\n"):
         m = VALUE.match(line)
         if m:
             values[m[1].lower()] = float(m[2])
@@ -83,6 +96,83 @@ def simulate(run, name, body, control, expect=()):
     if missing:
         raise ExtractionError(f"{name}: no figure {', '.join(missing[:4])}; see {log}")
     return values
+
+
+class Session:
+    """One ngspice session in pipe mode on one deck (title, header, netlist, BODY; no .control
+    block), written into the run's folder as NAME.sp; its whole dialogue goes to NAME.log.
+    command() sends a group of control lines and returns their figures ('name = number'); a group
+    whose output holds an error line (the ERROR pattern), or that leaves a figure of EXPECT
+    unprinted, or that takes more than TIMEOUT seconds, or a session that ends, raises
+    ExtractionError. Use it as a context manager: the session is ended on leaving."""
+
+    def __init__(self, run, name, body, timeout=300):
+        deck = (f"Elmtap model extraction: {name}\n"
+                f".include {run.header}\n.include {run.netlist}\n{body}\n.end\n")
+        (run.folder / f"{name}.sp").write_text(deck)
+        self.name, self.timeout, self.groups = name, timeout, 0
+        self.log_path = run.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=run.folder,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        try:
+            self.command("set num_threads=1\nset noaskquit")
+        except ExtractionError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.proc.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, control, expect=()):
+        self.groups += 1
+        mark = f"end_of_group_{self.groups}"
+        try:
+            self.proc.stdin.write(f"{control}\necho {mark}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise ExtractionError(f"{self.name}: ngspice ended; see {self.log_path}") from None
+        out, start = [], time.monotonic()
+        while True:
+            left = self.timeout - (time.monotonic() - start)
+            try:
+                line = self.lines.get(timeout=max(left, 0.01))
+            except queue.Empty:
+                raise ExtractionError(f"{self.name}: a command group ran over {self.timeout} s; "
+                                      f"see {self.log_path}") from None
+            if line is None:
+                raise ExtractionError(f"{self.name}: ngspice ended; see {self.log_path}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            out.append(line)
+        self.log.flush()
+        bad = [line.strip() for line in out if ERROR.search(line)]
+        if bad:
+            raise ExtractionError(f"{self.name}: ngspice failed ({bad[0][:160]}); see {self.log_path}")
+        return _figures("".join(out), expect, self.name, self.log_path)
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+                self.proc.wait(timeout=30)
+            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def mismatch_sigmas(run):

@@ -11,7 +11,9 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT))
+from model import bench  # noqa: E402
 from model import converter as cv  # noqa: E402
+from model import extract  # noqa: E402
 from model import spice  # noqa: E402
 
 
@@ -86,6 +88,185 @@ def test_trim_finds_the_bridge_code():
     q = p.copy(W=W, beta=beta, code0=8, code=8)
     code, errors = cv.trim(q)
     assert code == 5 and errors[5] < 0.01 and errors[8] > 0.1
+
+
+def widths(p):
+    """Every code's width (index = code), in LSB of the endpoint line, noiseless."""
+    t = cv.transitions(p)
+    return np.concatenate([[np.nan], np.diff(t) / ((t[-1] - t[0]) / 1022), [np.nan]])
+
+
+def test_d8_shift_moves_the_d8_codes():
+    """A threshold shift x on the state 'shifted side all at vref' (F_ref at both common modes,
+    every other state's shift zero) moves D8's threshold by x after D9 = 0 (P shifted) and,
+    mirrored, by -x after D9 = 1: x = -0.4 LSB gives codes 255/256 widths 0.6/1.4 and 767/768
+    1.4/0.6 (the closed-loop pattern: 255 and 768 narrow); rho = 0.5 halves N's."""
+    x = -0.4 * cv.LSB_NOMINAL
+    only = {(1, 1, 0): 0.0, (1, 0, 1): 0.0, (0, 1, 1): 0.0}
+    p = cv.ideal(1.0).copy(shift=cv.Shift(ref=(x, x), phi=only))
+    w = widths(p)
+    assert w[255] == pytest.approx(0.6, abs=0.003) and w[256] == pytest.approx(1.4, abs=0.003)
+    assert w[767] == pytest.approx(1.4, abs=0.003) and w[768] == pytest.approx(0.6, abs=0.003)
+    # after D8 has moved b7 (codes 257..510 and 513..766) no decision has the shifted side's b7
+    # and b6 at vref: those codes keep their widths (but for the endpoint line's share)
+    assert np.max(np.abs(w[257:511] - 1)) < 0.003 and np.max(np.abs(w[513:767] - 1)) < 0.003
+    # the other sign swaps them; half of N's mirror halves N's
+    w = widths(p.copy(shift=cv.Shift(ref=(-x, -x), phi=only)))
+    assert w[255] == pytest.approx(1.4, abs=0.003) and w[768] == pytest.approx(1.4, abs=0.003)
+    w = widths(p.copy(shift=cv.Shift(ref=(x, x), phi=only, rho=0.5)))
+    assert w[255] == pytest.approx(0.6, abs=0.003) and w[767] == pytest.approx(1.2, abs=0.003)
+    # the shift follows the common mode: x at 0.66 V (D8's), zero at 0.45 V
+    w = widths(p.copy(shift=cv.Shift(ref=(0.0, x), phi=only)))
+    assert w[255] < 0.75 and w[767] > 1.25
+
+
+def test_ground_shift_moves_the_carry_codes():
+    """A ground amplitude y (P's; N's is -y) with b7 and b6 grounded, every vref part and other
+    shape zero: after D9 = 0, D8 = 0, D7 = 0 (N's b7 and b6 grounded) every decision shifts by -y,
+    the carry decision D6 of code 64 included, but D7's own (transition 128, only b7 grounded):
+    code 127 widens by y; mirrored, P's b7 and b6 grounded shift transitions 897..1023 by +y and
+    code 896 widens by the same. No other code moves."""
+    y = 0.3 * cv.LSB_NOMINAL
+    only = {(1, 1, 0): 0.0, (1, 0, 1): 0.0, (0, 1, 1): 0.0}
+    p = cv.ideal(1.0).copy(shift=cv.Shift(gnd=y, phi=only))
+    w = widths(p)
+    # N grounded (after D9 = 0): N's part is -rho * gnd = -y: T(1)..T(127) down by y, T(128) not
+    assert w[127] == pytest.approx(1.3, abs=0.003)
+    assert w[896] == pytest.approx(1.3, abs=0.003)
+    others = np.delete(np.abs(w[1:1023] - 1), [126, 895])
+    assert np.max(others) < 0.003
+
+
+def test_shift_of_a_state_and_its_mirror():
+    """The shift of one decision from the amplitudes and the shape; the mirrored states give -rho
+    times the same."""
+    sh = cv.Shift(ref=(-2e-3, -1e-3), phi={(1, 1, 0): 0.8, (1, 0, 1): 0.6, (0, 1, 1): 0.2},
+                  gnd=-1.5e-3, h0=0.9, rho=1.1)
+    one, zero = np.ones(1, bool), np.zeros(1, bool)
+
+    def s(ref_p=(0, 0, 0), ref_n=(0, 0, 0), gnd_p=(0, 0, 0), gnd_n=(0, 0, 0), cm=0.45):
+        b = lambda t: [one if v else zero for v in t]
+        return float(sh([b(ref_p), b(ref_n)], [b(gnd_p), b(gnd_n)], np.array([cm]))[0])
+    assert s() == 0
+    assert s(ref_p=(1, 1, 1), cm=0.66) == pytest.approx(-1e-3)
+    assert s(ref_p=(1, 1, 1)) == pytest.approx(-2e-3)
+    assert s(ref_p=(1, 1, 1), cm=0.555) == pytest.approx(-1.5e-3)
+    assert s(ref_p=(1, 1, 1), cm=0.8) == pytest.approx(-1e-3)          # held beyond
+    assert s(ref_n=(1, 1, 1), cm=0.66) == pytest.approx(+1.1e-3)
+    assert s(ref_p=(1, 0, 1)) == pytest.approx(-2e-3 * 0.6)
+    assert s(ref_p=(1, 0, 0), cm=0.66) == pytest.approx(-1e-3 * 0.6 * 0.8)
+    assert s(ref_p=(0, 1, 1)) == pytest.approx(-2e-3 * 0.2)
+    assert s(ref_p=(0, 0, 1)) == 0
+    assert s(gnd_p=(1, 1, 1)) == pytest.approx(-1.5e-3)
+    assert s(gnd_n=(1, 1, 1)) == pytest.approx(1.1 * 1.5e-3)
+    assert s(gnd_n=(1, 1, 0), cm=0.66) == pytest.approx(1.1 * 1.5e-3 * 0.9 * 0.5)
+    assert s(gnd_n=(0, 1, 1)) == pytest.approx(1.1 * 1.5e-3 * 0.2)
+    assert s(ref_p=(1, 1, 0), gnd_n=(1, 1, 0)) == pytest.approx(-2e-3 * 0.8 + 1.1 * 1.5e-3 * 0.9)
+
+
+def threshold_shifts(**given):
+    """A set of measured shifts (V) for bench.shift_tables, every state named."""
+    sh = {"p66": -1.3e-3, "n66": 1.25e-3, "p45": -2.1e-3, "p45_b5": -1.85e-3, "p45_b6": -1.25e-3,
+          "p45_b7": -0.38e-3, "n45_g76": 1.53e-3, "end_lo": -0.44e-3}
+    sh.update(given)
+    return sh
+
+
+def measured_states(sh):
+    """Each measured state's shift as converter.Shift computes it from the tables."""
+    one, zero = np.ones(1, bool), np.zeros(1, bool)
+
+    def s(ref_p, ref_n, gnd_n, cm):
+        b = lambda t: [one if v else zero for v in t]
+        return float(sh([b(ref_p), b(ref_n)], [b((0, 0, 0)), b(gnd_n)], np.array([cm]))[0])
+    o, a = (0, 0, 0), (1, 1, 1)
+    return {"p66": s(a, o, o, 0.66), "n66": s(o, a, o, 0.66), "p45": s(a, o, o, 0.45),
+            "p45_b5": s((1, 1, 0), o, o, 0.45), "p45_b6": s((1, 0, 1), o, o, 0.45),
+            "p45_b7": s((0, 1, 1), o, o, 0.45), "n45_g76": s(o, o, (1, 1, 0), 0.45),
+            "end_lo": s(a, o, a, 0.45)}
+
+
+def test_shift_tables_give_back_every_measured_state():
+    """The amplitudes and shape built from the threshold runs give back each run's own state,
+    the mirror and the low end included; with every shift under the floor (the kick gone at its
+    cause) no ratio blows up; a partial state far larger than the whole fails."""
+    sh = threshold_shifts()
+    got = measured_states(bench.shift_tables(sh))
+    for name, value in sh.items():
+        assert got[name] == pytest.approx(value, abs=1e-9), name
+    # the mirror of the low end: N all at vref, P all grounded
+    one, zero = np.ones(1, bool), np.zeros(1, bool)
+    tables = bench.shift_tables(sh)
+    hi = tables([[zero] * 3, [one] * 3], [[one] * 3, [zero] * 3], np.array([0.45]))[0]
+    rho = 1.25 / 1.3                         # N's part is -rho times P's, at either level
+    assert hi == pytest.approx(-rho * sh["p45"] - (sh["end_lo"] - sh["p45"]) / rho)
+    small = {k: v / 40 for k, v in sh.items()}
+    small["p45"] = 1e-6                                  # a near-zero denominator
+    tables = bench.shift_tables(small)
+    assert all(abs(v) < cv.FLOOR for v in measured_states(tables).values())
+    assert tables.phi[(1, 1, 0)] == 1 and np.all(tables.q(np.array([0.5, 0.66])) == 1)
+    with pytest.raises(spice.ExtractionError, match="does not hold"):
+        bench.shift_tables(dict(small, p45_b6=-1e-3))
+
+
+def test_threshold_search_brackets_a_known_threshold():
+    """A comparator whose decision flips at 123.4 uV and whose readout crosses zero 9 uV away
+    (as the kick makes it): the search ends with a bracket 16 uV wide about the flip, from
+    either side, in a few trials; the slope comes from the first two."""
+    for x0, th in ((0.0, 123.4e-6), (0.0, -1.3e-3), (2e-3, 0.5e-3), (-2e-3, 1.7e-3)):
+        calls = []
+
+        def trial(x):
+            calls.append(x)
+            return x > th, -10.0 * (x - th - 9e-6)
+        got, n, slope = extract._search(trial, x0)
+        assert abs(got - th) <= extract.HALF_BRACKET and n == len(calls) <= 8
+        assert slope == pytest.approx(-10.0)
+        above = [x for x in calls if x > th]
+        below = [x for x in calls if x <= th]
+        assert min(above) - max(below) <= 2 * extract.HALF_BRACKET * (1 + 1e-6)
+
+
+def test_threshold_search_fails_without_a_threshold():
+    """A comparator that always decides high, or one whose decisions go against the input, or
+    one whose readout rises with the input: the search fails, it never returns a threshold."""
+    with pytest.raises(spice.ExtractionError, match="no threshold"):
+        extract._search(lambda x: (True, -10.0 * (x + 1.0)), 0.0)
+    with pytest.raises(spice.ExtractionError, match="no threshold"):
+        extract._search(lambda x: (x < 0.5e-3, -10.0 * (x - 0.5e-3)), 0.0)
+    with pytest.raises(spice.ExtractionError, match="does not fall"):
+        extract._search(lambda x: (x > 1e-3, 10.0 * (x - 1e-3)), 0.0)
+
+
+def test_a_trial_without_a_decision_fails():
+    """A trial that stopped before lp and ln were 0.6 vdd apart, or ran to its end, or whose latch
+    took over before the clock: no decision, the extraction fails."""
+    good = {"trial_d": -0.75, "trial_t": 3.2e-9, "trial_split": 2.8e-9, "trial_r": 1e-4}
+    assert extract.decision(good, 1.2, "x") == (False, 1e-4)
+    assert extract.decision(dict(good, trial_d=0.75), 1.2, "x")[0]
+    for bad in ({"trial_d": 0.3}, {"trial_t": extract.T_STOP * 1e-9}, {"trial_split": 0.1e-9},
+                {"trial_split": 4e-9}):
+        with pytest.raises(spice.ExtractionError):
+            extract.decision(dict(good, **bad), 1.2, "x")
+
+
+def test_session_figures_and_failures(tmp_path):
+    """The pipe-mode session: a group's figures come back; a group that leaves a figure
+    unprinted, prints it garbled, or makes ngspice report an error fails."""
+    env = fake_run(tmp_path, ".param vdd=1.2\n")
+    run = spice.Run(env)
+    with spice.Session(run, "s", "v1 a 0 1\nr1 a 0 1k") as ngs:
+        f = ngs.command("op\nlet x = v(a)*2\necho wanted = $&x", ["wanted"])
+        assert f["wanted"] == 2
+        f = ngs.command("alter v1 dc = 0.25\nop\necho wanted = $&v(a)", ["wanted"])
+        assert f["wanted"] == 0.25
+        with pytest.raises(spice.ExtractionError, match="no figure"):
+            ngs.command("echo other = 1", ["wanted"])
+        with pytest.raises(spice.ExtractionError, match="no figure"):
+            ngs.command("echo wanted = 1.2.3", ["wanted"])
+        with pytest.raises(spice.ExtractionError, match="ngspice failed"):
+            ngs.command("echo wanted = $&nosuchvector", ["wanted"])
+    assert "wanted = 2" in (tmp_path / "s.log").read_text()
 
 
 def fake_run(tmp_path, header_text):
