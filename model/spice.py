@@ -151,6 +151,7 @@ class Session:
             if line.strip() == mark:
                 break
             out.append(line)
+        self.log.write(f"* group {self.groups}: {time.monotonic() - start:.2f} s\n")
         self.log.flush()
         bad = [line.strip() for line in out if ERROR.search(line)]
         if bad:
