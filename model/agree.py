@@ -2,8 +2,8 @@
 
 benches/agree_figures.py calls codes() after each part of benches/agree.sp: the model's
 parameters come from short runs of this run's netlist at its corner (the top node's weights and
-alpha(V), the comparator's offsets at the decisions' common modes, hold droop, the kick), noise
-off, the committed trim code; benches share no results (R3, R27).
+alpha(V), the comparator's offsets at the decisions' common modes, hold droop, the decisions'
+threshold shifts), noise off, the committed trim code; benches share no results (R3, R27).
 
 The header. signoff writes $SIGNOFF_HEADER only for command benches; for a deck's post script
 the variable names a file that is not there. The header of the deck that signoff ran in this

@@ -76,7 +76,7 @@ def parameters(run, code0, pattern=None, with_noise=True):
     else:
         nz = {"cm": off["cm"], "sigma": [0.0] * len(off["cm"])}
     dr = extract.droop(run, code0)
-    th = extract.thresholds(run, code0, top["lam"], dict(zip(off["cm"], off["offset"])))
+    th = extract.thresholds(run, code0, top["lam"])
     W = top["W"]
     if pattern:
         os, pat = corner_pattern(off)

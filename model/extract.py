@@ -472,7 +472,7 @@ STATES = [
 REFERENCE = {0.66: "ref66", 0.45: "ref45"}
 MIRROR = {"n66": "p66"}   # a mirror state's search starts at the other's mirror
 HALF_BRACKET = 8e-6       # V: each threshold is bracketed by two opposite decisions 16 uV apart
-MAX_TRIALS = 14           # a state's search that has not bracketed its threshold by then fails
+MAX_TRIALS = 24           # a state's search that has not bracketed its threshold by then fails
 SLOPE_STEP = 30e-6        # V: the reference's second trial, for the readout's slope
 T_RELEASE = 0.1           # ns: the ideal switches open (tops and LSB nodes float from here)
 T_CLOCK = 0.15            # ns: the clock starts to rise (1 ns edge, through 100 Ohm)
@@ -486,49 +486,64 @@ def _levels(spec):
     return {p: ("h" if p in others else base) for p in PLATES if p != "bt"}
 
 
-def _search(trial, x0, slope=None):
+def _search(trial, x0, slope=None, flip=0.0, first_step=4):
     """The input at which trial(x) -> (decision, readout) flips, bracketed by two opposite
-    decisions at most 2 HALF_BRACKET apart; returns (threshold, trials, slope). Each next trial
-    is placed by the readout (the integrating nodes' difference where the latch takes over, about
-    linear in x: x - readout / slope), kept HALF_BRACKET inside the bracket found so far; a
-    readout that points against the last decision moves the trial 2 HALF_BRACKET the decision's
-    way; a bracket of 8 HALF_BRACKET or less is halved. Without SLOPE it is taken from the first
-    two trials, SLOPE_STEP apart. A decision against the bracket (non-monotonic), or no bracket
-    within MAX_TRIALS, raises ExtractionError."""
+    decisions at most 2 HALF_BRACKET apart; returns (threshold, trials, slope, flip).
+
+    The readout (the integrating nodes' difference where the latch takes over) falls about
+    linearly with x, and the decision flips where it crosses the latch's own offset FLIP (a few
+    mV in a mismatch sample, and a few hundred uV from one state to another): the next trial goes
+    HALF_BRACKET past x - (readout - FLIP) / SLOPE, the decision's way (2 HALF_BRACKET from x if
+    that estimate lies within HALF_BRACKET of it), inside the bracket found so far. Where the
+    readout points against the decision, the trial instead steps the decision's way, by
+    FIRST_STEP HALF_BRACKETs and then twice the last step, until the decision flips (the first
+    reference, whose flip is not known, starts at 16); a bracket found is halved
+    when the readout cannot place a trial inside it, or once it is 8 HALF_BRACKET or less.
+    Without SLOPE it is taken from the first two trials, SLOPE_STEP apart. The returned FLIP is
+    the readout at the threshold (between the bracket's two readouts), for the searches that
+    follow at the same common mode. A decision against the bracket (non-monotonic), a readout
+    that does not fall with x, or no bracket within MAX_TRIALS raises ExtractionError."""
     h = HALF_BRACKET
     lo = hi = None                       # the largest x decided low, the smallest decided high
-    x, last = x0, None
+    r_lo = r_hi = None
+    x, first, step = x0, None, None
     for n in range(1, MAX_TRIALS + 1):
         d, r = trial(x)
-        if d:
-            hi = x if hi is None else min(hi, x)
-        else:
-            lo = x if lo is None else max(lo, x)
-        if lo is not None and hi is not None:
+        if d and (hi is None or x < hi):
+            hi, r_hi = x, r
+        elif not d and (lo is None or x > lo):
+            lo, r_lo = x, r
+        bracket = lo is not None and hi is not None
+        if bracket:
             if lo >= hi:
                 raise ExtractionError(f"thresholds: decisions against the input at {lo:.6g} and {hi:.6g} V")
             if hi - lo <= 2 * h * (1 + 1e-6):
-                return (lo + hi) / 2, n, slope
+                return (lo + hi) / 2, n, slope, (r_lo + r_hi) / 2
         if slope is None:
-            if last is None:
-                last = (x, r)
+            if first is None:
+                first = (x, r)
                 x = x - SLOPE_STEP if d else x + SLOPE_STEP
                 continue
-            slope = (r - last[1]) / (x - last[0])
+            slope = (r - first[1]) / (x - first[0])
             if not (math.isfinite(slope) and slope < 0):
                 raise ExtractionError(f"thresholds: the integrating nodes' difference does not fall "
                                       f"with the input (slope {slope:.3g})")
-        if lo is not None and hi is not None and hi - lo <= 8 * h:
-            x = (lo + hi) / 2
-            continue
-        est = x - r / slope
-        if (est < x) != d or abs(est - x) < h:
-            est = x - 2 * h if d else x + 2 * h
-        if lo is not None:
-            est = max(est, lo + h)
-        if hi is not None:
-            est = min(est, hi - h)
-        x = est
+        est = x - (r - flip) / slope
+        toward = -1.0 if d else 1.0                       # where the decision puts the threshold
+        if abs(est - x) < h:                              # the readout puts it within h of x
+            cand = x + 2 * h * toward
+        elif (est - x) * toward > 0:                      # the readout agrees with the decision
+            cand = est + h * toward
+        else:
+            cand = None
+        if bracket:
+            inside = cand is not None and lo + h * (1 - 1e-6) <= cand <= hi - h * (1 - 1e-6)
+            x = cand if inside and hi - lo > 8 * h else (lo + hi) / 2
+        elif cand is not None:
+            x = cand
+        else:
+            step = first_step * h if step is None else 2 * step
+            x = x + step * toward
     raise ExtractionError(f"thresholds: no threshold bracketed within {MAX_TRIALS} trials")
 
 
@@ -546,7 +561,7 @@ def decision(f, vdd, what):
     return f["trial_d"] > 0, f["trial_r"]
 
 
-def thresholds(run, code, lam, guess=None):
+def thresholds(run, code, lam):
     """Each state's decision threshold, found as the converter finds it: the input at which the
     clocked comparator's decision flips. Samplers in hold (inputs at vrefh), the array
     (extracted), both trim-switch banks at CODE, the 18 drivers holding the plates in the state,
@@ -563,8 +578,7 @@ def thresholds(run, code, lam, guess=None):
     that fails is run again with a finer step, then after a reset (a re-parse, which keeps a
     sample's draw) with the state's sources set again; the retries are counted, and a trial that
     fails all three fails the extraction.
-    Each threshold is bracketed by two opposite decisions 16 uV apart (_search); GUESS gives the
-    references' first trials ({cm: V}, the comparator's own offsets).
+    Each threshold is bracketed by two opposite decisions 16 uV apart (_search).
 
     The comparator's stage-1 tail node (ts) floats in reset, and where it sits at the clock's rise
     moves the kick: in the converter a decision comes 125 ns after the last, which left ts at
@@ -656,7 +670,7 @@ def thresholds(run, code, lam, guess=None):
             trials.append((state["name"], x, f["trial_d"], f["trial_split"]))
             return decision(f, vdd, f"{state['name']} at x = {x:.6g} V")
 
-        x, shift, slope, tail = {}, {}, {}, {}
+        x, shift, slope, tail, flip = {}, {}, {}, {}, {}
         for name, cm, sp, sn in STATES:
             levels = {"p": _levels(sp), "n": _levels(sn)}
             control = []
@@ -689,11 +703,13 @@ def thresholds(run, code, lam, guess=None):
             ngs.command("\n".join(control))
             state.update(name=name, cm=cm, alters=control)
             if name == ref:
-                start = (guess or {}).get(cm, 0.0)
-                x[name], _, slope[cm] = _search(trial, start)
+                # the first reference starts at zero (its comparator is not the offsets deck's:
+                # a sample's draw follows the netlist's order), the next with the first's flip
+                x[name], _, slope[cm], flip[cm] = _search(
+                    trial, 0.0, flip=next(iter(flip.values()), 0.0), first_step=4 if flip else 16)
             else:
                 start = x[ref] - shift[MIRROR[name]] if name in MIRROR else x[ref]
-                x[name], _, _ = _search(trial, start, slope[cm])
+                x[name], _, _, _ = _search(trial, start, slope[cm], flip[cm])
             shift[name] = x[name] - x[ref]
     return {"x": x, "shift": shift, "trials": trials, "retries": retries, "states": STATES,
             "tail": tail}

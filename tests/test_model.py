@@ -209,22 +209,37 @@ def test_shift_tables_give_back_every_measured_state():
         bench.shift_tables(dict(small, p45_b6=-1e-3))
 
 
-def test_threshold_search_brackets_a_known_threshold():
-    """A comparator whose decision flips at 123.4 uV and whose readout crosses zero 9 uV away
-    (as the kick makes it): the search ends with a bracket 16 uV wide about the flip, from
-    either side, in a few trials; the slope comes from the first two."""
-    for x0, th in ((0.0, 123.4e-6), (0.0, -1.3e-3), (2e-3, 0.5e-3), (-2e-3, 1.7e-3)):
-        calls = []
+def comparator(th, flip, slope=-11.8):
+    """A trial function: the readout falls with the input through zero at th - flip / slope and
+    the decision flips where it crosses FLIP (the latch's offset), at th."""
+    calls = []
 
-        def trial(x):
-            calls.append(x)
-            return x > th, -10.0 * (x - th - 9e-6)
-        got, n, slope = extract._search(trial, x0)
-        assert abs(got - th) <= extract.HALF_BRACKET and n == len(calls) <= 8
-        assert slope == pytest.approx(-10.0)
+    def trial(x):
+        calls.append(x)
+        r = slope * (x - th) + flip
+        return r < flip, r
+    return trial, calls
+
+
+def test_threshold_search_brackets_a_known_threshold():
+    """Comparators whose decision flips at a known input, their readout's zero up to 15 mV of
+    latch offset away (1.3 mV of input, as in a mismatch sample): the search ends with a bracket
+    16 uV wide about the flip, from either side, and returns the slope and the flip; given the
+    flip, a state's search takes a few trials."""
+    h = extract.HALF_BRACKET
+    for x0, th, flip in ((0.0, 123.4e-6, 0.0), (0.0, -1.3e-3, -90e-6), (2e-3, 0.5e-3, 3e-4),
+                         (0.0, -3.54e-3, 15e-3), (0.0, -0.54e-3, 1.5e-3), (0.0, 2.2e-3, -12e-3)):
+        trial, calls = comparator(th, flip)
+        got, n, slope, found = extract._search(trial, x0)
+        assert abs(got - th) <= h and n == len(calls) <= extract.MAX_TRIALS
+        assert slope == pytest.approx(-11.8) and found == pytest.approx(flip, abs=11.8 * h)
         above = [x for x in calls if x > th]
         below = [x for x in calls if x <= th]
-        assert min(above) - max(below) <= 2 * extract.HALF_BRACKET * (1 + 1e-6)
+        assert min(above) - max(below) <= 2 * h * (1 + 1e-6)
+        # a state at the same common mode: known slope and flip, 2 mV from the reference
+        trial, calls = comparator(th - 2e-3, flip + 2e-4)
+        got, n, _, _ = extract._search(trial, th, slope, found)
+        assert abs(got - (th - 2e-3)) <= h and n <= 5
 
 
 def test_threshold_search_fails_without_a_threshold():
@@ -232,7 +247,7 @@ def test_threshold_search_fails_without_a_threshold():
     one whose readout rises with the input: the search fails, it never returns a threshold."""
     with pytest.raises(spice.ExtractionError, match="no threshold"):
         extract._search(lambda x: (True, -10.0 * (x + 1.0)), 0.0)
-    with pytest.raises(spice.ExtractionError, match="no threshold"):
+    with pytest.raises(spice.ExtractionError, match="no threshold|against"):
         extract._search(lambda x: (x < 0.5e-3, -10.0 * (x - 0.5e-3)), 0.0)
     with pytest.raises(spice.ExtractionError, match="does not fall"):
         extract._search(lambda x: (x > 1e-3, 10.0 * (x - 1e-3)), 0.0)

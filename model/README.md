@@ -11,11 +11,21 @@ corner: capacitor weights and the LSB node's parasitics from the array's netlist
 attenuation alpha and its change with the top-plate voltage from the whole top node (sampler,
 comparator in its track state, array, drivers); kT/C from that capacitance and the temperature;
 comparator noise from .noise (an estimate, labelled so); hold droop against top-plate voltage and
-time; and the comparator's offset at each decision's common mode. It converts a 4096-point
+time; the comparator's offset at each decision's common mode; and each decision's threshold shift
+in the plate states a conversion meets. It converts a 4096-point
 coherent sine for SNDR and a dense ramp for DNL and INL; in a mismatch sample it trims that sample
 first, as production would.
 
 ## Rules
+
+- **A decision is judged where the converter makes it.** The code-dependent offset is the shift
+  of a decision's threshold: the input at which the clocked comparator's decision flips with the
+  plates in that decision's state, found by a search on the released tops' difference, each
+  trial a decision (extract.thresholds). A reading of node voltages (the tops' difference
+  averaged over the integration, or at the latch's split) is a probe: it missed the 0.6 LSB by
+  which D8's threshold moves at tt. The comparator starts each trial as the converter leaves it
+  125 ns after a decision (its floating tail node held where a whole cycle left it): from the
+  operating point the shift was 28 % larger.
 
 - **Code-dependent offset at a corner.** A threshold step on an input device acts as a voltage in
   series with its gate and gives the same offset at 0.45 V and 0.70 V; it shows no code
