@@ -495,10 +495,10 @@ def _search(trial, x0, slope=None, flip=0.0, first_step=4):
     mV in a mismatch sample, and a few hundred uV from one state to another): the next trial goes
     HALF_BRACKET past x - (readout - FLIP) / SLOPE, the decision's way (2 HALF_BRACKET from x if
     that estimate lies within HALF_BRACKET of it), inside the bracket found so far. Where the
-    readout points against the decision, the trial instead steps the decision's way, by
-    FIRST_STEP HALF_BRACKETs and then twice the last step, until the decision flips (the first
-    reference, whose flip is not known, starts at 16); a bracket found is halved
-    when the readout cannot place a trial inside it, or once it is 8 HALF_BRACKET or less.
+    readout points against the decision, the trial instead steps the decision's way, each step
+    twice the last, from FIRST_STEP HALF_BRACKETs before a bracket is found (the first reference,
+    whose flip is not known, starts at 16) and from 2 within one; a bracket is halved where that
+    trial would leave it, or once it is 8 HALF_BRACKET or less.
     Without SLOPE it is taken from the first two trials, SLOPE_STEP apart. The returned FLIP is
     the readout at the threshold (between the bracket's two readouts), for the searches that
     follow at the same common mode. A decision against the bracket (non-monotonic), a readout
@@ -534,16 +534,14 @@ def _search(trial, x0, slope=None, flip=0.0, first_step=4):
             cand = x + 2 * h * toward
         elif (est - x) * toward > 0:                      # the readout agrees with the decision
             cand = est + h * toward
-        else:
-            cand = None
+        else:                                             # it does not: step the decision's way
+            step = (first_step * h if not bracket else 2 * h) if step is None else 2 * step
+            cand = x + step * toward
         if bracket:
-            inside = cand is not None and lo + h * (1 - 1e-6) <= cand <= hi - h * (1 - 1e-6)
+            inside = lo + h * (1 - 1e-6) <= cand <= hi - h * (1 - 1e-6)
             x = cand if inside and hi - lo > 8 * h else (lo + hi) / 2
-        elif cand is not None:
-            x = cand
         else:
-            step = first_step * h if step is None else 2 * step
-            x = x + step * toward
+            x = cand
     raise ExtractionError(f"thresholds: no threshold bracketed within {MAX_TRIALS} trials")
 
 
