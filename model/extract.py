@@ -564,10 +564,11 @@ def thresholds(run, code, lam):
     clocked comparator's decision flips. Samplers in hold (inputs at vrefh), the array
     (extracted), both trim-switch banks at CODE, the 18 drivers holding the plates in the state,
     the comparator; vdd as the converter's benches feed it, vref and vrefh through 50 Ohm each
-    (vdd behind 10 Ohm moved D8's shift by 4 uV, tt). Ideal
-    switches hold the tops at cm + x/2 and cm - x/2 and each LSB node where the state's plates
-    put it in the converter (vrefh + the LSB plates' moves times LAM, their steps on it) and
-    open at T_RELEASE; the clock rises from T_CLOCK through 100 Ohm in 1 ns; a trial ends where
+    (vdd behind 10 Ohm moved D8's shift by 4 uV, tt). Ideal switches hold the tops at cm + x/2
+    and cm - x/2 and each LSB node where the state's plates put it in the converter (vrefh + the
+    LSB plates' moves times LAM, their steps on it) and open at T_RELEASE; the clock rises from
+    T_CLOCK through 100 Ohm in 1 ns (a pulse of the converter's: high 62.5 ns, period 125 ns,
+    which the tail's cycle below uses whole); a trial ends where
     lp and ln are half vdd apart (the decision: lp above ln is P higher, outp high), and one that
     has not split by T_STOP fails. One ngspice session in pipe mode: each trial is `alter` of
     the sources and a transient from the operating point (no re-parse). ngspice starts that
@@ -575,8 +576,8 @@ def thresholds(run, code, lam):
     (docs/failures.md), and a latch's split can stop a run with 'timestep too small': a trial
     that fails is run again with a finer step, then after a reset (a re-parse, which keeps a
     sample's draw) with the state's sources set again; the retries are counted, and a trial that
-    fails all three fails the extraction.
-    Each threshold is bracketed by two opposite decisions 16 uV apart (_search).
+    fails all three fails the extraction. Each threshold is bracketed by two opposite decisions
+    16 uV apart (_search).
 
     The comparator's stage-1 tail node (ts) floats in reset, and where it sits at the clock's rise
     moves the kick: in the converter a decision comes 125 ns after the last, which left ts at
