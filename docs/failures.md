@@ -317,3 +317,17 @@ schematic simulations in the work folders made while designing unless a bench is
   Cause: vdd behind 10 Ohm with no capacitance, the latch's current edge on it. Fix: 10 pF of
   decoupling on vdd in the kick deck; the faulted array then reads 42.9 to 43.7 dB at the three
   corners and the unfaulted figures move by under 0.01 dB (signoff sim model, both, 2026-12-25).
+- **Kick read as a probe (R38, R39).** The kick deck took the code-dependent offset from topp -
+  topn averaged over stage 1's integration at five static states: at most 0.04 LSB at tt, where
+  the running converter's D8 threshold moved by about 0.6 LSB. Cause: an offset that acts while
+  stage 1 integrates (the clock-edge charge returned through the plates' unequal paths) is not
+  the average of the tops' difference; only the decision shows it. Fix: each state's threshold
+  found by the comparator's decision, a search of trials on the released tops' difference
+  (model/extract.py thresholds(); docs/model.md, "The threshold runs").
+- **Threshold runs from the operating point.** The first threshold runs started every node at the
+  operating point and read D8's shift at tt as -1.27 mV (codes 255/256 0.35/1.83, against the
+  closed-loop benches' 0.45/1.66). Cause: the comparator's tail node floats in reset; at the
+  operating point it sits at 0.60 V, where the converter's last decision, 125 ns before, leaves
+  it at 0.81 V. Fix: one whole clock cycle at each common mode first, and every trial started with
+  the tail node held at the level it left (-0.99 mV; 0.48/1.66; scratch and signoff sim runs,
+  tt, 2026-12-26).

@@ -34,9 +34,13 @@ model follows: model/README.md.
   ADC architectures", IEEE TCAS-I 2008). S from .noise, T from a transient: an estimate.
 - Hold droop: the top's and the LSB node's drift in hold against voltage and time, interpolated;
   the LSB node's reaches the top through the bridge.
-- Comparator offset at each decision's common mode; the kick as a code-dependent offset, linear
-  in the share of each side's array whose plates sit at vref or at ground (plates at vrefh the
-  reference), with a coefficient at 0.45 V and one at 0.66 V.
+- Comparator offset at each decision's common mode, and the code-dependent offset as the shift
+  of each decision's threshold: the input at which the comparator's decision flips with the
+  plates where that decision finds them, less the same with every plate at vrefh, found by the
+  model's own threshold runs (below). Each side's part is an amplitude (plates at vref, at
+  0.45 V and at D8's 0.66 V; plates at ground) times a shape over the side's three largest
+  plates b7, b6 and b5; the two sides' parts add, N's mirroring P's. The equation is in
+  model/converter.py's docstring; the runs that chose its form are in "The threshold runs".
 
 ## Each parameter's extraction
 
@@ -50,7 +54,7 @@ blocks' schematics). The decks are written into the run's folder.
 | offsets | the comparator as benches/comparator_offset.sp feeds it | its offset at 0.45 V (D9 and the late decisions) and 0.66 V (D8) by bisection (13 trials, 7 uV); at a corner, again for a one-sigma step of threshold (a source in series with the gate) and of current factor (W scaled by 1 + sigma) on the first device of each matched pair (pair, cascodes, both resets, latch feet, latch NMOS and PMOS, latch resets, output inverters), bisection of 7 trials (15.6 uV) about the unstepped offset; the integration window T |
 | noise | the comparator held in evaluation, its integrating nodes held by 0 V sources | input-referred density at 100 MHz (Sparse 1.3, not KLU) |
 | droop | three arrays, a sampler and a trim-switch bank a side, in hold, tops and LSB nodes at 0.02..0.88 V | drift at 0.2, 0.6, 1.0 and 1.4 us |
-| kick | samplers, array, trim switches, the 18 drivers, the clocked comparator; one 16 ns run a state from the operating point | the change of topp - topn averaged over stage 1's integration (the clock's rise to the latch's take-over), zero input, plates in five states |
+| thresholds | samplers in hold, the array, trim switches, the 18 drivers holding the plates in a state, the clocked comparator (clock through 100 Ohm, 1 ns edge); tops and LSB nodes set by ideal switches that open at 0.1 ns, the clock rising from 0.15 ns, the comparator's tail node held where one whole clock cycle left it; one session in pipe mode (alter, no re-parse), a transient from the operating point a trial, ended where lp and ln are vdd/2 apart | the input at which the decision flips, bracketed by two opposite decisions 16 uV apart (about 0.01 LSB), in ten states: every plate at vrefh at 0.66 V and at 0.45 V (the references), P all at vref and N all at vref at 0.66 V (D8 after each D9), P all at vref at 0.45 V and with b5, b6 or b7 moved, N's b7 and b6 grounded, P all at vref against N all grounded (the low end); each state's shift from its reference |
 
 The corner pattern (model/README.md): the pair's change of offset between D8's common mode and
 D9's, twice its first device's variance, combined root-sum-square over every step, times 3, added
@@ -71,37 +75,127 @@ bisection within its step), endpoint line through the first
 and last transitions; offset is transition 512 against 0 V and gain the average code step over
 1.8 V / 1024 (so about alpha).
 
+## The threshold runs
+
+The model used to take the code-dependent offset from a probe: topp - topn averaged over stage
+1's integration at five static plate states, at most 0.04 / 0.07 / 0.07 LSB at tt / ss_cold /
+ff_hot (the runs "before" below). On the running converter D8's threshold moved by about 0.6 LSB
+at tt (R38), by an offset that acts while stage 1 integrates and leaves no trace in such a
+reading. The threshold runs find each state's threshold the way the converter finds it: the
+released tops' difference at which the clocked comparator's decision flips
+(model/extract.py thresholds()). A trial is one transient from the operating point with the
+plates held in the state by their drivers. The search places its next trial from the readout
+(the integrating nodes' difference where the latch takes over, about linear in the input, its
+slope from the reference's first two trials): the decision flips where the readout crosses the
+latch's own offset, which the first reference learns (a few mV of readout in a mismatch sample,
+over a mV of input; a few hundred uV from state to state); where the readout points against
+the decision, steps double the decision's way; a bracket is halved once it is 64 uV or less. It
+ends with two opposite decisions 16 uV apart (about 0.01 LSB). Every trial must give a decision
+(lp and ln vdd/2 apart within 16 ns, the latch's take-over after the clock's start); a search
+that has not bracketed its threshold in 24 trials fails, and so does any unparsed figure
+(tests/test_model.py: a known threshold with up to 15 mV of latch offset, comparators that never
+flip or flip the wrong way, a trial without a decision, a group that leaves a figure unprinted
+or garbled or makes ngspice report an error).
+
+What the runs showed. Scratch decks on the header and netlist of a `signoff sim
+signoff/elmtap.toml model --corner tt` run (extracted array), 2026-12-26, work copy of this
+branch; "DC start" means every node from the operating point:
+- The comparator's tail node ts floats in reset, and where it sits at the clock's rise moves the
+  kick. From the operating point (ts 0.60 V) D8's shift (P all at vref, 0.66 V) was -1.27 mV;
+  after two whole clock cycles -0.99 mV; with only ts held at the level the cycles left it at
+  (0.81 V) until the release, -0.99 mV; with the well bias nb held at its cycled level (6 mV
+  under the operating point's) instead, -1.27 mV. In the converter every decision but D9 comes
+  125 ns after the one before, so each common mode's runs first take one whole cycle in the
+  reference state and start every trial with ts held at that level (tt: 0.814 V at 0.66 V,
+  0.632 V at 0.45 V). The model bench at tt (`signoff sim signoff/elmtap.toml model --corner tt
+  --samples 0`) read codes 255/256 0.35/1.83 and 767/768 1.79/0.40 from the DC start (work copy
+  before 642e00d), 0.48/1.66 and 1.61/0.52 with the tail held (642e00d); the closed-loop benches
+  measure 0.45/1.66 and 1.59/0.48 on the present circuit.
+- vdd behind 10 Ohm with 10 pF instead of the benches' stiff vdd moved D8's shift by 4 uV; the
+  clock through an sg13g2_buf_2 (about 0.1 ns edges, 15 fF of wire) instead of 100 Ohm and 1 ns
+  made it 2.5 % larger (DC start); reltol 1e-3 instead of the header's 1e-4 moved P all at vref
+  (0.45 V) by 74 uV, so the header's is kept.
+- The two sides' parts add: P all at vref against N all grounded -445 uV where the two alone
+  give -2131 + 1672 = -459 uV; against N's b7 and b6 grounded -587 against -601 (DC start,
+  0.45 V).
+- Within a side the plates' parts do not add, and do not follow their share of the array (the
+  old linear form). P at vref, 0.45 V, DC start: all -2131 uV; b4 moved -2057; b5 moved -1861;
+  b5 and the LSB plates moved -1768; b6 moved -1256; b7 moved -376 (half the array: the linear
+  form said -1066); b7 and b5 moved -275; b7 and b6 moved -8. N grounded: all +1672; b7, b6, b5
+  +1646; b7, b6 +1530; b7 +975; b6 +261; b5 +17.5. The ground side's pattern follows the vref
+  side's with its own factor for b5 and the LSB plates (the equation in model/converter.py).
+- The common mode scales every part alike: P all at vref -2131 / -1910 / -1713 / -1277 uV at
+  0.45 / 0.51 / 0.56 / 0.66 V (a line through the ends within 29 uV); b7 moved over all 0.176 /
+  0.181 / 0.180; N's b7 grounded at 0.56 V +823 uV against +784 from P's scaling (DC start).
+
+The model bench takes ten states (the extraction table above); the equation's form was then
+checked with the committed deck (tail held) on nine more states and two more common modes
+(scratch run of extract.thresholds with those states added, tt, the same header and netlist,
+2026-12-26; shifts in nominal LSB, measured / model from the ten):
+
+| state | cm V | measured | model |
+|---|---|---|---|
+| P all at vref, N's b7 and b6 grounded: the carry decision D6 of code 64 | 0.50 | -0.279 | -0.272 |
+| P all at vref but b7 (D7 after D8 = 1) | 0.555 | -0.159 | -0.154 |
+| P all at vref, N's b7 grounded (D7 after D8 = 0) | 0.555 | -0.508 | -0.513 |
+| P all at vref, N's b7 and b6 grounded | 0.45 | -0.311 | -0.300 |
+| P all at vref but b7 and b6 | 0.45 | +0.005 | 0 |
+| N's b7 grounded | 0.45 | +0.332 | +0.298 |
+| N's b6 grounded | 0.45 | +0.143 | +0.131 |
+| P all grounded, N all at vref: the high end | 0.45 | +0.165 | +0.129 |
+| N all at vref but b7 | 0.66 | +0.114 | +0.111 |
+
+The model gives each within 0.036 LSB; the worst are the high end, whose ground part takes the
+mirror's ratio from the vref states (no run of its own), and N's b7 alone grounded. A
+whole-table extraction (every configuration of b7, b6 and b5 on both sides) would take about 30
+states, three times the runs' time.
+
 ## Figures
 
 All from the model (its block simulations of the extracted array and the other blocks'
-schematics): `signoff sim signoff/elmtap.toml model -j 2`, 2026-12-25, commit of the kick's
-short runs (the three corners and the ten mismatch samples of the dnl and inl rows, at tt).
+schematics), `signoff sim signoff/elmtap.toml model --corner C --samples 0` and `--corner tt
+--samples 10 -j 2`, 2026-12-26, this machine (8 cores shared, about 7 to 10 runs of other work
+beside them). Before: the kick deck (commit ac2715d, which adds only the width figures to
+fb8c73d). After: the threshold runs (tt and ss_cold on 642e00d, ff_hot on c4291c3, the samples
+on 37ae6a8; the later commits change the search's trial placement and the session's log, not
+what a threshold is). Code widths are at a corner without the 3-sigma offset pattern (as the
+closed-loop benches, which have no mismatch, see them); DNL and INL with it.
 
-| run | SNDR dB | DNL / INL LSB | DNL at vrefh -0.25 / +0.25 mV | INL at -0.25 / +0.25 mV | trim code | DNL / INL before trim | offset LSB | gain |
-|---|---|---|---|---|---|---|---|---|
-| tt | 58.24 | 0.551 / 0.452 | 0.621 / 0.692 | 0.452 / 0.452 | 8 (held) | - | +0.002 | 0.9047 |
-| ss_cold | 57.98 | 0.656 / 0.564 | 0.751 / 0.798 | 0.564 / 0.564 | 8 (held) | - | +0.002 | 0.9107 |
-| ff_hot | 57.51 | 0.471 / 0.383 | 0.613 / 0.411 | 0.458 / 0.384 | 8 (held) | - | +0.002 | 0.8970 |
-| tt, samples 1..10 | 57.41 to 59.02 | 0.192 to 0.395 / 0.260 to 0.592 | 0.247 to 0.475 / 0.251 to 0.528 | 0.260 to 0.591 / 0.293 to 0.592 | 9 to 11 | 0.324 to 0.660 / 0.278 to 0.583 | -0.95 to +1.46 | 0.9034 to 0.9044 |
+| run | SNDR dB | DNL / INL LSB | DNL at vrefh -0.25 / +0.25 mV | INL at -0.25 / +0.25 mV | widths 63/64, 255/256, 767/768, 959/960 | largest shift LSB |
+|---|---|---|---|---|---|---|
+| tt, before | 59.12 | 0.256 / 0.220 | 0.335 / 0.397 | 0.246 / 0.362 | 1.00/1.01, 1.07/1.05, 1.01/1.12, 1.00/1.01 | 0.036 (kick) |
+| tt, after | 58.94 | 0.795 / 0.652 | 0.936 / 0.654 | 0.794 / 0.511 | 0.91/1.19, 0.48/1.66, 1.61/0.52, 1.18/0.92 | 0.942 |
+| ss_cold, before | 59.50 | 0.240 / 0.225 | 0.335 / 0.382 | 0.311 / 0.367 | 0.89/0.88, 0.98/0.98, 0.94/1.03, 0.87/0.91 | 0.067 (kick) |
+| ss_cold, after | 59.50 | 0.302 / 0.260 | 0.290 / 0.444 | 0.276 / 0.402 | 0.88/0.91, 1.03/0.92, 0.87/1.07, 0.90/0.90 | 0.117 |
+| ff_hot, before | 57.43 | 0.617 / 0.537 | 0.759 / 0.545 | 0.537 / 0.537 | 1.14/1.37, 1.13/1.43, 1.38/1.18, 1.36/1.15 | 0.073 (kick) |
+| ff_hot, after | 57.34 | 1.866 / 1.592 | 2.008 / 1.725 | 1.734 / 1.451 | 0.89/1.64, 0.00/2.69, 2.63/0.00, 1.63/0.90 | 1.561 |
+SAMPLES_ROWS
 
-Rows: sndr (at least 56 dB, every corner) met, 57.51 dB at ff_hot; sndr_stretch (58 dB) missed
-at ff_hot (57.51) and ss_cold (57.98); dnl (0.8) and inl (1.0) over the ten samples met, 0.395 and
-0.592 LSB; the project's dnl_vrefh_lo/hi and inl_vrefh_lo/hi met, at most 0.528 and 0.592 LSB.
-Offset is transition 512 against 0 V in nominal LSB; gain is the average code step over 1.8 V /
-1024 (the converter's own full scale +-0.807 to +-0.820 V); trim moves the gain by under 0.1 %.
-At a corner the code is held, so "before" and "after" are the same.
+Threshold shifts (nominal LSB at the top plates; P all at vref at 0.66 V / N all at vref at
+0.66 V / P all at vref at 0.45 V, with b5, b6, b7 moved / N's b7 and b6 grounded / P all at vref
+against N all grounded): tt -0.555 / +0.551 / -0.942, -0.748, -0.440, -0.195 / +0.638 / -0.193;
+ss_cold +0.030 / -0.026 / +0.085, +0.111, +0.105, +0.075 / -0.117 / -0.047; ff_hot -1.142 /
++1.128 / -1.561, -1.287, -0.796, -0.263 / +1.322 / +0.015. The comparator's tail node at a
+rise 125 ns after the last: 0.814 / 0.852 / 0.720 V at 0.66 V and 0.632 / 0.673 / 0.537 V at
+0.45 V (tt / ss_cold / ff_hot): the hotter, the lower it has fallen, the larger the kick. At
+ss_cold the shifts are small and of the other sign (the carry decision's state, P all at vref
+with N's b7 and b6 grounded, +0.085 - 0.117 = -0.03 LSB). At ff_hot D8's shift is 1.14 LSB
+(1.27 of the converter's own LSB there): codes 255 and 768 are missing in the model.
 
-Parameters (tt / ss_cold / ff_hot): alpha (P side, all plates' weights on their own top) 0.916 /
-0.921 / 0.910, its bow between 0.45 V and either end +0.02 / +0.11 / -0.02 %; top node 441 / 481 /
-401 fF; kT/C 0.137 / 0.125 / 0.161 mV rms (differential); comparator noise estimate 0.254 / 0.228 /
-0.344 mV rms; offset change from D9's to D8's common mode at 3 sigma (the pattern) 0.169 / 0.200 /
-0.213 LSB; largest kick offset 0.040 / 0.066 / 0.088 LSB; the top's own droop at D0's time 0.003 /
-0.00002 / 0.61 LSB at its worst level (ff_hot: the top at 0.02 V), the LSB node's 0.014 / 0.001 /
-2.5 mV. In the samples the comparator's own offsets were -1.67 to +2.57 mV with changes of 0.017
-to 0.150 LSB.
+Rows (before / after): sndr met at every corner (57.34 dB at ff_hot after); dnl and inl, judged
+over the ten samples at tt, SAMPLES_ROWS_TEXT. The corners' DNL is not judged by a row
+(the dnl and inl rows hold samples), but after it is 0.795 LSB at tt and 1.866 at ff_hot.
+Offset +0.002 LSB and gain 0.9050 / 0.9108 / 0.8968 (tt / ss_cold / ff_hot) before and after.
 
-What the model shows. Without the offset pattern and the kick, the tt corner's widest codes are
-255, 767 (-0.38 LSB) and the multiples of 128 less one (-0.27 LSB): the extracted array's b7 and b6
+Parameters (tt / ss_cold / ff_hot, the after runs; unchanged from before but the shift): alpha
+(P side, all plates' weights on their own top) 0.916 / 0.921 / 0.910; top node 440 / 480 / 400 fF;
+kT/C 0.137 / 0.125 / 0.162 mV rms (differential); comparator noise estimate 0.254 / 0.228 / 0.344
+mV rms; offset change from D9's to D8's common mode at 3 sigma (the pattern) 0.169 / 0.200 /
+0.213 LSB; the top's own droop at D0's time 0.003 / 0.00003 / 0.61 LSB at its worst level, the
+LSB node's 0.014 / 0.001 / 2.5 mV.
+
+Earlier runs (2026-12-25, before b5's unit and the bridge were resized, with the kick deck).
+Without the offset pattern and the kick, the tt corner's widest codes were 255, 767 (-0.38 LSB) and the multiples of 128 less one (-0.27 LSB): the extracted array's b7 and b6
 each weigh about 0.013 b5-units (0.42 LSB) short of b5 plus the LSB sub-array. The extraction
 gives the cause: topp couples 1.05 fF to bp5, one unit, against 3.13 fF to bp7 and 1.55 fF to
 bp6, 0.78 fF a unit (docs/cdac.md), so b5 is about 0.5 % heavy, and the bridge, resized to centre
@@ -121,8 +215,8 @@ the extracted array, the model's parameters from its own runs in each part's fol
 524/524, 323/323 (part 4): code_diff_lsb 1, 1, 1, 0, row model_agreement (at most 1) met at its
 limit. The misses are at the ends (+-0.55 V and beyond), the model one code steeper: its gain is
 about 0.2 % above the transistors'. Parts 1 and 2 ran the model of the commit before the kick's
-short runs (the kick then in one transient); parts 3 and 4 the final one. The kick moves no
-agree code at tt (its largest term is 0.04 LSB).
+short runs (the kick then in one transient); parts 3 and 4 the final one. The kick moved no
+agree code at tt (its largest term was 0.04 LSB). AGREE_AFTER
 
 Planted fault (tests/faults/bridge_unit.patch, the bridge drawn at the unit's size): in a patched
 copy, `make layout` and `signoff sim signoff/elmtap.toml model --corner tt --samples 0 -j 1`,
@@ -130,21 +224,45 @@ copy, `make layout` and `signoff sim signoff/elmtap.toml model --corner tt --sam
 
 ## CI time
 
-Measured in the run above (each run one ngspice at a time on one core; wall minutes from its
-first deck to its last figure): a corner 2.0 to 2.1 minutes (the comparator's step pattern, 19
-steps at two common modes by bisection, is most of it), a mismatch sample 1.2 to 1.5 minutes; the
-13 runs 19.0 core minutes (time's user figure; 9.7 minutes wall at -j 2). In agree, each part's
-script adds about 1.0 core minute (the model's runs: top node without trim codes, offsets without
-steps, droop, kick): 4 core minutes. The planted fault reruns sndr at the three corners: about 6.5
-core minutes and the patched array's layout and extraction. In all about 30 core minutes, over the
-1 to 2 a run that the plan's CI budget leaves; the whole CI is within its 30 minutes and 200 core
-minutes (the CI run of adcb467: 26.5 minutes, 179 core minutes; the model's 13 runs 22.3 core
-minutes there; docs/benches.md).
+Measured in the runs above (each run one ngspice at a time on one core; seconds from the bench's
+first file to its last figure, and each deck's from its deck file to its log's last write). The
+machine carried other work beside them (load 6 to 10 on 8 cores), so the figures are high by a
+like share before and after.
+
+| run | before: total, kick deck | after: total, threshold runs |
+|---|---|---|
+| tt | 134 s, 38 s | 217 s, 109 s (34 trials) |
+| ss_cold | 158 s, 47 s | 199 s, 96 s (29 trials) |
+| ff_hot | 133 s, 40 s | 232 s, 134 s (35 trials) |
+| a sample (tt) | 89 to 245 s, 38 to 56 s | SAMPLE_TIMES |
+
+The threshold runs cost 58 to 94 s more than the kick deck at a corner and SAMPLE_EXTRA in a
+sample, against the plan's "about +1 core minute" a run: over it by up to half a minute at a
+corner. Where it goes (ff_hot, from the session's log, which records each command group's wall
+time): the deck's parse 2.5 s, the tail's whole cycle 6 to 7 s a common mode, a trial 2.4 to
+4.5 s (its operating point about 0.6 s of it), 35 trials. A trial is one transient from the
+operating point with about 100 time points until the latch splits; a reset (a re-parse of the
+netlist and the kit's models) would add 3 to 4 s to each, which the pipe mode saves. Fewer
+states would cost what the model's form rests on (the table of states above); a coarser
+bracket would cost the 0.01 LSB the runs resolve. The 13 runs add about SUM13 core minutes, agree's four
+parts about AGREE4 (each part runs the threshold runs once); the CI run of adcb467 took 179 core
+minutes of the plan's 200 (docs/benches.md), so the budget is nearly used up.
+
+Before this change: a corner 2.0 to 2.1 minutes and a mismatch sample 1.2 to 1.5 minutes in the
+runs of 2026-12-25 (the 13 runs 19.0 core minutes, 9.7 minutes wall at -j 2; the CI run of
+adcb467 22.3 core minutes; agree's four parts about 1.0 core minute each for the model).
 
 ## Not done, and what is known to be rough
 
-- The kick coefficients come from five static states; the comparator's own decision kick is kept
-  out by reading before the regeneration.
+- The threshold shift is a table of ten states with a shape over b7, b6 and b5; the LSB plates
+  enter only through b5's factor (b4 moved changed P's shift by 3.5 %, tt, DC start), the ground
+  side's mirror takes the vref side's ratio, and the common mode scales every part alike; the
+  check on nine more states at tt held them to 0.036 LSB, at the other corners the form was not
+  checked state by state.
+- The tail node is the only node a trial starts away from the operating point; two whole cycles
+  before the trial gave the same shift as the tail alone at tt (the well bias did not matter
+  there). D9 follows 500 ns of tracking, so its tail sits lower than the others'; its threshold
+  is the offsets deck's (from the operating point).
 - The comparator noise is an estimate (.noise of a held evaluation state, integrated over the
   window from a transient), and it is applied to every decision alike.
 - The droop deck sets each top and its LSB node at the same level; the model takes each from its
