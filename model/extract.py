@@ -228,7 +228,7 @@ def top_node(run, code0, trim=True):
 # Matched pairs of spice/comparator.sp, latch included: the first device of each is stepped (the
 # second, its mirror, gives the same change with the other sign, so each pair's variance is twice
 # its first device's).
-PAIRS = [("XM1", "XM2"), ("XMc1", "XMc2"), ("XMq1", "XMq2"), ("XMr1", "XMr2"), ("XMi1", "XMi2"),
+PAIRS = [("XM1", "XM2"), ("XMc1", "XMc2"), ("XMr1", "XMr2"), ("XMi1", "XMi2"),
          ("XMna", "XMnb"), ("XMpa", "XMpb"), ("XMp1", "XMp2"), ("XBpn", "XBnn"), ("XBpp", "XBnp"),
          ("XS1n", "XS3n"), ("XS2n", "XS4n"), ("XS1p", "XS3p"), ("XS2p", "XS4p")]
 SPAN = 0.03             # V: the bisection's span either side of zero

@@ -51,7 +51,7 @@ blocks' schematics). The decks are written into the run's folder.
 | deck | circuit | gives |
 |---|---|---|
 | top_node | both samplers in hold, the array, both trim-switch banks, the comparator in reset; tops and LSB nodes set by ideal switches, plates from sources through 50 Ohm | each plate's step on both tops and on its LSB node (every run: a sample's capacitors are drawn only in simulation); the LSB sub-array at the committed code and the four codes one bit away (trim coefficients); a1, a2 from b7's step at five top levels 0.05..0.85 V; each top's and LSB node's capacitance from a test charge of 19 fC |
-| offsets | the comparator as benches/comparator_offset.sp feeds it | its offset at 0.45 V (D9 and the late decisions) and 0.66 V (D8) by bisection (13 trials, 7 uV); at a corner, again for a one-sigma step of threshold (a source in series with the gate) and of current factor (W scaled by 1 + sigma) on the first device of each matched pair (pair, cascodes, both resets, latch feet, latch NMOS and PMOS, latch resets, output inverters), bisection of 7 trials (15.6 uV) about the unstepped offset; the integration window T |
+| offsets | the comparator as benches/comparator_offset.sp feeds it | its offset at 0.45 V (D9 and the late decisions) and 0.66 V (D8) by bisection (13 trials, 7 uV); at a corner, again for a one-sigma step of threshold (a source in series with the gate) and of current factor (W scaled by 1 + sigma) on the first device of each matched pair (pair, cascodes, the integrating nodes' holds, latch feet, latch NMOS and PMOS, latch resets, output inverters), bisection of 7 trials (15.6 uV) about the unstepped offset; the integration window T |
 | noise | the comparator held in evaluation, its integrating nodes held by 0 V sources | input-referred density at 100 MHz (Sparse 1.3, not KLU) |
 | droop | three arrays, a sampler and a trim-switch bank a side, in hold, tops and LSB nodes at 0.02..0.88 V | drift at 0.2, 0.6, 1.0 and 1.4 us |
 | thresholds | samplers in hold, the array, trim switches, the 18 drivers holding the plates in a state, the clocked comparator (clock through 100 Ohm, 1 ns edge); tops and LSB nodes set by ideal switches that open at 0.1 ns, the clock rising from 0.15 ns, the comparator's tail node held where one whole clock cycle left it; one session in pipe mode (alter, no re-parse), a transient from the operating point a trial, ended where lp and ln are vdd/2 apart | the input at which the decision flips, bracketed by two opposite decisions 16 uV apart (about 0.01 LSB), in ten states: every plate at vrefh at 0.66 V and at 0.45 V (the references), P all at vref and N all at vref at 0.66 V (D8 after each D9), P all at vref at 0.45 V and with b5, b6 or b7 moved, N's b7 and b6 grounded, P all at vref against N all grounded (the low end); each state's shift from its reference |
