@@ -478,6 +478,7 @@ T_RELEASE = 0.1           # ns: the ideal switches open (tops and LSB nodes floa
 T_CLOCK = 0.15            # ns: the clock starts to rise (1 ns edge, through 100 Ohm)
 T_STOP = 16.0             # ns: a trial whose latch has not split by then took no decision
 TSTEPS = ["0.5n", "0.1n"]  # a trial's step: the first, and the finer one of a trial run again
+CYCLE_TMAX = "5n"         # the largest step of the tail's whole cycle (1n: ts 0.9 mV higher, 2.4 s longer, tt)
 
 
 def _levels(spec):
@@ -692,7 +693,7 @@ def thresholds(run, code, lam):
                 # from the operating point, the references' state, zero input)
                 f = ngs.command("\n".join(["destroy all", "delete all"] + control + [
                     f"alter vtp dc = {cm:.10g}", f"alter vtn dc = {cm:.10g}",
-                    f"tran 1n {T_CLOCK + 124.7:g}n",
+                    f"tran 1n {T_CLOCK + 124.7:g}n 0 {CYCLE_TMAX}",
                     f"meas tran ts_end find v(xcmp.ts) at={T_CLOCK + 124.5:g}n",
                     "echo tail_end = $&ts_end"]), ["tail_end"])
                 if not 0 < f["tail_end"] < vdd:
