@@ -155,11 +155,12 @@ states, three times the runs' time.
 All from the model (its block simulations of the extracted array and the other blocks'
 schematics), `signoff sim signoff/elmtap.toml model --corner C --samples 0` and `--corner tt
 --samples 10 -j 2`, 2026-12-26, this machine (8 cores shared, about 7 to 10 runs of other work
-beside them). Before: the kick deck (commit ac2715d, which adds only the width figures to
-fb8c73d). After: the threshold runs (tt and ss_cold on 642e00d, ff_hot on c4291c3, the samples
-on 37ae6a8; the later commits change the search's trial placement and the session's log, not
-what a threshold is). Code widths are at a corner without the 3-sigma offset pattern (as the
-closed-loop benches, which have no mismatch, see them); DNL and INL with it.
+beside them). First on the comparator of fb8c73d (before its delayed start). Before: the kick
+deck (commit ac2715d, which adds only the width figures to fb8c73d). After: the threshold runs
+(tt and ss_cold on 642e00d, ff_hot on c4291c3, the samples on 679b7e4; the commits between
+change the search's trial placement and the session's log, not what a threshold is). Code
+widths are at a corner without the 3-sigma offset pattern (as the closed-loop benches, which
+have no mismatch, see them); DNL and INL with it.
 
 | run | SNDR dB | DNL / INL LSB | DNL at vrefh -0.25 / +0.25 mV | INL at -0.25 / +0.25 mV | widths 63/64, 255/256, 767/768, 959/960 | largest shift LSB |
 |---|---|---|---|---|---|---|
@@ -169,7 +170,8 @@ closed-loop benches, which have no mismatch, see them); DNL and INL with it.
 | ss_cold, after | 59.50 | 0.302 / 0.260 | 0.290 / 0.444 | 0.276 / 0.402 | 0.88/0.91, 1.03/0.92, 0.87/1.07, 0.90/0.90 | 0.117 |
 | ff_hot, before | 57.43 | 0.617 / 0.537 | 0.759 / 0.545 | 0.537 / 0.537 | 1.14/1.37, 1.13/1.43, 1.38/1.18, 1.36/1.15 | 0.073 (kick) |
 | ff_hot, after | 57.34 | 1.866 / 1.592 | 2.008 / 1.725 | 1.734 / 1.451 | 0.89/1.64, 0.00/2.69, 2.63/0.00, 1.63/0.90 | 1.561 |
-SAMPLES_ROWS
+| tt, samples 1..10, before | 58.70 to 59.49 | 0.116 to 0.362 / 0.129 to 0.318 | 0.173 to 0.432 / 0.257 to 0.434 | 0.124 to 0.352 / 0.244 to 0.432 | 0.84-0.99/0.78-1.12, 0.73-1.14/0.77-1.20, 0.71-1.09/0.83-1.22, 0.85-1.00/0.77-1.12 | 0.030 to 0.053 (kick) |
+| tt, samples 1..10, after | 58.55 to 59.40 | 0.645 to 0.840 / 0.533 to 0.710 | 0.787 to 0.982 / 0.505 to 0.762 | 0.675 to 0.851 / 0.391 to 0.568 | 0.70-0.90/0.92-1.30, 0.16-0.55/1.38-1.80, 1.30-1.69/0.23-0.64, 0.95-1.17/0.66-1.02 | 0.919 to 0.985 |
 
 Threshold shifts (nominal LSB at the top plates; P all at vref at 0.66 V / N all at vref at
 0.66 V / P all at vref at 0.45 V, with b5, b6, b7 moved / N's b7 and b6 grounded / P all at vref
@@ -182,10 +184,15 @@ ss_cold the shifts are small and of the other sign (the carry decision's state, 
 with N's b7 and b6 grounded, +0.085 - 0.117 = -0.03 LSB). At ff_hot D8's shift is 1.14 LSB
 (1.27 of the converter's own LSB there): codes 255 and 768 are missing in the model.
 
-Rows (before / after): sndr met at every corner (57.34 dB at ff_hot after); dnl and inl, judged
-over the ten samples at tt, SAMPLES_ROWS_TEXT. The corners' DNL is not judged by a row
-(the dnl and inl rows hold samples), but after it is 0.795 LSB at tt and 1.866 at ff_hot.
-Offset +0.002 LSB and gain 0.9050 / 0.9108 / 0.8968 (tt / ss_cold / ff_hot) before and after.
+Rows (before / after): sndr met at every corner (57.34 dB at ff_hot after); over the ten samples
+at tt dnl (0.8) met before (0.362) and missed after (0.840, sample 10; the others 0.645 to 0.773),
+inl (1.0) met (0.318 / 0.710), dnl_vrefh_lo missed after (0.982; eight of ten over 0.8),
+dnl_vrefh_hi and both inl_vrefh rows met (at most 0.762 and 0.851 after). Trim codes 6 to 8
+before and after. The corners' DNL is not judged by a row (the dnl and inl rows hold the
+samples), but after it is 0.795 LSB at tt and 1.866 at ff_hot. In the samples the shifts moved
+little: P all at vref at 0.66 V -0.543 to -0.582 LSB, N's +0.533 to +0.561 (tt's -0.562 and
++0.541). The model now tells what the converter does: with this comparator the dnl row is
+missed at tt, and at ff_hot D8 leaves two codes missing. Offset +0.002 LSB and gain 0.9050 / 0.9108 / 0.8968 (tt / ss_cold / ff_hot) before and after.
 
 Parameters (tt / ss_cold / ff_hot, the after runs; unchanged from before but the shift): alpha
 (P side, all plates' weights on their own top) 0.916 / 0.921 / 0.910; top node 440 / 480 / 400 fF;
@@ -193,6 +200,27 @@ kT/C 0.137 / 0.125 / 0.162 mV rms (differential); comparator noise estimate 0.25
 mV rms; offset change from D9's to D8's common mode at 3 sigma (the pattern) 0.169 / 0.200 /
 0.213 LSB; the top's own droop at D0's time 0.003 / 0.00003 / 0.61 LSB at its worst level, the
 LSB node's 0.014 / 0.001 / 2.5 mV.
+
+On the comparator of 7a048ac (stage 1 integrates only after the pair has turned on and the
+plates have returned its charge), merged into this branch, the threshold runs (tt and ff_hot
+on e06d0db, ss_cold and the samples on ce2dc1e, which only lets the tail's cycle take steps up
+to 5 ns):
+
+| run | SNDR dB | DNL / INL LSB | DNL at vrefh -0.25 / +0.25 mV | INL at -0.25 / +0.25 mV | widths 63/64, 255/256, 767/768, 959/960 | largest shift LSB |
+|---|---|---|---|---|---|---|
+| tt | 59.50 | 0.364 / 0.329 | 0.505 / 0.495 | 0.383 / 0.471 | 1.00/1.02, 1.05/1.10, 1.06/1.09, 1.00/1.01 | 0.009 |
+| ss_cold | 59.76 | 0.330 / 0.344 | 0.472 / 0.472 | 0.446 / 0.487 | 0.88/0.90, 0.97/1.02, 0.97/1.02, 0.88/0.90 | 0.005 |
+| ff_hot | 57.84 | 1.013 / 0.661 | 1.155 / 0.932 | 0.803 / 0.713 | 1.16/1.36, 1.15/1.42, 1.37/1.20, 1.35/1.17 | 0.005 |
+NEW_SAMPLES_ROW
+
+Every shift is within 0.009 LSB, about the runs' resolution (0.005 LSB either way): the offset
+is gone at its cause. What remains at ff_hot: the widths there are the droop's (the LSB node's
+drift taken as if it had sat at its present level since tracking, R33; "before" read 1.13 to
+1.43 at those codes too), and DNL 1.013 LSB is the 3-sigma offset pattern's added to them,
+which this comparator raised: the change of offset from D9's common mode to D8's at 3 sigma is
+0.280 / 0.316 / 0.578 LSB at tt / ss_cold / ff_hot (0.169 / 0.200 / 0.213 before it), against
+the plan's 0.2 LSB. The comparator noise estimate is 0.203 / 0.202 / 0.232 mV rms (0.254 / 0.228
+/ 0.344 before). The tail node sits where it did (0.818 / 0.854 / 0.722 V at 0.66 V).
 
 Earlier runs (2026-12-25, before b5's unit and the bridge were resized, with the kick deck).
 Without the offset pattern and the kick, the tt corner's widest codes were 255, 767 (-0.38 LSB) and the multiples of 128 less one (-0.27 LSB): the extracted array's b7 and b6
@@ -234,19 +262,21 @@ like share before and after.
 | tt | 134 s, 38 s | 217 s, 109 s (34 trials) |
 | ss_cold | 158 s, 47 s | 199 s, 96 s (29 trials) |
 | ff_hot | 133 s, 40 s | 232 s, 134 s (35 trials) |
-| a sample (tt) | 89 to 245 s, 38 to 56 s | SAMPLE_TIMES |
+| a sample (tt) | 89 to 245 s, 38 to 56 s | 182 to 231 s, 140 to 187 s (40 to 51 trials) |
 
-The threshold runs cost 58 to 94 s more than the kick deck at a corner and SAMPLE_EXTRA in a
-sample, against the plan's "about +1 core minute" a run: over it by up to half a minute at a
-corner. Where it goes (ff_hot, from the session's log, which records each command group's wall
+The threshold runs cost 58 to 94 s more than the kick deck at a corner and 100 to 130 s more in
+a sample, against the plan's "about +1 core minute" a run: over it by up to half a minute at a
+corner and by about a minute in a sample, where the comparator's latch offset (a few mV at the
+integrating nodes) has to be found by the first reference's search (11 trials in sample 1
+against 3 at a corner). Where it goes (ff_hot, from the session's log, which records each command group's wall
 time): the deck's parse 2.5 s, the tail's whole cycle 6 to 7 s a common mode, a trial 2.4 to
 4.5 s (its operating point about 0.6 s of it), 35 trials. A trial is one transient from the
 operating point with about 100 time points until the latch splits; a reset (a re-parse of the
 netlist and the kit's models) would add 3 to 4 s to each, which the pipe mode saves. Fewer
 states would cost what the model's form rests on (the table of states above); a coarser
-bracket would cost the 0.01 LSB the runs resolve. The 13 runs add about SUM13 core minutes, agree's four
-parts about AGREE4 (each part runs the threshold runs once); the CI run of adcb467 took 179 core
-minutes of the plan's 200 (docs/benches.md), so the budget is nearly used up.
+bracket would cost the 0.01 LSB the runs resolve. The 13 runs add about 23 core minutes, agree's
+four parts about 5 (each part runs the threshold runs once at tt): the CI run of adcb467 took
+179 core minutes (docs/benches.md), so with these about 207, over the plan's 200.
 
 Before this change: a corner 2.0 to 2.1 minutes and a mismatch sample 1.2 to 1.5 minutes in the
 runs of 2026-12-25 (the 13 runs 19.0 core minutes, 9.7 minutes wall at -j 2; the CI run of
