@@ -121,7 +121,8 @@ class Shift:
             c7, c6, c5 = (np.asarray(a, bool) for a in at_ref[s])
             g7, g6, g5 = (np.asarray(a, bool) for a in at_gnd[s])
             out = out + tau * full * self.shape(c7, c6, c5)
-            out = out + tau * q * self.gnd * self.shape(g7, g6, np.ones_like(g5)) * np.where(g5, 1.0, self.h0)
+            ground = self.shape(g7, g6, np.ones_like(g5)) * np.where(g5, 1.0, self.h0)
+            out = out + tau * q * self.gnd * ground
         return out
 
 

@@ -478,7 +478,7 @@ T_RELEASE = 0.1           # ns: the ideal switches open (tops and LSB nodes floa
 T_CLOCK = 0.15            # ns: the clock starts to rise (1 ns edge, through 100 Ohm)
 T_STOP = 16.0             # ns: a trial whose latch has not split by then took no decision
 TSTEPS = ["0.5n", "0.1n"]  # a trial's step: the first, and the finer one of a trial run again
-CYCLE_TMAX = "5n"         # the largest step of the tail's whole cycle (1n: ts 0.9 mV higher, 2.4 s longer, tt)
+CYCLE_TMAX = "5n"         # the largest step of the tail's cycle (1n: ts 0.9 mV up, 2.4 s more, tt)
 
 
 def _levels(spec):
@@ -624,7 +624,8 @@ def thresholds(run, code, lam):
             if p == "bt":
                 lines += [f"xd_{name} sh{s} 0 {name} vref vh vdd 0 driver"]
             else:
-                lines += [f"vdn_{name} dn_{name} 0 0", f"xd_{name} sh{s} dn_{name} {name} vref vh vdd 0 driver"]
+                lines += [f"vdn_{name} dn_{name} 0 0",
+                          f"xd_{name} sh{s} dn_{name} {name} vref vh vdd 0 driver"]
     lines += [f"vck clk0 0 pulse(0 {{vdd}} {T_CLOCK:g}n 1n 1n 61.5n 125n)", "rck clk0 clk 100",
               "xcmp topp topn clk outp outn vdd 0 comparator",
               "xo1 outp 0 cparasitic c=10f", "xo2 outn 0 cparasitic c=10f",
@@ -657,10 +658,11 @@ def thresholds(run, code, lam):
                 # sample's draw; the operating point no longer starts from the last run's end)
                 # with the state's sources set again
                 f = None
-                for again in (["destroy all", "delete all"], ["destroy all", "delete all", "reset"] + state["alters"]):
+                finer = [r.replace(f"tran {TSTEPS[0]}", f"tran {TSTEPS[1]}") for r in run_it]
+                clear = ["destroy all", "delete all"]
+                for again in (clear, clear + ["reset"] + state["alters"]):
                     try:
-                        f = ngs.command("\n".join(again + [r.replace(f"tran {TSTEPS[0]}", f"tran {TSTEPS[1]}")
-                                                           for r in run_it]), want)
+                        f = ngs.command("\n".join(again + finer), want)
                         break
                     except ExtractionError:
                         continue
@@ -681,7 +683,8 @@ def thresholds(run, code, lam):
                     raise ExtractionError(f"thresholds: {name}: a side with plates at vref and at ground")
                 control.append(f"alter vsh{s} dc = {vdd if shifted else 0}")
                 for p, l in lv.items():
-                    control.append(f"alter vdn_{plate(s, p)} dc = {vdd if (l == 'g' or (shifted and l == 'h')) else 0}")
+                    dn = l == "g" or (shifted and l == "h")      # (0,1) ground, (1,1) vrefh
+                    control.append(f"alter vdn_{plate(s, p)} dc = {vdd if dn else 0}")
                 si = SIDES.index(s)
                 moves = sum(lam[si, PLATES.index(p)] * (volts[l] - vh) for p, l in lv.items()
                             if p in LSB_PLATES)
