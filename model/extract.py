@@ -478,6 +478,7 @@ T_RELEASE = 0.1           # ns: the ideal switches open (tops and LSB nodes floa
 T_CLOCK = 0.15            # ns: the clock starts to rise (1 ns edge, through 100 Ohm)
 T_STOP = 16.0             # ns: a trial whose latch has not split by then took no decision
 TSTEPS = ["0.5n", "0.1n"]  # a trial's step: the first, and the finer one of a trial run again
+TAIL0 = 0.6               # V: the tail node's hold until the release in the whole cycle itself
 CYCLE_TMAX = "5n"         # the largest step of the tail's cycle (1n: ts 0.9 mV up, 2.4 s more, tt)
 
 
@@ -546,6 +547,22 @@ def _search(trial, x0, slope=None, flip=0.0, first_step=4):
     raise ExtractionError(f"thresholds: no threshold bracketed within {MAX_TRIALS} trials")
 
 
+def _attempts(ngs, groups, want, retries, what):
+    """The figures of the first of GROUPS (command lists) that runs; each one that failed before
+    is noted in RETRIES; when all fail, the first's ExtractionError."""
+    first = None
+    for group in groups:
+        try:
+            f = ngs.command("\n".join(group), want)
+        except ExtractionError as e:
+            first = first or e
+            continue
+        if first is not None:
+            retries.append((what, str(first)[:120]))
+        return f
+    raise first
+
+
 def decision(f, vdd, what):
     """(D, readout) of one trial's figures F: trial_d (lp - ln where the run stopped), trial_t
     (that time), trial_split (the latch's take-over) and trial_r (the readout there). A run that
@@ -574,10 +591,10 @@ def thresholds(run, code, lam):
     has not split by T_STOP fails. One ngspice session in pipe mode: each trial is `alter` of
     the sources and a transient from the operating point (no re-parse). ngspice starts that
     operating point from the last run's end, which failed once in the kick deck before
-    (docs/failures.md), and a latch's split can stop a run with 'timestep too small': a trial
-    that fails is run again with a finer step, then after a reset (a re-parse, which keeps a
-    sample's draw) with the state's sources set again; the retries are counted, and a trial that
-    fails all three fails the extraction. Each threshold is bracketed by two opposite decisions
+    (docs/failures.md), and a latch's split or the comparator's reset edge can stop a run with
+    'timestep too small': a trial (or the tail's cycle below) that fails is run again with finer
+    steps, then after a reset (a re-parse, which keeps a sample's draw) with the state's sources
+    set again; the retries are counted, and one that fails all three fails the extraction. Each threshold is bracketed by two opposite decisions
     16 uV apart (_search).
 
     The comparator's stage-1 tail node (ts) floats in reset, and where it sits at the clock's rise
@@ -608,7 +625,7 @@ def thresholds(run, code, lam):
              "stp topp ltp set 0 swm", "stn topn ltn set 0 swm",
              "slp lsbp llp set 0 swm", "sln lsbn lln set 0 swm",
              # the comparator's stage-1 tail node, floating in reset, where the cycle before left it
-             "vts lts 0 0.6", "sts xcmp.ts lts set 0 swm",
+             f"vts lts 0 {TAIL0}", "sts xcmp.ts lts set 0 swm",
              "vsm smp 0 0", "vsmb smpb 0 {vdd}",
              "xsp vh topp lsbp smp smpb vh vdd 0 sampler", "xsn vh topn lsbn smp smpb vh vdd 0 sampler",
              "xc topp topn lsbp lsbn bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 btp bn7 bn6 bn5 bn4 bn3 bn2 "
@@ -651,24 +668,14 @@ def thresholds(run, code, lam):
                       "echo trial_t = $&t_end", "echo trial_d = $&d_end",
                       "echo trial_split = $&t_split", "echo trial_r = $&r_split"]
             want = ["trial_t", "trial_d", "trial_split", "trial_r"]
-            try:
-                f = ngs.command("\n".join(["destroy all", "delete all"] + run_it), want)
-            except ExtractionError as first:
-                # again with a finer step; then from a re-parsed circuit (reset keeps the
-                # sample's draw; the operating point no longer starts from the last run's end)
-                # with the state's sources set again
-                f = None
-                finer = [r.replace(f"tran {TSTEPS[0]}", f"tran {TSTEPS[1]}") for r in run_it]
-                clear = ["destroy all", "delete all"]
-                for again in (clear, clear + ["reset"] + state["alters"]):
-                    try:
-                        f = ngs.command("\n".join(again + finer), want)
-                        break
-                    except ExtractionError:
-                        continue
-                if f is None:
-                    raise first
-                retries.append((state["name"], x, str(first)[:120]))
+            # again with a finer step; then from a re-parsed circuit (reset keeps the sample's
+            # draw; the operating point no longer starts from the last run's end) with the
+            # state's sources set again
+            finer = [r.replace(f"tran {TSTEPS[0]}", f"tran {TSTEPS[1]}") for r in run_it]
+            clear = ["destroy all", "delete all"]
+            again = clear + ["reset"] + state["alters"] + finer
+            f = _attempts(ngs, [clear + run_it, clear + finer, again], want, retries,
+                          f"{state['name']} at x = {x:.6g} V")
             trials.append((state["name"], x, f["trial_d"], f["trial_split"]))
             return decision(f, vdd, f"{state['name']} at x = {x:.6g} V")
 
@@ -693,12 +700,17 @@ def thresholds(run, code, lam):
             ref = REFERENCE[cm]
             if name == ref:
                 # the tail node's level at a clock rise 125 ns after the last (one whole cycle
-                # from the operating point, the references' state, zero input)
-                f = ngs.command("\n".join(["destroy all", "delete all"] + control + [
-                    f"alter vtp dc = {cm:.10g}", f"alter vtn dc = {cm:.10g}",
-                    f"tran 1n {T_CLOCK + 124.7:g}n 0 {CYCLE_TMAX}",
+                # from the operating point, the references' state, zero input); a cycle that
+                # stops is run again with finer steps, then from a re-parsed circuit
+                cycle = lambda tmax: control + [
+                    f"alter vtp dc = {cm:.10g}", f"alter vtn dc = {cm:.10g}", f"alter vts dc = {TAIL0}",
+                    f"tran 1n {T_CLOCK + 124.7:g}n 0 {tmax}",
                     f"meas tran ts_end find v(xcmp.ts) at={T_CLOCK + 124.5:g}n",
-                    "echo tail_end = $&ts_end"]), ["tail_end"])
+                    "echo tail_end = $&ts_end"]
+                clear = ["destroy all", "delete all"]
+                f = _attempts(ngs, [clear + cycle(CYCLE_TMAX), clear + cycle("0.2n"),
+                                    clear + ["reset"] + cycle("0.2n")], ["tail_end"],
+                              retries, f"{name} cycle")
                 if not 0 < f["tail_end"] < vdd:
                     raise ExtractionError(f"thresholds: the tail node at {f['tail_end']:.4g} V after a cycle")
                 tail[cm] = f["tail_end"]

@@ -253,6 +253,28 @@ def test_threshold_search_fails_without_a_threshold():
         extract._search(lambda x: (x > 1e-3, 10.0 * (x - 1e-3)), 0.0)
 
 
+def test_a_failed_run_is_run_again_and_counted():
+    """A group that stops ('timestep too small') is run as the next group of the list; the retry
+    is noted; when every one fails, the first failure is raised."""
+    class Session:
+        def __init__(self, fails):
+            self.fails, self.sent = fails, []
+
+        def command(self, control, want):
+            self.sent.append(control)
+            if len(self.sent) <= self.fails:
+                raise spice.ExtractionError(f"run {len(self.sent)} stopped")
+            return {"x": 1.0}
+    retries = []
+    ngs = Session(1)
+    assert extract._attempts(ngs, [["a"], ["b"], ["c"]], ["x"], retries, "t") == {"x": 1.0}
+    assert ngs.sent == ["a", "b"] and retries == [("t", "run 1 stopped")]
+    ngs, retries = Session(3), []
+    with pytest.raises(spice.ExtractionError, match="run 1 stopped"):
+        extract._attempts(ngs, [["a"], ["b"], ["c"]], ["x"], retries, "t")
+    assert ngs.sent == ["a", "b", "c"] and retries == []
+
+
 def test_a_trial_without_a_decision_fails():
     """A trial that stopped before lp and ln were 0.6 vdd apart, or ran to its end, or whose latch
     took over before the clock: no decision, the extraction fails."""
