@@ -202,19 +202,28 @@ mV rms; offset change from D9's to D8's common mode at 3 sigma (the pattern) 0.1
 LSB node's 0.014 / 0.001 / 2.5 mV.
 
 On the comparator of 7a048ac (stage 1 integrates only after the pair has turned on and the
-plates have returned its charge), merged into this branch, the threshold runs (tt and ff_hot
-on e06d0db, ss_cold and the samples on ce2dc1e, which only lets the tail's cycle take steps up
-to 5 ns):
+plates have returned its charge), merged into this branch. Before: the kick deck (ac2715d with
+7a048ac merged and the comparator's pairs as in e06d0db; a scratch branch, ff_hot not run).
+After: the threshold runs (tt and ff_hot on e06d0db, ss_cold on ce2dc1e, which only lets the
+tail's cycle take steps up to 5 ns; the samples on 2669aab, which runs a stopped cycle again):
 
 | run | SNDR dB | DNL / INL LSB | DNL at vrefh -0.25 / +0.25 mV | INL at -0.25 / +0.25 mV | widths 63/64, 255/256, 767/768, 959/960 | largest shift LSB |
 |---|---|---|---|---|---|---|
-| tt | 59.50 | 0.364 / 0.329 | 0.505 / 0.495 | 0.383 / 0.471 | 1.00/1.02, 1.05/1.10, 1.06/1.09, 1.00/1.01 | 0.009 |
-| ss_cold | 59.76 | 0.330 / 0.344 | 0.472 / 0.472 | 0.446 / 0.487 | 0.88/0.90, 0.97/1.02, 0.97/1.02, 0.88/0.90 | 0.005 |
-| ff_hot | 57.84 | 1.013 / 0.661 | 1.155 / 0.932 | 0.803 / 0.713 | 1.16/1.36, 1.15/1.42, 1.37/1.20, 1.35/1.17 | 0.005 |
-NEW_SAMPLES_ROW
+| tt, before | 59.50 | 0.397 / 0.375 | 0.462 / 0.538 | 0.337 / 0.517 | 1.00/1.02, 1.09/1.06, 1.01/1.13, 1.00/1.01 | 0.040 (kick) |
+| tt, after | 59.50 | 0.364 / 0.329 | 0.505 / 0.495 | 0.383 / 0.471 | 1.00/1.02, 1.05/1.10, 1.06/1.09, 1.00/1.01 | 0.009 |
+| ss_cold, before | 59.77 | 0.347 / 0.363 | 0.456 / 0.489 | 0.427 / 0.505 | 0.89/0.89, 0.99/1.00, 0.96/1.03, 0.88/0.90 | 0.038 (kick) |
+| ss_cold, after | 59.76 | 0.330 / 0.344 | 0.472 / 0.472 | 0.446 / 0.487 | 0.88/0.90, 0.97/1.02, 0.97/1.02, 0.88/0.90 | 0.005 |
+| ff_hot, after | 57.84 | 1.013 / 0.661 | 1.155 / 0.932 | 0.803 / 0.713 | 1.16/1.36, 1.15/1.42, 1.37/1.20, 1.35/1.17 | 0.005 |
+| tt, samples 1..10, after | 58.54 to 59.92 | 0.119 to 0.316 / 0.149 to 0.398 | 0.236 to 0.386 / 0.243 to 0.382 | 0.174 to 0.398 / 0.266 to 0.398 | 0.74-1.18/0.76-1.18, 0.80-1.10/0.81-1.23, 0.83-1.12/0.80-1.23, 0.74-1.18/0.76-1.17 | 0.007 to 0.021 |
 
-Every shift is within 0.009 LSB, about the runs' resolution (0.005 LSB either way): the offset
-is gone at its cause. What remains at ff_hot: the widths there are the droop's (the LSB node's
+Every shift at the corners is within 0.009 LSB, about the runs' resolution (0.005 LSB either
+way), and within 0.021 LSB in the samples: the offset is gone at its cause. Over the ten samples
+the rows dnl (0.316 LSB at most), inl (0.398) and the four vrefh rows (at most 0.398) are met,
+trim codes 6 to 9; sample 2's tail cycle at 0.66 V stopped with 'timestep too small' at the
+comparator's reset edge and ran again with finer steps (the run of ce2dc1e, without that retry,
+gave sample 2 no figure). The kick deck still
+read 0.04 LSB on this comparator: its probe sees the tops' transient, which the delayed start
+no longer integrates. What remains at ff_hot: the widths there are the droop's (the LSB node's
 drift taken as if it had sat at its present level since tracking, R33; "before" read 1.13 to
 1.43 at those codes too), and DNL 1.013 LSB is the 3-sigma offset pattern's added to them,
 which this comparator raised: the change of offset from D9's common mode to D8's at 3 sigma is
@@ -244,7 +253,16 @@ the extracted array, the model's parameters from its own runs in each part's fol
 limit. The misses are at the ends (+-0.55 V and beyond), the model one code steeper: its gain is
 about 0.2 % above the transistors'. Parts 1 and 2 ran the model of the commit before the kick's
 short runs (the kick then in one transient); parts 3 and 4 the final one. The kick moved no
-agree code at tt (its largest term was 0.04 LSB). AGREE_AFTER
+agree code at tt (its largest term was 0.04 LSB).
+
+Agree again with the threshold runs, on the comparator of 7a048ac (`signoff sim
+signoff/elmtap.toml agree --corner tt -j 1`, 2026-12-26, ce2dc1e): transistor / model codes
+9/8, 669/669, 448/448, 889/889 (part 1); 1014/1015, 260/260, 587/587, 165/165 (part 2); 71/71,
+794/795, 493/493, 732/732 (part 3); 964/964, 386/385, 524/524, 323/323 (part 4): code_diff_lsb
+1, 1, 1, 1, row model_agreement met at its limit. The ends still miss by the model's gain; two
+misses are new, at mid-range inputs: 794/795, where the transistors read 795 before the
+comparator's change, and 386/385, where the model read 386 before. Agree was not run on the
+comparator of fb8c73d with the threshold runs.
 
 Planted fault (tests/faults/bridge_unit.patch, the bridge drawn at the unit's size): in a patched
 copy, `make layout` and `signoff sim signoff/elmtap.toml model --corner tt --samples 0 -j 1`,
@@ -263,20 +281,31 @@ like share before and after.
 | ss_cold | 158 s, 47 s | 199 s, 96 s (29 trials) |
 | ff_hot | 133 s, 40 s | 232 s, 134 s (35 trials) |
 | a sample (tt) | 89 to 245 s, 38 to 56 s | 182 to 231 s, 140 to 187 s (40 to 51 trials) |
+| tt, comparator of 7a048ac | 159 s, 43 s | 242 s, 120 s (26 trials) |
+| ss_cold, comparator of 7a048ac | 187 s, 57 s | 223 s, 103 s (23 trials) |
+| ff_hot, comparator of 7a048ac | - | 240 s, 114 s (23 trials) |
+| a sample, comparator of 7a048ac | - | 177 to 250 s, 136 to 191 s (32 to 42 trials) |
+| agree, a part, comparator of 7a048ac | about 40 s of kick deck | 103 to 129 s of threshold runs |
+
+(The first rows are on the comparator of fb8c73d. A sample's total includes its trim search and,
+at -j 1, time waiting for its turn, so the decks' times are the ones to compare.)
 
 The threshold runs cost 58 to 94 s more than the kick deck at a corner and 100 to 130 s more in
-a sample, against the plan's "about +1 core minute" a run: over it by up to half a minute at a
-corner and by about a minute in a sample, where the comparator's latch offset (a few mV at the
-integrating nodes) has to be found by the first reference's search (11 trials in sample 1
-against 3 at a corner). Where it goes (ff_hot, from the session's log, which records each command group's wall
-time): the deck's parse 2.5 s, the tail's whole cycle 6 to 7 s a common mode, a trial 2.4 to
-4.5 s (its operating point about 0.6 s of it), 35 trials. A trial is one transient from the
+a sample on the comparator of fb8c73d, 46 to 77 s at a corner and 90 to 135 s in a sample on that of
+7a048ac (the shifts are small, so each state's search starts near its threshold), against the
+plan's "about +1 core minute" a run: over it by up to half a minute at a corner and by about a
+minute in a sample, where the comparator's latch offset (a few mV at the integrating nodes) has
+to be found by the first reference's search (11 trials in sample 1 against 3 at a corner).
+Where it goes (ff_hot, comparator of fb8c73d, from the session's log, which records each command
+group's wall time): the deck's parse 2.5 s, the tail's whole cycle 6 to 13 s a common mode, a
+trial 2.4 to 4.5 s (its operating point about 0.6 s of it). A trial is one transient from the
 operating point with about 100 time points until the latch splits; a reset (a re-parse of the
 netlist and the kit's models) would add 3 to 4 s to each, which the pipe mode saves. Fewer
 states would cost what the model's form rests on (the table of states above); a coarser
-bracket would cost the 0.01 LSB the runs resolve. The 13 runs add about 23 core minutes, agree's
-four parts about 5 (each part runs the threshold runs once at tt): the CI run of adcb467 took
-179 core minutes (docs/benches.md), so with these about 207, over the plan's 200.
+bracket would cost the 0.01 LSB the runs resolve. On the comparator of 7a048ac the 13 runs add
+about 24 core minutes (3 at the corners, 21 in the samples), agree's four parts about 5 (each
+part runs the threshold runs once at tt): the CI run of adcb467 took 179 core minutes
+(docs/benches.md), so with these about 208, against the plan's 200.
 
 Before this change: a corner 2.0 to 2.1 minutes and a mismatch sample 1.2 to 1.5 minutes in the
 runs of 2026-12-25 (the 13 runs 19.0 core minutes, 9.7 minutes wall at -j 2; the CI run of
