@@ -5,8 +5,10 @@ docstring) with every parameter taken from block simulations that the same sign-
 of its own netlist, at its corner and, in a mismatch sample, with that sample's draw
 (model/extract.py). The `model` command bench (model/bench.py) prints SNDR, DNL and INL for the
 locked rows sndr, sndr_stretch, dnl and inl, DNL and INL at both limits of vrefh's tolerance for
-the project's rows dnl_vrefh_lo/hi and inl_vrefh_lo/hi, and offset and gain before and after
-trim. The agree bench's script (benches/agree_figures.py) runs the same extractions inside each
+the project's rows dnl_vrefh_lo/hi and inl_vrefh_lo/hi, offset and gain before and after trim,
+the widths of the codes the closed-loop benches measure (63/64, 255/256, 767/768, 959/960:
+width_C_lsb) and the threshold runs' shifts (shift_max_lsb, which replaces kick_max_lsb, and
+shift_STATE_lsb). The agree bench's script (benches/agree_figures.py) runs the same extractions inside each
 of its runs and compares the model's codes with the transistors' (model/agree.py). Rules the
 model follows: model/README.md.
 
@@ -291,11 +293,12 @@ like share before and after.
 at -j 1, time waiting for its turn, so the decks' times are the ones to compare.)
 
 The threshold runs cost 58 to 94 s more than the kick deck at a corner and 100 to 130 s more in
-a sample on the comparator of fb8c73d, 46 to 77 s at a corner and 90 to 135 s in a sample on that of
-7a048ac (the shifts are small, so each state's search starts near its threshold), against the
-plan's "about +1 core minute" a run: over it by up to half a minute at a corner and by about a
-minute in a sample, where the comparator's latch offset (a few mV at the integrating nodes) has
-to be found by the first reference's search (11 trials in sample 1 against 3 at a corner).
+a sample on the comparator of fb8c73d; on that of 7a048ac 46 to 77 s more at a corner and 80 to
+150 s more in a sample (against the kick deck's 38 to 56 s in the samples before). The plan
+allows "about +1 core minute" a run: this is over it by up to half a minute at a corner and by
+up to one and a half minutes in a sample, where the comparator's latch offset (a few mV at the
+integrating nodes, new in each sample's draw) has to be found by the first reference's search
+(11 trials in sample 1 against 3 at a corner).
 Where it goes (ff_hot, comparator of fb8c73d, from the session's log, which records each command
 group's wall time): the deck's parse 2.5 s, the tail's whole cycle 6 to 13 s a common mode, a
 trial 2.4 to 4.5 s (its operating point about 0.6 s of it). A trial is one transient from the
@@ -319,9 +322,12 @@ adcb467 22.3 core minutes; agree's four parts about 1.0 core minute each for the
   check on nine more states at tt held them to 0.036 LSB, at the other corners the form was not
   checked state by state.
 - The tail node is the only node a trial starts away from the operating point; two whole cycles
-  before the trial gave the same shift as the tail alone at tt (the well bias did not matter
-  there). D9 follows 500 ns of tracking, so its tail sits lower than the others'; its threshold
-  is the offsets deck's (from the operating point).
+  before the trial gave the same shift as the tail alone at tt on the comparator of fb8c73d (the
+  well bias did not matter there); this was not checked at the other corners nor on the
+  comparator of 7a048ac. D9 follows 500 ns of tracking, so its tail sits lower than the others';
+  its threshold is the offsets deck's.
+- The offsets deck still starts the comparator from the operating point, its tail where no
+  decision has left it; whether that moves the offsets and the 3-sigma pattern was not checked.
 - The comparator noise is an estimate (.noise of a held evaluation state, integrated over the
   window from a transient), and it is applied to every decision alike.
 - The droop deck sets each top and its LSB node at the same level; the model takes each from its
