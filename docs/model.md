@@ -205,7 +205,7 @@ LSB node's 0.014 / 0.001 / 2.5 mV.
 
 On the comparator of 7a048ac (stage 1 integrates only after the pair has turned on and the
 plates have returned its charge), merged into this branch. Before: the kick deck (ac2715d with
-7a048ac merged and the comparator's pairs as in e06d0db; a scratch branch, ff_hot not run).
+7a048ac merged and the comparator's pairs as in e06d0db; a scratch branch).
 After: the threshold runs (tt and ff_hot on e06d0db, ss_cold on ce2dc1e, which only lets the
 tail's cycle take steps up to 5 ns; the samples on 2669aab, which runs a stopped cycle again):
 
@@ -215,6 +215,7 @@ tail's cycle take steps up to 5 ns; the samples on 2669aab, which runs a stopped
 | tt, after | 59.50 | 0.364 / 0.329 | 0.505 / 0.495 | 0.383 / 0.471 | 1.00/1.02, 1.05/1.10, 1.06/1.09, 1.00/1.01 | 0.009 |
 | ss_cold, before | 59.77 | 0.347 / 0.363 | 0.456 / 0.489 | 0.427 / 0.505 | 0.89/0.89, 0.99/1.00, 0.96/1.03, 0.88/0.90 | 0.038 (kick) |
 | ss_cold, after | 59.76 | 0.330 / 0.344 | 0.472 / 0.472 | 0.446 / 0.487 | 0.88/0.90, 0.97/1.02, 0.97/1.02, 0.88/0.90 | 0.005 |
+| ff_hot, before | 57.84 | 1.001 / 0.651 | 1.143 / 0.944 | 0.793 / 0.724 | 1.15/1.37, 1.16/1.41, 1.36/1.21, 1.36/1.16 | 0.049 (kick) |
 | ff_hot, after | 57.84 | 1.013 / 0.661 | 1.155 / 0.932 | 0.803 / 0.713 | 1.16/1.36, 1.15/1.42, 1.37/1.20, 1.35/1.17 | 0.005 |
 | tt, samples 1..10, after | 58.54 to 59.92 | 0.119 to 0.316 / 0.149 to 0.398 | 0.236 to 0.386 / 0.243 to 0.382 | 0.174 to 0.398 / 0.266 to 0.398 | 0.74-1.18/0.76-1.18, 0.80-1.10/0.81-1.23, 0.83-1.12/0.80-1.23, 0.74-1.18/0.76-1.17 | 0.007 to 0.021 |
 
@@ -224,8 +225,8 @@ the rows dnl (0.316 LSB at most), inl (0.398) and the four vrefh rows (at most 0
 trim codes 6 to 9; sample 2's tail cycle at 0.66 V stopped with 'timestep too small' at the
 comparator's reset edge and ran again with finer steps (the run of ce2dc1e, without that retry,
 gave sample 2 no figure). The kick deck still
-read 0.04 LSB on this comparator: its probe sees the tops' transient, which the delayed start
-no longer integrates. What remains at ff_hot: the widths there are the droop's (the LSB node's
+read 0.04 to 0.05 LSB on this comparator: its probe sees the tops' transient, which the delayed
+start no longer integrates. What remains at ff_hot: the widths there are the droop's (the LSB node's
 drift taken as if it had sat at its present level since tracking, R33; "before" read 1.13 to
 1.43 at those codes too), and DNL 1.013 LSB is the 3-sigma offset pattern's added to them,
 which this comparator raised: the change of offset from D9's common mode to D8's at 3 sigma is
@@ -285,7 +286,7 @@ like share before and after.
 | a sample (tt) | 89 to 245 s, 38 to 56 s | 182 to 231 s, 140 to 187 s (40 to 51 trials) |
 | tt, comparator of 7a048ac | 159 s, 43 s | 242 s, 120 s (26 trials) |
 | ss_cold, comparator of 7a048ac | 187 s, 57 s | 223 s, 103 s (23 trials) |
-| ff_hot, comparator of 7a048ac | - | 240 s, 114 s (23 trials) |
+| ff_hot, comparator of 7a048ac | 222 s, 72 s | 240 s, 114 s (23 trials) |
 | a sample, comparator of 7a048ac | - | 177 to 250 s, 136 to 191 s (32 to 42 trials) |
 | agree, a part, comparator of 7a048ac | about 40 s of kick deck | 103 to 129 s of threshold runs |
 
@@ -293,7 +294,7 @@ like share before and after.
 at -j 1, time waiting for its turn, so the decks' times are the ones to compare.)
 
 The threshold runs cost 58 to 94 s more than the kick deck at a corner and 100 to 130 s more in
-a sample on the comparator of fb8c73d; on that of 7a048ac 46 to 77 s more at a corner and 80 to
+a sample on the comparator of fb8c73d; on that of 7a048ac 42 to 77 s more at a corner and 80 to
 150 s more in a sample (against the kick deck's 38 to 56 s in the samples before). The plan
 allows "about +1 core minute" a run: this is over it by up to half a minute at a corner and by
 up to one and a half minutes in a sample, where the comparator's latch offset (a few mV at the
