@@ -5,11 +5,12 @@
 #   make test    build, then pytest, then `signoff run` on each configuration in signoff/, side by side
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
-#   make crossings  each block's shortest bench at the six crossings, once, outside CI
+#   make crossings  each block's shortest bench at the six crossings, then the code-edge benches
+#                   (carry, thresholds) at two of them (make crossings-edges), once, outside CI
 #   make plots   the datasheet's plots (docs/plots/) from the last `signoff run signoff/elmtap.toml`
 #   make trim-sweep the array's carry errors at trim codes 0, 15 and the committed one, tt (weights bench)
 #   make trim    the trim procedure at tt (the trim bench), rewriting trim/trim_code.sp
-#   make trim-carry-sweep  the converter's carry deck at all 16 trim codes, tt, outside CI
+#   make trim-carry-sweep  the converter's carry bench at all 16 trim codes, tt, outside CI
 # Everything built goes into build/ (not committed).
 
 PDK_ROOT ?= /opt/pdk
@@ -18,7 +19,7 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sine plots build synth cosim layout tables crossings trim-sweep trim trim-carry-sweep pytest signoff test clean
+.PHONY: all sine plots build synth cosim layout tables crossings crossings-edges trim-sweep trim trim-carry-sweep pytest signoff test clean
 
 all: build
 
@@ -69,9 +70,14 @@ tables:
 # at the other supply or temperature (the locked corners with --at), and each with the other
 # passives (benches/crossings.toml). Three crossings at a time on two cores each, every bench of
 # CROSSING_BENCHES, mismatch samples left out; logs and tables in build/crossings/NAME/.
+# Then crossings-edges: the code-edge benches (carry, thresholds: about half an hour a run) at
+# ss_cold_high (ss, 1.32 V, 0 C) and ff_hot_low (ff, 1.08 V, 105 C) only, two runs at a time;
+# logs and tables in build/crossings/NAME-edges/.
 CROSSINGS := ss_hot_low:ss_cold:temp=105 ff_hot_low:ff_hot:vdd=1.08 ss_cold_high:ss_cold:vdd=1.32 \
              ff_cold_high:ff_hot:temp=0 ss_bcs:ss_bcs: ff_wcs:ff_wcs:
-CROSSING_BENCHES := comparator sampler_stress sampler_droop kick carry
+CROSSING_BENCHES := comparator sampler_stress sampler_droop kick
+EDGE_CROSSINGS := ss_cold_high:ss_cold:vdd=1.32 ff_hot_low:ff_hot:vdd=1.08
+EDGE_BENCHES := carry thresholds
 
 crossings: build
 	mkdir -p build/crossings
@@ -79,6 +85,14 @@ crossings: build
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$2 $${3:+--at $$3} \
 	    --samples 0 -j 2 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1; \
 	  echo "$$1: exit $$?"'
+	$(MAKE) crossings-edges
+
+crossings-edges: build
+	mkdir -p build/crossings
+	echo $(EDGE_CROSSINGS) | tr ' ' '\n' | xargs -P 1 -I{} sh -c 'set -- $$(echo {} | tr : " "); \
+	  signoff sim benches/crossings.toml $(EDGE_BENCHES) --corner $$2 --at $$3 \
+	    --samples 0 -j 2 --out build/crossings/$$1-edges > build/crossings/$$1-edges.log 2>&1; \
+	  echo "$$1 (carry, thresholds): exit $$?"'
 
 # The array's carry errors at codes 0, 15 and the committed one, tt, on the extracted array:
 # the weights bench without mismatch; log and tables in build/trim/weights/.
@@ -99,9 +113,10 @@ trim: build
 	$(PYTHON) trim/gen_trim_code.py $(TRIM_LOG) \
 	  "make trim (signoff sim signoff/elmtap.toml trim --corner tt), $$(date -u +%F)"
 
-# The converter's carry deck (benches/carry.sp) at each of the 16 trim codes, tt, SWEEP_J runs at
-# a time (about 6 core minutes a code); the codes away from the centre miss the carry row, so
-# signoff sim exits 1 and trim/carry_sweep.py judges the logs. Table in build/trim/carry_sweep.md.
+# The converter's carry bench (benches/carry.sp: the carry edges where the running converter's
+# decisions flip) at each of the 16 trim codes, tt, SWEEP_J runs at a time (about half an hour of
+# a core a code); the codes away from the centre miss the carry row, so signoff sim exits 1 and
+# trim/carry_sweep.py judges each code's log and record. Table in build/trim/carry_sweep.md.
 SWEEP_J ?= 2
 
 trim-carry-sweep: build

@@ -9,13 +9,20 @@
    and the cells' netlist, the extracted array): each side's carry error at the 64j transitions,
    e(code) = 32 (w(b5) - w(b4..b0)) / w(b5) - 1 LSB.
 2. The code with the smallest largest error, max(|e_P|, |e_N|); of equal ones the lowest code.
-3. One run of the converter's carry deck (benches/gen_carry.py's deck, holding the chosen code as
-   a parameter): carry_error_lsb, the largest |width - 1| of codes 64, 959, 63 and 960.
+3. One run of the converter's carry deck (benches/carry.sp, the chosen code held as a parameter
+   after the committed one): the code edges at the carries found where the running converter's
+   decisions flip, and from its record (benches/carry_figures.py) the widths of codes 63, 64, 959
+   and 960 and carry_error_lsb, the largest |width - 1| of the four. Each side's carry error as
+   the closed loop gives it, e_P = (w(63) + w(959)) / 2 - 1 and e_N = (w(64) + w(960)) / 2 - 1
+   (each side's LSB sub-array once shifted and once not), beside the weights session's at the
+   chosen code, and the larger difference, closed_loop_vs_weights_lsb: whether the faster
+   reading that picks the code agrees with the closed loop.
 
 Prints each code's errors, chosen_code, committed_code (trim/trim_code.sp), code_change (chosen
-minus committed), chosen_largest_error_lsb, the confirming run's widths and carry_error_lsb, and
-last "trim procedure complete". Writes only into SIGNOFF_DIR. Exits non-zero, with no figure, when
-a simulation fails, a line is missing or garbled, or a figure is not a finite number.
+minus committed), chosen_largest_error_lsb, the confirming run's widths, both sides' errors both
+ways, carry_error_lsb and closed_loop_vs_weights_lsb, and last "trim procedure complete". Writes
+only into SIGNOFF_DIR. Exits non-zero, with no figure, when a simulation fails, a line is missing
+or garbled, or a figure is not a finite number.
 """
 import math
 import os
@@ -26,17 +33,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import gen_carry  # noqa: E402
+import carry_figures  # noqa: E402
+import edges  # noqa: E402
 
 CODES = range(16)
 WEIGHTS_DECK = ROOT / "benches/trim_weights.sp"
 COMMITTED = ROOT / "trim/trim_code.sp"
+CARRY_DECK = ROOT / "benches/carry.sp"
+HARNESS = "$ROOT/benches/converter_harness.sp"
 CARRY_CODES = [64, 959, 63, 960]
 # ngspice's lines that make a run worthless (as signoff reads them), and its failed measures
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-                   r"^Too (few|many) parameters for subcircuit", re.I | re.M)
+                   r"^Too (few|many) parameters for subcircuit|Message: .*(failed to|cannot open|mismatched)",
+                   re.I | re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)|"
                     r"^(\w+) *= +failed *$", re.I | re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -111,26 +122,37 @@ def committed_code(path=COMMITTED):
     return int(found[0])
 
 
-def read_carry(text):
-    """(carry_error_lsb, {code: width}) from the carry deck's log; tl and tn may fail (one of the
-    latch's two sides finds no crossing), nothing else."""
-    if bad := errors(text, allowed=("tl", "tn")):
+def read_carry(log, record):
+    """(carry_error_lsb, {code: width}) of a carry run: its ngspice log must hold no error and no
+    failed measure, and its record (edges.txt) give the figures (benches/carry_figures.py)."""
+    if bad := errors(log):
         raise TrimError(f"the carry run failed: {bad[0]}")
-    if "a decision or a measure failed" in text:
-        raise TrimError("the carry run: a decision or a measure failed")
-    widths = {}
-    for code, width in re.findall(rf"(?m)^code (\d+): carry width ({NUMBER}) LSB", text):
-        widths[int(code)] = number(width, f"code {code}'s width")
-    if sorted(widths) != sorted(CARRY_CODES):
-        raise TrimError(f"the carry run gave widths for codes {sorted(widths)}, not {CARRY_CODES}")
-    found = re.findall(rf"(?m)^carry_error_lsb = ({NUMBER})\s*$", text)
-    if len(found) != 1:
-        raise TrimError("the carry run printed no single carry_error_lsb")
-    error = number(found[0], "carry_error_lsb")
-    # ngspice's echo gives six digits: 1.29628 against 0.296278
-    if abs(error - max(abs(w - 1) for w in widths.values())) > 1e-4:
-        raise TrimError("the carry run's carry_error_lsb is not the largest |width - 1|")
-    return error, widths
+    try:
+        figures = carry_figures.figures(edges.read(record))
+    except edges.EdgeError as why:
+        raise TrimError(f"the carry run's record: {why}") from None
+    widths = {code: number(str(figures[f"width_{code}_lsb"]), f"code {code}'s width") for code in CARRY_CODES}
+    return number(str(figures["carry_error_lsb"]), "carry_error_lsb"), widths
+
+
+def sides(widths):
+    """Each side's carry error from the closed loop's widths: (e_P, e_N)."""
+    return (widths[63] + widths[959]) / 2 - 1, (widths[64] + widths[960]) / 2 - 1
+
+
+def carry_deck(code):
+    """benches/carry.sp holding the given code: the converter's harness copied in (its d_cosim
+    model names $ROOT, which ngspice reads only in an .include's path) and the code's parameter
+    after the committed one's, which it overrides."""
+    if not (isinstance(code, int) and 0 <= code <= 15):
+        raise ValueError(f"a trim code is an integer 0..15, not {code!r}")
+    text = CARRY_DECK.read_text()
+    harness = (ROOT / "benches/converter_harness.sp").read_text()
+    if text.count(f".include {HARNESS}\n") != 1 or not text.rstrip().endswith("\n.end"):
+        raise TrimError("benches/carry.sp does not include the converter's harness once and end with .end")
+    text = text.replace(f".include {HARNESS}\n", harness.rstrip("\n") + "\n")
+    held = f"* trim code {code} held here, after the committed one\n.param trim_code={code}\n"
+    return text.rstrip()[: -len(".end")] + held + ".end\n"
 
 
 def run_ngspice(deck, log):
@@ -161,8 +183,15 @@ def bench():
     table = read_table(run_ngspice(deck, folder / "trim_weights.log"))
     chosen = pick(table)
     deck = folder / "trim_carry.sp"
-    deck.write_text(compose(gen_carry.deck(chosen), header, netlist))
-    carry, widths = read_carry(run_ngspice(deck, folder / "trim_carry.log"))
+    deck.write_text(compose(carry_deck(chosen), header, netlist))
+    (folder / "edges.txt").unlink(missing_ok=True)
+    log = run_ngspice(deck, folder / "trim_carry.log")
+    record = folder / "edges.txt"
+    if not record.exists():
+        raise TrimError("the carry run wrote no edges.txt")
+    carry, widths = read_carry(log, record.read_text(errors="replace"))
+    closed = sides(widths)
+    agree = max(abs(closed[0] - table[chosen][0]), abs(closed[1] - table[chosen][1]))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"weights session at {corner}, 16 codes: carry error at the 64j transitions (LSB)")
     for code in CODES:
@@ -173,7 +202,10 @@ def bench():
     print(f"code_change = {chosen - committed}")
     print(f"chosen_largest_error_lsb = {largest(table[chosen]):.4f}")
     print(f"carry run at code {chosen}: widths " + " ".join(f"{code} {widths[code]:.4f}" for code in CARRY_CODES))
+    print(f"carry run at code {chosen}: closed loop e_P {closed[0]:+.4f} e_N {closed[1]:+.4f}, "
+          f"weights session e_P {table[chosen][0]:+.4f} e_N {table[chosen][1]:+.4f}")
     print(f"carry_error_lsb = {carry:.4f}")
+    print(f"closed_loop_vs_weights_lsb = {agree:.4f}")
     print("trim procedure complete")
 
 

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import L, ROOT, carry_truth, edge_record
 
 sys.path.insert(0, str(ROOT / "benches"))
 import conversions  # noqa: E402
@@ -268,24 +268,142 @@ def test_power_deck_wires_elmtap_as_the_top_does():
     assert a == b
 
 
-def test_carry_deck_is_what_its_generator_writes():
-    subprocess.run([sys.executable, str(ROOT / "benches/gen_carry.py"), "--check"], check=True)
+edges = importlib.import_module("edges")     # the module the figures scripts import
+carry = module("carry_figures")
+thresholds = module("thresholds_figures")
+def test_carry_known_answer():
+    """Widths 0.8, 1.25, 1.1, 0.95 LSB: carry error 0.25 (code 64); shifts -0.3 .. +0.2: kick 0.3;
+    every bracket 0.02 L; LSB_conv 1.6 mV. Conversion 1 (a cold start at e(63/64) reading code
+    65) is left out; counted in conversions."""
+    text = edge_record(carry_truth(), first=(-0.7136 - 0.5 * L, 65))
+    f = carry.figures(edges.read(text))
+    assert f["width_63_lsb"] == pytest.approx(0.8, abs=1e-6)
+    assert f["width_64_lsb"] == pytest.approx(1.25, abs=1e-6)
+    assert f["width_959_lsb"] == pytest.approx(1.1, abs=1e-6)
+    assert f["width_960_lsb"] == pytest.approx(0.95, abs=1e-6)
+    assert f["carry_error_lsb"] == pytest.approx(0.25, abs=1e-6)
+    assert f["lsb_conv_mv"] == pytest.approx(1.6, abs=1e-6)
+    assert f["shift_63_64_lsb"] == pytest.approx(-0.3, abs=1e-6)
+    assert f["shift_959_960_lsb"] == pytest.approx(0.2, abs=1e-6)
+    assert f["shift_62_63_lsb"] == pytest.approx(0.05, abs=1e-6)
+    assert f["kick_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert f["edge_bracket_lsb"] == pytest.approx(0.02, abs=1e-6)
+    assert f["edge_63_64_v"] == pytest.approx(-0.7136, abs=1e-9)
+    assert f["conversions"] == 13
 
 
-def test_carry_paths_follow_the_bit_map():
-    """The forced paths move b[k] on the side found higher after D(k+1), and shift the side
-    found lower after D9 (architecture's bit map): code 64 = 0b0001000000."""
-    gen = module("gen_carry")
-    lines, reads = gen.schedule()
-    first = gen.START + gen.HALF                       # cycle 0's rising edge, conversion 1
-    fall = lambda m: first + m * gen.PERIOD + gen.HALF  # noqa: E731
-    ups = {name: [t for t, level in ev if level == 1 and first < t < first + gen.CONVERSION]
-           for name, ev in lines.items()}
-    assert ups["shift_p"] == [fall(4)] and ups["shift_n"] == []       # D9 = 0: P lower
-    assert ups["dn_n7"] == [fall(5)] and ups["dn_p7"] == []           # D8 = 0: N higher
-    assert ups["dn_p5"] == [fall(7)] and ups["dn_n5"] == []           # D6 = 1: P higher
-    assert ups["dn_n0"] == [fall(12)] and ups["dn_p0"] == []          # D1 = 0
-    assert reads[0][0] == first + 13 * gen.PERIOD                     # D0 in cycle 13
+@pytest.mark.parametrize("order", [1, -1])
+def test_carry_picks_worst_in_both_orders(order):
+    """The worst width on either side and of either sign, the records in either order."""
+    f = carry.figures(edges.read(edge_record(carry_truth(w63=1.02, w64=0.98, w959=0.6, w960=1.1),
+                                             order=order)))
+    assert f["carry_error_lsb"] == pytest.approx(0.4, abs=1e-6)
+    f = carry.figures(edges.read(edge_record(carry_truth(w63=1.45, w64=0.98, w959=0.9, w960=1.1,
+                                                         s64=0.1, s960=-0.35), order=order)))
+    assert f["carry_error_lsb"] == pytest.approx(0.45, abs=1e-6)
+    assert f["kick_lsb"] == pytest.approx(0.35, abs=1e-6)
+
+
+def thresholds_truth(w255=0.45, w256=1.66, w767=1.59, w768=0.48):
+    e256 = -0.4085
+    e768 = e256 + 512 * L
+    return {255: (e256 - w255 * L, 0.1), 256: (e256, -0.55), 257: (e256 + w256 * L, 0.1),
+            767: (e768 - w767 * L, -0.1), 768: (e768, 0.5), 769: (e768 + w768 * L, -0.1),
+            512: (e256 + 256 * L + 0.2 * L, 0.03)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_thresholds_known_answer(order):
+    """Widths 0.45, 1.66, 1.59, 0.48: D8's width error 0.66 (code 256); kick 0.55 (D8 at 255/256)."""
+    f = thresholds.figures(edges.read(edge_record(thresholds_truth(), order=order)))
+    assert [f[f"width_{c}_lsb"] for c in (255, 256, 767, 768)] == pytest.approx(
+        [0.45, 1.66, 1.59, 0.48], abs=1e-6)
+    assert f["d8_width_error_lsb"] == pytest.approx(0.66, abs=1e-6)
+    assert f["kick_lsb"] == pytest.approx(0.55, abs=1e-6)
+    assert f["shift_511_512_lsb"] == pytest.approx(0.03, abs=1e-6)
+    f = thresholds.figures(edges.read(edge_record(thresholds_truth(w256=1.2, w767=1.7), order=order)))
+    assert f["d8_width_error_lsb"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_edge_decisions_and_paths():
+    """T's lowest set bit is the decision between T-1 and T; the path is T's bits above it."""
+    assert [edges.decision(T) for T in (63, 64, 65, 256, 512, 960)] == [0, 6, 0, 8, 9, 6]
+    assert edges.on_path(62, 63) and edges.on_path(63, 63) and not edges.on_path(64, 63)
+    assert edges.on_path(0, 64) and edges.on_path(127, 64) and not edges.on_path(128, 64)
+    assert edges.on_path(896, 960) and not edges.on_path(895, 960)
+    assert all(edges.on_path(c, 512) for c in (0, 511, 512, 1023))
+
+
+BAD_RECORDS = {
+    "garbled number": lambda t: t.replace("conversion = ( 3 ", "conversion = ( 3 x"),
+    "short line": lambda t: re.sub(r"(?m)^(conversion = \( 4 .*) \S+ \)$", r"\1 )", t),
+    "no finished line": lambda t: re.sub(r"(?m)^finished.*$", "", t),
+    "a conversion missing": lambda t: re.sub(r"(?m)^conversion = \( 5 .*$", "", t),
+    "conversion twice": lambda t: t + re.search(r"(?m)^conversion = \( 5 .*$", t)[0] + "\n",
+    "no edges line": lambda t: re.sub(r"(?m)^edges.*$", "", t),
+    "other edges": lambda t: t.replace("edges = ( 63", "edges = ( 62"),
+    "code not an integer": lambda t: re.sub(r"(?m)^(conversion = \( 6 \S+ \S+ \S+ \d+) ", r"\1.5 ", t),
+    "stray line": lambda t: t + "conversion 9: vd -713 mV\n",
+}
+
+
+@pytest.mark.parametrize("case", BAD_RECORDS)
+def test_edge_record_garbled_fails(case):
+    text = edge_record(carry_truth())
+    bad = BAD_RECORDS[case](text)
+    assert bad != text
+    with pytest.raises(edges.EdgeError):
+        carry.figures(edges.read(bad))
+
+
+def test_edge_unbracketed_fails():
+    """An edge with no conversion on one side, or bracketed wider than 0.05 LSB, gives no figure."""
+    with pytest.raises(edges.EdgeError, match="not bracketed"):
+        carry.figures(edges.read(edge_record(carry_truth(), drop=(13,))))
+    truth = carry_truth()
+    wide = edge_record(truth, extra=[])
+    e = truth[64][0]
+    wide = wide.replace(f"{e + 0.01 * L:.10e} {e + 0.01 * L:.10e}", f"{e + 0.05 * L:.10e} {e + 0.05 * L:.10e}")
+    with pytest.raises(edges.EdgeError, match="undecided"):
+        carry.figures(edges.read(wide))
+
+
+def test_edge_not_monotonic_fails():
+    """A higher input that gives a lower code: no figure."""
+    e = carry_truth()[64][0]
+    text = edge_record(carry_truth(), extra=[(e + 0.5 * L, 63)])
+    with pytest.raises(edges.EdgeError, match="not monotonic"):
+        carry.figures(edges.read(text))
+
+
+def test_edge_first_conversion_left_out():
+    """Conversion 1 (cold start) reading a code that contradicts the others changes nothing."""
+    e = carry_truth()[64][0]
+    a = carry.figures(edges.read(edge_record(carry_truth())))
+    b = carry.figures(edges.read(edge_record(carry_truth(), first=(e + 0.005 * L, 62))))
+    assert a["carry_error_lsb"] == b["carry_error_lsb"] and a["kick_lsb"] == b["kick_lsb"]
+
+
+def test_edge_figures_script_missing_file_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/carry_figures.py"),
+                           str(tmp_path / "edges.txt")], capture_output=True, text=True)
+    assert done.returncode != 0 and "carry_error_lsb" not in done.stdout
+    (tmp_path / "edges.txt").write_text(edge_record(thresholds_truth()))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/thresholds_figures.py"),
+                           str(tmp_path / "edges.txt")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"(?m)^d8_width_error_lsb = 0\.66", done.stdout)
+
+
+def test_edge_decks_search_their_figures_edges():
+    """Each deck's edge list is its figures script's, and the control block is the shared one."""
+    for deck, figures in (("carry", carry), ("thresholds", thresholds)):
+        text = (ROOT / f"benches/{deck}.sp").read_text()
+        listed = re.findall(r"(?m)^compose edges values (.*)$", text)
+        assert len(listed) == 1 and sorted(map(int, listed[0].split())) == sorted(figures.EDGES)
+        assert ".include $ROOT/benches/edges.ctl" in text
+        assert ".include $ROOT/benches/converter_harness.sp" in text
+
 
 def test_sampler_droop_deck_is_what_its_generator_writes():
     subprocess.run([sys.executable, str(ROOT / "benches/gen_sampler_droop.py"), "--check"],
@@ -354,7 +472,7 @@ def test_kick_parts_hold_every_code_once():
         assert body.count("\nVinp ") + body.startswith("Vinp ") == 1
         assert f"{{p{number}vp0}}" in body and f"p{3 - int(number)}vp" not in body
     toml = (ROOT / "signoff/elmtap.toml").read_text()
-    for row in ("kick", "kick_cm"):
+    for row in ("kick_cm",):
         block = re.search(rf'(?ms)^\[\[spec\]\]\nname = "{row}"\n(.*?)(?=^\[)', toml)[1]
         assert "at = {part = [1, 2]}" in block
 

@@ -7,15 +7,16 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, carry_truth, edge_record
 
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches"))
-import gen_carry  # noqa: E402
 import trim  # noqa: E402
 
 WEIGHTS = (CASES / "trim_weights_skewed.log").read_text()
 CARRY = (CASES / "trim_carry.log").read_text()
+RECORD = (CASES / "trim_carry_edges.txt").read_text()
+RECORD_TRUTH = dict(w63=1.084, w64=0.961, w959=0.943, w960=1.096)
 COMMAND = (CASES / "trim_command.log").read_text()
 
 
@@ -79,24 +80,39 @@ def test_garbled_weights_fail(case, tmp_path):
     assert done.returncode != 0 and "chosen" not in done.stdout
 
 
+def test_carry_record_case_is_its_generators():
+    """tests/cases/trim_carry_edges.txt is what tests/conftest.py's edge_record writes."""
+    body = [l for l in RECORD.splitlines() if not l.startswith("#")]
+    made = [l for l in edge_record(carry_truth(**RECORD_TRUTH)).splitlines() if not l.startswith("#")]
+    assert body == made
+
+
 def test_carry_reader():
-    """One of tl and tn may fail at each decision; the error is the largest |width - 1|."""
-    error, widths = trim.read_carry(CARRY)
-    assert error == pytest.approx(0.096)
+    """The widths and carry_error_lsb come from the record (benches/carry_figures.py); the log
+    only has to be free of errors."""
+    error, widths = trim.read_carry(CARRY, RECORD)
+    assert error == pytest.approx(0.096, abs=1e-6)
     assert widths == {64: pytest.approx(0.961), 959: pytest.approx(0.943), 63: pytest.approx(1.084),
                       960: pytest.approx(1.096)}
+    assert trim.sides(widths) == (pytest.approx(0.0135), pytest.approx(0.0285))
 
 
-@pytest.mark.parametrize("edit", [
-    lambda t: re.sub(r"(?m)^code 63: .*\n", "", t),
-    lambda t: t.replace("carry_error_lsb = 9.6", "carry_error_lsb = 3.9"),
-    lambda t: t.replace("carry_error_lsb = 9.600000000e-02", "a decision or a measure failed: no carry_error_lsb"),
-    lambda t: t.replace("r8p                 =  4.567000000e-01", " meas tran r8p find v(xc.topp) at=1.19e-06 failed!"),
-    lambda t: t + "Error: measure  r6n  :\n",
+@pytest.mark.parametrize("edit_log, edit_record", [
+    (lambda t: t + "Error: measure  m_r  :\n", None),
+    (lambda t: t + " meas tran m_tk when v(xh.comp_clk)=0.6 rise=1 td=1.1e-06 failed!\n", None),
+    (lambda t: t + "doAnalyses: TRAN:  Timestep too small; time = 1e-08\n", None),
+    (lambda t: t + "Instance: a.xh.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 8/0.\n", None),
+    (None, lambda t: re.sub(r"(?m)^finished.*$", "", t)),
+    (None, lambda t: re.sub(r"(?m)^conversion = \( 13 .*$", "", t)),
+    (None, lambda t: t.replace("conversion = ( 4 ", "conversion = ( 4 nan ")),
+    (None, lambda t: ""),
 ])
-def test_garbled_carry_fail(edit):
+def test_garbled_carry_fail(edit_log, edit_record):
+    log = edit_log(CARRY) if edit_log else CARRY
+    record = edit_record(RECORD) if edit_record else RECORD
+    assert (log, record) != (CARRY, RECORD)
     with pytest.raises(trim.TrimError):
-        trim.read_carry(edit(CARRY))
+        trim.read_carry(log, record)
 
 
 def test_generator_writes_the_code(tmp_path):
@@ -138,16 +154,20 @@ def test_committed_code_is_the_generators():
 
 
 def test_carry_deck_holds_a_code():
-    """The confirming run's deck is the committed carry deck with the code held as a parameter."""
-    held = gen_carry.deck(5)
-    assert re.findall(r"(?m)^\.param trim_code=(\d+)$", held) == ["5"]
-    assert "trim/trim_code.sp\n" not in held.replace("in place of trim/trim_code.sp\n", "")
-    committed = gen_carry.deck()
-    assert ".include $ROOT/trim/trim_code.sp" in committed
-    strip = lambda t: [l for l in t.splitlines() if "trim_code.sp" not in l and not l.startswith(".param trim_code")]
-    assert strip(held) == strip(committed)
+    """The confirming run's deck is benches/carry.sp with the converter's harness copied in and
+    the code's parameter after the committed one (the last .param wins in ngspice)."""
+    held = trim.carry_deck(5)
+    deck = (ROOT / "benches/carry.sp").read_text()
+    harness = (ROOT / "benches/converter_harness.sp").read_text()
+    assert ".include $ROOT/benches/converter_harness.sp" not in held
+    assert harness.rstrip("\n") in held
+    lines = held.splitlines()
+    assert lines[-1] == ".end" and lines[-2] == ".param trim_code=5"
+    assert held.index(".include $ROOT/trim/trim_code.sp") < held.index(".param trim_code=5")
+    assert [l for l in lines if l.startswith("compose edges")] == \
+        [l for l in deck.splitlines() if l.startswith("compose edges")]
     with pytest.raises(ValueError):
-        gen_carry.deck(16)
+        trim.carry_deck(16)
 
 
 def test_sweep_table(tmp_path):
@@ -157,9 +177,14 @@ def test_sweep_table(tmp_path):
         folder.mkdir(parents=True)
         if code != 13:
             (folder / "run.log").write_text(CARRY)
+            (folder / "edges.txt").write_text(RECORD)
     done = run("trim/carry_sweep.py", tmp_path)
     assert done.returncode != 0
-    assert done.stdout.count("| 0.961 | 0.943 | 1.084 | 1.096 | 0.096 | +0.014 | +0.028 |") == 15
+    # e_N = (0.961 + 1.096) / 2 - 1 = 0.0285 sits on the rounding: either last digit
+    assert len(re.findall(r"\| 0\.961 \| 0\.943 \| 1\.084 \| 1\.096 \| 0\.096 \| \+0\.014 \| \+0\.02[89] \|",
+                          done.stdout)) == 15
     assert "| 13 | no figures" in done.stdout
     (tmp_path / "spec/carry/tt_trim_code_13.0/run.log").write_text(CARRY)
+    assert run("trim/carry_sweep.py", tmp_path).returncode != 0      # no record yet
+    (tmp_path / "spec/carry/tt_trim_code_13.0/edges.txt").write_text(RECORD)
     assert run("trim/carry_sweep.py", tmp_path).returncode == 0

@@ -5,8 +5,9 @@
                                          carry --corner tt --at trim_code=0,...,15`, or of several
                                          such runs that share the codes out between them)
 
-Reads each code's run log (OUT/spec/carry/tt_trim_code_N.0/run.log, in exactly one OUT), takes the widths of codes
-64, 959, 63 and 960 and carry_error_lsb with the trim bench's own reader (benches/trim.py), and
+Reads each code's run (OUT/spec/carry/tt_trim_code_N.0/: its log run.log and its record edges.txt, in exactly one
+OUT), takes the widths of codes 64, 959, 63 and 960 and carry_error_lsb with the trim bench's own
+reader (benches/trim.py, which recomputes them from the record with benches/carry_figures.py), and
 prints a Markdown table with each side's mean error, e_P = (w(63) + w(959))/2 - 1 and
 e_N = (w(64) + w(960))/2 - 1 (each side once shifted and once not, as the production rule takes
 them, docs/trim.md), the code with the smallest carry_error_lsb and the code that the production
@@ -30,18 +31,21 @@ def main(argv):
     print("|---|---|---|---|---|---|---|---|")
     found, sides, failed = {}, {}, []
     for code in trim.CODES:
-        logs = [out / f"spec/carry/tt_trim_code_{code}.0/run.log" for out in outs]
-        logs = [log for log in logs if log.exists()]
+        runs = [out / f"spec/carry/tt_trim_code_{code}.0" for out in outs]
+        runs = [run for run in runs if (run / "run.log").exists()]
         try:
-            if len(logs) != 1:
-                raise trim.TrimError(f"{len(logs)} run logs of this code")
-            error, widths = trim.read_carry(logs[0].read_text(errors="replace"))
+            if len(runs) != 1:
+                raise trim.TrimError(f"{len(runs)} run logs of this code")
+            if not (runs[0] / "edges.txt").exists():
+                raise trim.TrimError("the run wrote no edges.txt")
+            error, widths = trim.read_carry((runs[0] / "run.log").read_text(errors="replace"),
+                                            (runs[0] / "edges.txt").read_text(errors="replace"))
         except (trim.TrimError, OSError) as why:
             failed.append(code)
             print(f"| {code} | no figures: {why} | | | | | | |")
             continue
         found[code] = error
-        sides[code] = ((widths[63] + widths[959]) / 2 - 1, (widths[64] + widths[960]) / 2 - 1)
+        sides[code] = trim.sides(widths)
         print(f"| {code} | " + " | ".join(f"{widths[c]:.3f}" for c in trim.CARRY_CODES)
               + f" | {error:.3f} | {sides[code][0]:+.3f} | {sides[code][1]:+.3f} |")
     if found:
