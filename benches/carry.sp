@@ -15,7 +15,7 @@ Vinp vinp_s 0 dc 0.45
 Vinn vinn_s 0 dc 0.45
 .save vinp vinn
 * conversion n ends (its stop) at 2.5 + 2 (n - 1) us
-.tran 1n 56.6u
+.tran 5n 56.6u
 .csparam ncap=28 vddv={vdd}
 .control
 compose edges values 64 63 65 960 959 961

@@ -13,7 +13,10 @@
 * input (during the hold, 62.5 ns before the next track begins) and resumes.
 *
 * Read each conversion:
-*   vd, cm      v(vinp) - v(vinn) and their mean at the sampling instant (sample's fall)
+*   vd, cm      v(vinp) - v(vinn) and their mean at the sampling instant: 2 ns before sample
+*               falls through vdd/2, as the switches open (their own edge then draws charge
+*               from the inputs for a few ns: the nodes dip by tens of uV, by an amount that
+*               depends on the time step, 22 to 320 uV at tt)
 *   code        data9..data0, 15 ns after valid's rise
 *   r_k         the settled residue: topp - topn 1 ns before the rise of D_k's comparator clock
 *   f_k         the latch's imbalance, lp - ln when (lp + ln) / 2 has fallen 0.1 V below vdd in
@@ -27,17 +30,19 @@
 * lowest at T or above; an edge is done when hi - lo <= w = 0.045 LSB (the figures scripts hold it
 * to 0.05 LSB of the converter's own step). The next input serves the first edge in the list that
 * is not done, decided by D_k (k: T's lowest set bit), whose path is T's bits above k:
-*   g   the predicted edge: where f_k crosses zero on the line through the two readings of the
-*       path nearest to it (one on each side of zero where there are such), or through the one
-*       reading with the slope of f against the input that the run's small-residue readings give;
-*       without a reading on the path, the mirror edge (1024 - T) negated when it is done, else
-*       the nearest edge done plus (T - its code) steps measured between the two edges done that
-*       lie farthest apart (at least 64 codes), else the D0 residue's zero of the conversion
-*       nearest in code plus (T - its D0 edge) nominal steps (1.8 V / 1024 over a gain of 1.10)
-*   then, with lo and hi clipped to the search: g - w/2 if it lies above lo, else g + w/2 if it
-*   lies below hi, else the bracket's middle; where g lies outside (lo, hi) or the edge has
-*   taken three probes since it was bracketed, the middle (bisection); with one side open, steps
-*   outward from the known side that double each time (w, 2w, 4w ...).
+*   g   the predicted edge: where f_k crosses zero on the line through the path's two
+*       readings with the smallest |f_k| (at two inputs), or through the one reading with the
+*       slope of f against the input that the run's small-residue readings give (also where the
+*       two readings' slope is off that by more than a factor 3); without a reading on the path,
+*       the mirror edge (1024 - T) negated when it is done, else the nearest edge done plus
+*       (T - its code) steps measured between the two edges done that lie farthest apart (at
+*       least 64 codes), else the D0 residue's zero of the conversion nearest in code plus
+*       (T - its D0 edge) nominal steps (1.8 V / 1024 over a gain of 1.10)
+*   the next input, 0.4 w from g: with both sides bracketed, on the side whose bound is farther
+*   from g (the middle of the bracket where that falls outside it, where g lies outside the
+*   bracket, or after three such tries: bisection); with one side known, beyond g on the open
+*   side, or where that is less than a step from the known side, that step, which doubles each
+*   time it is taken (0.8 w, 1.6 w, 3.2 w ...); with neither, g - 0.4 w.
 * The run ends when every edge is done or after ncap conversions, and writes
 * "finished = ( N D )": N conversions, D edges done. An undecided search prints no figure: the
 * figures script refuses an edge that is not bracketed.
@@ -47,6 +52,7 @@ set width=1000
 let nedge = length(edges)
 let lnom = 1.8/1024/1.10
 let w = 0.045*lnom
+let hw = 0.4*w
 let slope = 0.998
 let cm0 = 0.45
 let half = vddv/2
@@ -67,7 +73,7 @@ end
 let lo = edges*0 - 10
 let hi = edges*0 + 10
 let dn = edges*0
-let stp = edges*0 + w
+let stp = edges*0 + 2*hw
 let ntry = edges*0
 let xv = vector(ncap + 1)*0
 let cv = vector(ncap + 1)*0
@@ -103,8 +109,9 @@ while n le ncap
   end
   let m_vp = -1e3
   let m_vn = -1e3
-  meas tran m_vp find v(vinp) at=$&m_ts
-  meas tran m_vn find v(vinn) at=$&m_ts
+  let tw = m_ts - 2e-9
+  meas tran m_vp find v(vinp) at=$&tw
+  meas tran m_vn find v(vinn) at=$&tw
   if (m_vp lt -1) | (m_vn lt -1)
     let ok = 0
     echo "conversion $&n: no input at the sampling instant"
@@ -236,164 +243,141 @@ while n le ncap
   if srr gt 0
     let gf = slope*sfr/srr
   end
-  * the path's readings nearest zero: the highest below it (fn < 0) and the lowest above it
-  let mneg = 0
-  let mpos = 0
+  * the path's two readings nearest the decision's flip (smallest |f|, at two inputs)
+  let m1 = 0
+  let m2 = 0
   let m = 1
   while m le n
     if floor(cv[m]/2^(k+1)) eq ep[fe]
-      let fm = ff[10*m + k]
-      if fm lt 0
-        if mneg eq 0
-          let mneg = m
-        else
-          if xv[m] gt xv[mneg]
-            let mneg = m
-          end
-        end
+      let fm = abs(ff[10*m + k])
+      if m1 eq 0
+        let m1 = m
       else
-        if mpos eq 0
-          let mpos = m
+        if fm lt abs(ff[10*m1 + k])
+          let m2 = m1
+          let m1 = m
         else
-          if xv[m] lt xv[mpos]
-            let mpos = m
+          if xv[m] ne xv[m1]
+            if m2 eq 0
+              let m2 = m
+            else
+              if fm lt abs(ff[10*m2 + k])
+                let m2 = m
+              end
+            end
           end
         end
       end
     end
     let m = m + 1
   end
-  if (mneg gt 0) & (mpos gt 0)
-    let fa = ff[10*mneg + k]
-    let fb = ff[10*mpos + k]
-    let g = xv[mneg] + (xv[mpos] - xv[mneg])*(-fa)/(fb - fa)
-  else
-    let m1 = mneg + mpos
-    if m1 gt 0
-      let g = xv[m1] - ff[10*m1 + k]/gf
-      * a second reading on the same side: the line through both, if it rises as f must
+  if m2 gt 0
+    if xv[m2] eq xv[m1]
       let m2 = 0
-      let m = 1
-      while m le n
-        if (m ne m1) & (floor(cv[m]/2^(k+1)) eq ep[fe])
-          if m2 eq 0
-            let m2 = m
-          else
-            if abs(ff[10*m + k]) lt abs(ff[10*m2 + k])
-              let m2 = m
-            end
-          end
-        end
-        let m = m + 1
+    end
+  end
+  if m1 gt 0
+    let g = xv[m1] - ff[10*m1 + k]/gf
+    * two readings: the line through both, if its slope is within a factor 3 of the run's
+    if m2 gt 0
+      let sx = (ff[10*m1 + k] - ff[10*m2 + k])/(xv[m1] - xv[m2])
+      if (sx gt gf/3) & (sx lt 3*gf)
+        let g = xv[m1] - ff[10*m1 + k]/sx
       end
-      if m2 gt 0
-        let sx = (ff[10*m1 + k] - ff[10*m2 + k])/(xv[m1] - xv[m2])
-        if (sx gt gf/2) & (sx lt 2*gf)
-          let g = xv[m1] - ff[10*m1 + k]/sx
-        end
+    end
+  else
+    let g = 1e3
+    let mirror = 1024 - tcode
+    let ie = 0
+    while ie lt nedge
+      if (edges[ie] eq mirror) & (dn[ie] eq 1)
+        let g = -(lo[ie] + hi[ie])/2
       end
-    else
-      let g = 1e3
-      let mirror = 1024 - tcode
+      let ie = ie + 1
+    end
+    * else from the nearest edge done, with the step between the two farthest apart
+    if g gt 100
+      let ta = 2000
+      let tb = -1
+      let tc = -1
       let ie = 0
       while ie lt nedge
-        if (edges[ie] eq mirror) & (dn[ie] eq 1)
-          let g = -(lo[ie] + hi[ie])/2
+        if dn[ie] eq 1
+          if edges[ie] lt ta
+            let ta = edges[ie]
+            let ea = (lo[ie] + hi[ie])/2
+          end
+          if edges[ie] gt tb
+            let tb = edges[ie]
+            let eb = (lo[ie] + hi[ie])/2
+          end
+          if tc lt 0
+            let tc = edges[ie]
+            let ec = (lo[ie] + hi[ie])/2
+          else
+            if abs(edges[ie] - tcode) lt abs(tc - tcode)
+              let tc = edges[ie]
+              let ec = (lo[ie] + hi[ie])/2
+            end
+          end
         end
         let ie = ie + 1
       end
-      * else from the nearest edge done, with the step between the two farthest apart
-      if g gt 100
-        let ta = 2000
-        let tb = -1
-        let tc = -1
-        let ie = 0
-        while ie lt nedge
-          if dn[ie] eq 1
-            if edges[ie] lt ta
-              let ta = edges[ie]
-              let ea = (lo[ie] + hi[ie])/2
-            end
-            if edges[ie] gt tb
-              let tb = edges[ie]
-              let eb = (lo[ie] + hi[ie])/2
-            end
-            if tc lt 0
-              let tc = edges[ie]
-              let ec = (lo[ie] + hi[ie])/2
-            else
-              if abs(edges[ie] - tcode) lt abs(tc - tcode)
-                let tc = edges[ie]
-                let ec = (lo[ie] + hi[ie])/2
-              end
-            end
-          end
-          let ie = ie + 1
-        end
-        if tb - ta ge 64
-          let g = ec + (tcode - tc)*(eb - ea)/(tb - ta)
-        end
-      end
-      if g gt 100
-        let mc = 1
-        let m = 2
-        while m le n
-          if abs(cv[m] - tcode) lt abs(cv[mc] - tcode)
-            let mc = m
-          end
-          let m = m + 1
-        end
-        let d0edge = cv[mc] - (cv[mc] % 2) + 1
-        let g = xv[mc] - rr[10*mc]/slope + (tcode - d0edge)*lnom
+      if tb - ta ge 64
+        let g = ec + (tcode - tc)*(eb - ea)/(tb - ta)
       end
     end
+    if g gt 100
+      let mc = 1
+      let m = 2
+      while m le n
+        if abs(cv[m] - tcode) lt abs(cv[mc] - tcode)
+          let mc = m
+        end
+        let m = m + 1
+      end
+      let d0edge = cv[mc] - (cv[mc] % 2) + 1
+      let g = xv[mc] - rr[10*mc]/slope + (tcode - d0edge)*lnom
+    end
   end
-  * the next input
+  * the next input: hw = 0.4 w either side of g (two probes bracket it to 0.8 w, leaving room for
+  * g's drift between them), on the side whose bound is farther from it
   if (lof gt -5) & (hif lt 5)
     let ntry[fe] = ntry[fe] + 1
-    if (g le lof) | (g ge hif) | (ntry[fe] gt 3)
-      let xset = (lof + hif)/2
-    else
-      if g - w/2 gt lof + w/20
-        let xset = g - w/2
+    let xset = (lof + hif)/2
+    if (g gt lof) & (g lt hif) & (ntry[fe] le 3)
+      if (hif - g) gt (g - lof)
+        if g + hw lt hif - w/20
+          let xset = g + hw
+        end
       else
-        if g + w/2 lt hif - w/20
-          let xset = g + w/2
-        else
-          let xset = (lof + hif)/2
+        if g - hw gt lof + w/20
+          let xset = g - hw
         end
       end
     end
   else
     if lof gt -5
-      if g - w/2 gt lof + w/20
-        let xset = g - w/2
-      else
+      let xset = g + hw
+      if xset lt lof + stp[fe]
         let xset = lof + stp[fe]
         let stp[fe] = 2*stp[fe]
-        if g + w/2 gt xset
-          let xset = g + w/2
-        end
       end
     else
       if hif lt 5
-        if g + w/2 lt hif - w/20
-          let xset = g + w/2
-        else
+        let xset = g - hw
+        if xset gt hif - stp[fe]
           let xset = hif - stp[fe]
           let stp[fe] = 2*stp[fe]
-          if g - w/2 lt xset
-            let xset = g - w/2
-          end
         end
       else
-        let xset = g - w/2
+        let xset = g - hw
       end
     end
   end
   * the source's setting: the input aimed at, less the last conversion's difference between the
-  * input at its sampling instant and its setting (about +0.15 mV at tt: the input current
-  * through the sources' 1 kOhm)
+  * input at its sampling instant and its setting (under 1 uV at tt: the input current through
+  * the sources' 1 kOhm)
   let xaim = xset
   let xset = xaim - (vd - conversion[1])
   let gmv = g*1e3

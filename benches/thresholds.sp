@@ -17,7 +17,7 @@ Vinp vinp_s 0 dc 0.45
 Vinn vinn_s 0 dc 0.45
 .save vinp vinn
 * conversion n ends (its stop) at 2.5 + 2 (n - 1) us
-.tran 1n 60.6u
+.tran 5n 60.6u
 .csparam ncap=30 vddv={vdd}
 .control
 compose edges values 256 255 257 768 767 769 512
