@@ -39,10 +39,12 @@
 *       least 64 codes), else the D0 residue's zero of the conversion nearest in code plus
 *       (T - its D0 edge) nominal steps (1.8 V / 1024 over a gain of 1.10)
 *   the next input, 0.4 w from g: with both sides bracketed, on the side whose bound is farther
-*   from g (the middle of the bracket where that falls outside it, where g lies outside the
-*   bracket, or after three such tries: bisection); with one side known, beyond g on the open
-*   side, or where that is less than a step from the known side, that step, which doubles each
-*   time it is taken (0.8 w, 1.6 w, 3.2 w ...); with neither, g - 0.4 w.
+*   from g (the middle of the bracket where that falls outside it, or after three such tries:
+*   bisection), and where g lies beyond a bound, a step from that bound (at most the middle);
+*   with one side known, beyond g on the open side, or where that is less than a step from the
+*   known side, that step. The step doubles each time it is taken (0.8 w, 1.6 w, 3.2 w ...).
+*   With neither side known, g - 0.4 w.
+* Conversion 1's readings steer only while no other conversion is on the edge's path.
 * The run ends when every edge is done or after ncap conversions, and writes
 * "finished = ( N D )": N conversions, D edges done. An undecided search prints no figure: the
 * figures script refuses an edge that is not bracketed.
@@ -244,9 +246,18 @@ while n le ncap
     let gf = slope*sfr/srr
   end
   * the path's two readings nearest the decision's flip (smallest |f|, at two inputs)
+  * (conversion 1, from the cold start, only while no other conversion is on the path)
+  let m0 = 1
+  let m = 2
+  while m le n
+    if floor(cv[m]/2^(k+1)) eq ep[fe]
+      let m0 = 2
+    end
+    let m = m + 1
+  end
   let m1 = 0
   let m2 = 0
-  let m = 1
+  let m = m0
   while m le n
     if floor(cv[m]/2^(k+1)) eq ep[fe]
       let fm = abs(ff[10*m + k])
@@ -345,6 +356,19 @@ while n le ncap
   if (lof gt -5) & (hif lt 5)
     let ntry[fe] = ntry[fe] + 1
     let xset = (lof + hif)/2
+    * g beyond a bound: a step from that bound, doubling, at most to the middle
+    if g le lof
+      if lof + stp[fe] lt xset
+        let xset = lof + stp[fe]
+        let stp[fe] = 2*stp[fe]
+      end
+    end
+    if g ge hif
+      if hif - stp[fe] gt xset
+        let xset = hif - stp[fe]
+        let stp[fe] = 2*stp[fe]
+      end
+    end
     if (g gt lof) & (g lt hif) & (ntry[fe] le 3)
       if (hif - g) gt (g - lof)
         if g + hw lt hif - w/20

@@ -210,6 +210,16 @@ schematic simulations in the work folders made while designing unless a bench is
   0.093 / 0.067) and the nominal figures are cdac_carry's to 1e-4 LSB (docs/benches.md). Its
   operating point at code 0 also fell to a transient operating point (90 s of a 2.5-minute
   sample) with the default 100 Newton iterations; itl1 500 (109 needed).
+- **Edge benches: the input read on the switches' edge.** The carry and thresholds searches
+  (benches/edges.ctl) read each conversion's input as v(vinp) - v(vinn) where sample falls through
+  vdd/2, and set the next input from the difference between that reading and the source's
+  setting. At tt the reading sat 131 to 323 uV below the setting on each side and moved by up to
+  0.18 mV from one conversion to the next, so the inputs landed up to 0.19 mV (0.12 LSB) from
+  where they were aimed (signoff sim carry --corner tt, 2026-12-26, work copy of 64aace7). Cause:
+  as the bootstrapped switches turn off they draw charge from the inputs through the sources'
+  1 kOhm; the nodes dip for a few ns, and the reading at the edge depends on the time step (22 uV
+  in a copy of that run that wrote the waveforms). Fix: the input read 2 ns before that instant,
+  where it equals the setting to under 1 uV.
 - **Carry deck indices.** Reading the waveform by array index assumed a 0.1 ns grid while the
   run took 0.05 ns. Fix: measures at times.
 - **Power bench convergence.** The whole converter with the logic on transistors stopped with
