@@ -30,10 +30,11 @@
 * lowest at T or above; an edge is done when hi - lo <= w = 0.045 LSB (the figures scripts hold it
 * to 0.05 LSB of the converter's own step). The next input serves the first edge in the list that
 * is not done, decided by D_k (k: T's lowest set bit), whose path is T's bits above k:
-*   g   the predicted edge: where f_k crosses zero on the line through the path's two
-*       readings with the smallest |f_k| (at two inputs), or through the one reading with the
-*       slope of f against the input that the run's small-residue readings give (also where the
-*       two readings' slope is off that by more than a factor 3); without a reading on the path,
+*   g   the predicted edge: where f_k crosses zero on the line through two of the path's
+*       readings, the nearest each side of the flip, or where all lie on one side the two with
+*       the smallest |f_k| (at two inputs); or through the one reading with the slope of f
+*       against the input that the run's small-residue readings give (also where the two
+*       readings' slope is off that by more than a factor 3); without a reading on the path,
 *       the mirror edge (1024 - T) negated when it is done, else the nearest edge done plus
 *       (T - its code) steps measured between the two edges done that lie farthest apart (at
 *       least 64 codes), else the D0 residue's zero of the conversion nearest in code plus
@@ -245,8 +246,9 @@ while n le ncap
   if srr gt 0
     let gf = slope*sfr/srr
   end
-  * the path's two readings nearest the decision's flip (smallest |f|, at two inputs)
-  * (conversion 1, from the cold start, only while no other conversion is on the path)
+  * the path's readings: the nearest each side of the flip (the highest input with f < 0 and
+  * the lowest with f >= 0), or where all lie on one side, the two with the smallest |f| (at two
+  * inputs); conversion 1, from the cold start, only while no other conversion is on the path
   let m0 = 1
   let m = 2
   while m le n
@@ -255,44 +257,80 @@ while n le ncap
     end
     let m = m + 1
   end
-  let m1 = 0
-  let m2 = 0
+  let mneg = 0
+  let mpos = 0
   let m = m0
   while m le n
     if floor(cv[m]/2^(k+1)) eq ep[fe]
-      let fm = abs(ff[10*m + k])
-      if m1 eq 0
-        let m1 = m
-      else
-        if fm lt abs(ff[10*m1 + k])
-          let m2 = m1
-          let m1 = m
+      if ff[10*m + k] lt 0
+        if mneg eq 0
+          let mneg = m
         else
-          if xv[m] ne xv[m1]
-            if m2 eq 0
-              let m2 = m
-            else
-              if fm lt abs(ff[10*m2 + k])
-                let m2 = m
-              end
-            end
+          if xv[m] gt xv[mneg]
+            let mneg = m
+          end
+        end
+      else
+        if mpos eq 0
+          let mpos = m
+        else
+          if xv[m] lt xv[mpos]
+            let mpos = m
           end
         end
       end
     end
     let m = m + 1
   end
-  if m2 gt 0
-    if xv[m2] eq xv[m1]
-      let m2 = 0
+  let m1 = 0
+  let m2 = 0
+  let both = 0
+  if (mneg gt 0) & (mpos gt 0)
+    if xv[mpos] gt xv[mneg]
+      let m1 = mneg
+      let m2 = mpos
+      let both = 1
+    end
+  end
+  if m1 eq 0
+    let m = m0
+    while m le n
+      if floor(cv[m]/2^(k+1)) eq ep[fe]
+        let fm = abs(ff[10*m + k])
+        if m1 eq 0
+          let m1 = m
+        else
+          if fm lt abs(ff[10*m1 + k])
+            let m2 = m1
+            let m1 = m
+          else
+            if xv[m] ne xv[m1]
+              if m2 eq 0
+                let m2 = m
+              else
+                if fm lt abs(ff[10*m2 + k])
+                  let m2 = m
+                end
+              end
+            end
+          end
+        end
+      end
+      let m = m + 1
+    end
+    if m2 gt 0
+      if xv[m2] eq xv[m1]
+        let m2 = 0
+      end
     end
   end
   if m1 gt 0
     let g = xv[m1] - ff[10*m1 + k]/gf
-    * two readings: the line through both, if its slope is within a factor 3 of the run's
+    * two readings: the line through both; on one side, only if its slope is within a factor 3
+    * of the run's
     if m2 gt 0
       let sx = (ff[10*m1 + k] - ff[10*m2 + k])/(xv[m1] - xv[m2])
-      if (sx gt gf/3) & (sx lt 3*gf)
+      if (both eq 1) | ((sx gt gf/3) & (sx lt 3*gf))
         let g = xv[m1] - ff[10*m1 + k]/sx
       end
     end
