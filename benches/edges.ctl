@@ -34,7 +34,8 @@
 *       readings, the nearest each side of the flip, or where all lie on one side the two with
 *       the smallest |f_k| (at two inputs); or through the one reading with the slope of f
 *       against the input that the run's small-residue readings give (also where the two
-*       readings' slope is off that by more than a factor 3); without a reading on the path,
+*       readings' slope is off that by more than a factor 3); readings count where their settled
+*       residue r_k lies within 4 LSB of zero; without such a reading on the path,
 *       the mirror edge (1024 - T) negated when it is done, else the nearest edge done plus
 *       (T - its code) steps measured between the two edges done that lie farthest apart (at
 *       least 64 codes), else the D0 residue's zero of the conversion nearest in code plus
@@ -56,6 +57,7 @@ let nedge = length(edges)
 let lnom = 1.8/1024/1.10
 let w = 0.045*lnom
 let hw = 0.4*w
+let rwin = 4*1.8/1024
 let slope = 0.998
 let cm0 = 0.45
 let half = vddv/2
@@ -248,11 +250,13 @@ while n le ncap
   end
   * the path's readings: the nearest each side of the flip (the highest input with f < 0 and
   * the lowest with f >= 0), or where all lie on one side, the two with the smallest |f| (at two
-  * inputs); conversion 1, from the cold start, only while no other conversion is on the path
+  * inputs); only readings whose settled residue lies within rwin (4 LSB) of zero, where the
+  * imbalance follows the input; conversion 1, from the cold start, only while no other such
+  * reading is on the path
   let m0 = 1
   let m = 2
   while m le n
-    if floor(cv[m]/2^(k+1)) eq ep[fe]
+    if (floor(cv[m]/2^(k+1)) eq ep[fe]) & (abs(rr[10*m + k]) le rwin)
       let m0 = 2
     end
     let m = m + 1
@@ -261,7 +265,7 @@ while n le ncap
   let mpos = 0
   let m = m0
   while m le n
-    if floor(cv[m]/2^(k+1)) eq ep[fe]
+    if (floor(cv[m]/2^(k+1)) eq ep[fe]) & (abs(rr[10*m + k]) le rwin)
       if ff[10*m + k] lt 0
         if mneg eq 0
           let mneg = m
@@ -295,7 +299,7 @@ while n le ncap
   if m1 eq 0
     let m = m0
     while m le n
-      if floor(cv[m]/2^(k+1)) eq ep[fe]
+      if (floor(cv[m]/2^(k+1)) eq ep[fe]) & (abs(rr[10*m + k]) le rwin)
         let fm = abs(ff[10*m + k])
         if m1 eq 0
           let m1 = m

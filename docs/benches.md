@@ -193,3 +193,71 @@ the figures stayed.
 - The trim bench's row now comes first of the project's rows, then the kick's.
 - The array's configuration runs beside the models configuration (Makefile, target signoff), each
   into its log, printed in turn when both have ended.
+
+## Code edges where the decisions flip: carry and thresholds (R38, R39)
+
+A decision's threshold is the input at which the running converter's decision flips. The carry
+and kick decks read the top plates' difference at the latch split, a probe that misses an offset
+acting while the comparator's stage 1 integrates and gone by the split. Two benches now find the
+edges closed loop, on the whole converter: benches/converter_harness.sp's circuit (elmtap_core on
+transistors with the extracted array, the synthesised logic in d_cosim through the kit's cells,
+the committed trim code held, vref and vrefh through 50 Ohm, each input through 1 kOhm at 0.45 V
+common mode, the 8 MHz clock), converting DC inputs back to back from the cold start.
+
+- `carry` (benches/carry.sp; replaces the forced-path deck and benches/gen_carry.py): edges
+  62/63, 63/64, 64/65 (the P side's carry decision D6 and the D0 edges beside it) and 958/959,
+  959/960, 960/961 (the N side's). carry_error_lsb = max |width - 1| over codes 63, 64, 959, 960,
+  widths in the converter's mean step LSB_conv = (e(959/960) - e(63/64)) / 896. Row carry
+  (locked, 0.5 LSB), and the project's carry_kick (0.1 LSB) and carry_resolution (0.05 LSB).
+- `thresholds` (benches/thresholds.sp): D8 after each D9 outcome (255/256, 767/768), the D0
+  edges beside them (254/255, 256/257, 766/767, 768/769) and D9's (511/512).
+  d8_width_error_lsb = max |width - 1| over codes 255, 256, 767, 768 (LSB_conv = (e(767/768) -
+  e(255/256)) / 512): row d8_width (the architecture's 0.3 LSB); kick_lsb: row kick (0.1 LSB,
+  moved here from the kick bench, whose kick_cm row stays); thresholds_resolution (0.05 LSB).
+
+Both print, for every edge, its place (V), its final bracket (LSB) and its threshold shift: the
+edge minus the input at which that decision's settled residue (topp - topn 1 ns before the rise of
+its comparator clock) is zero, from a straight line through the readings of the conversions on the
+edge's path, in LSB_conv; kick_lsb is the largest |shift| and edge_bracket_lsb the widest bracket.
+
+**How the search runs** (benches/edges.ctl, one ngspice run a corner). The transient stops after
+each conversion at the clock's breakpoint 2500 + 2000 (n - 1) ns (valid has risen, the next track
+begins 62.5 ns later), reads the code, the input at the sampling instant (2 ns before sample
+falls), the ten settled residues and the latch's imbalance at each decision (lp - ln as their mean
+falls 0.1 V below vdd: it grows with the input that stage 1 integrates, the clock edge's kick
+included), writes the conversion to edges.txt, picks the next input and sets it with `alter`,
+then resumes. Each edge in turn: the next input lies 0.4 w either side of the predicted flip (the
+zero of the imbalance on the line through the path's readings), stepping out by doubling where the
+prediction hugs a bound, bisecting after three tries, until the bracket is w = 0.045 LSB (nominal
+step) or less; every conversion updates every edge's bracket. The figures scripts
+(benches/carry_figures.py, benches/thresholds_figures.py, with benches/edges.py) recompute the
+brackets, edges, widths and shifts from edges.txt alone and refuse a missing, garbled, cut-short
+or non-monotonic record, or an edge not bracketed to 0.05 LSB_conv: an undecided search prints no
+figure. The first conversion after reset (cold start: the bootstrap capacitors empty, the
+comparator's well bias at vdd) steers the search but is left out of every bracket and fit; reset
+is not lengthened.
+
+**Stopping and resuming.** ngspice's `stop when time > T` / `resume` with `alter` between, checked
+against uninterrupted runs (work copies of the harness, tt, extracted array, three conversions of
+one DC input, vd = -0.7153 V, largest step 1 ns; 2026-12-26):
+- stopped at 2.46 and 4.46 us (not breakpoints): the time points differ from the stop on; the top
+  plates differ by up to 11.8 uV at the residue readings (1 ns before each comparator clock) and
+  12 uV anywhere 20 ns or more after a clock edge; the residues by up to 6.2 uV; ngspice prints
+  "doAnalyses: Too many iterations without convergence" at each stop;
+- stopped at 2.5 and 4.5 us, breakpoints of the clock's source, as the benches do: the time points
+  are those of the uninterrupted run until 0.6 ns after the stop, then 1e-19 s apart (the resumed
+  time's rounding), and drift apart from there; the top plates differ by up to 4.6 uV at the
+  residue readings and 5.5 uV anywhere settled, the residues by up to 4.2 uV (0.003 LSB); ngspice
+  prints "doAnalyses: pause requested"; the codes are the same.
+The 1e-6 V aimed at is not met: a stop moves the time grid at the 1e-19 s level and the step
+control carries that to a few microvolts, the spread of a time grid's own truncation error at
+reltol 1e-4. It is 0.003 LSB, under a tenth of the 0.05 LSB to which the edges are bracketed.
+
+**Largest step 5 ns** (in place of the converter decks' 1 ns). The carry deck at tt, both ways,
+side by side (signoff sim ... carry --corner tt, 2026-12-26, work copies between 64aace7 and
+d632f0c, the search then aimed 0.4 w either side without the later steering changes), over the
+five conversions both made: conversion 1 (same input) the same code and residues within 1.0 uV;
+conversions 2 to 4 (inputs up to 39 uV apart, each run steering by its own readings) the same
+codes and residues within 7.8 uV once 0.998 times the inputs' difference is taken off; the 63/64
+edge bracketed within [-713.636, -713.588] mV at 1 ns and [-713.638, -713.572] mV at 5 ns. The
+5 ns run made six conversions in the time the 1 ns run made five. Kept.
