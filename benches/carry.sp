@@ -14,9 +14,10 @@ Elmtap carry: the sub-array carries' code edges, found where the running convert
 Vinp vinp_s 0 dc 0.45
 Vinn vinn_s 0 dc 0.45
 .save vinp vinn
-* conversion n ends (its stop) at 2.5 + 2 (n - 1) us
-.tran 5n 56.6u
-.csparam ncap=28 vddv={vdd}
+* conversion n ends (its stop) at 2.5 + 2 (n - 1) us; largest step 5 ns, not the converter decks'
+* 1 ns: the same codes and residues within 8 uV at tt (docs/benches.md)
+.tran 5n 64.6u
+.csparam ncap=32 vddv={vdd}
 .control
 compose edges values 64 63 65 960 959 961
 .endc

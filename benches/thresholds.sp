@@ -16,9 +16,10 @@ Elmtap thresholds: D8's and D9's code edges, found where the running converter's
 Vinp vinp_s 0 dc 0.45
 Vinn vinn_s 0 dc 0.45
 .save vinp vinn
-* conversion n ends (its stop) at 2.5 + 2 (n - 1) us
-.tran 5n 60.6u
-.csparam ncap=30 vddv={vdd}
+* conversion n ends (its stop) at 2.5 + 2 (n - 1) us; largest step 5 ns, not the converter decks'
+* 1 ns: the same codes and residues within 8 uV at tt (docs/benches.md)
+.tran 5n 68.6u
+.csparam ncap=34 vddv={vdd}
 .control
 compose edges values 256 255 257 768 767 769 512
 .endc
