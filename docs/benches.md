@@ -250,8 +250,9 @@ one DC input, vd = -0.7153 V, largest step 1 ns; 2026-12-26):
   residue readings and 5.5 uV anywhere settled, the residues by up to 4.2 uV (0.003 LSB); ngspice
   prints "doAnalyses: pause requested"; the codes are the same.
 The 1e-6 V aimed at is not met: a stop moves the time grid at the 1e-19 s level and the step
-control carries that to a few microvolts, the spread of a time grid's own truncation error at
-reltol 1e-4. It is 0.003 LSB, under a tenth of the 0.05 LSB to which the edges are bracketed.
+control carries that to a few microvolts, as any other change of the time grid does (the 1 and
+5 ns steps below differ by as much). It is 0.003 LSB, under a tenth of the 0.05 LSB to which the
+edges are bracketed, and the codes do not move.
 
 **Largest step 5 ns** (in place of the converter decks' 1 ns). The carry deck at tt, both ways,
 side by side (signoff sim ... carry --corner tt, 2026-12-26, work copies between 64aace7 and
@@ -261,3 +262,34 @@ conversions 2 to 4 (inputs up to 39 uV apart, each run steering by its own readi
 codes and residues within 7.8 uV once 0.998 times the inputs' difference is taken off; the 63/64
 edge bracketed within [-713.636, -713.588] mV at 1 ns and [-713.638, -713.572] mV at 5 ns. The
 5 ns run made six conversions in the time the 1 ns run made five. Kept.
+
+**Runs** (`signoff sim signoff/elmtap.toml BENCH --corner CORNER --out /tmp/...`, 2026-12-26, this
+machine with other work beside it (load 6 to 7 on 8 cores), one ngspice a run; extracted array,
+every other block its schematic, transistors, no mismatch; wall minutes from the deck's start to
+its record's last line):
+
+| bench | corner | commit | figures | conversions | minutes |
+|---|---|---|---|---|---|
+| carry | tt | ff6df7e | widths of 63, 64, 959, 960: 0.812, 1.222, 1.211, 0.823 LSB; carry_error_lsb 0.222; shifts 62/63 -0.137, 63/64 -0.316, 64/65 -0.104, 958/959 +0.056, 959/960 +0.272, 960/961 +0.090: kick_lsb 0.316; edge_bracket_lsb 0.039; LSB_conv 1.5927 mV; e(63/64) -713.596 mV, e(959/960) +713.503 mV | 23 | 40.5 |
+| thresholds | tt | 05b786c | widths of 255, 256, 767, 768: 0.426, 1.688, 1.626, 0.441 LSB; d8_width_error_lsb 0.688; shifts 254/255 -0.001, 255/256 -0.633, 256/257 -0.052, 511/512 +0.006, 766/767 +0.054, 767/768 +0.619, 768/769 -0.043: kick_lsb 0.633; edge_bracket_lsb 0.044; LSB_conv 1.5947 mV; e(511/512) +0.009 mV | 25 | 43.7 |
+
+Rows at tt: carry (0.5 LSB) met; carry_kick (0.1) missed, 0.316; carry_resolution and
+thresholds_resolution (0.05) met; d8_width (0.3) missed, 0.688; kick (0.1) missed, 0.633. The
+misses are the circuit's, not the benches': D8's threshold sits 0.63 LSB below its settled
+residue's zero after D9 = 0 and 0.62 LSB above it after D9 = 1, and D6's 0.32 / 0.27 LSB, where the
+D0 edges beside them move by at most 0.14 LSB (the comparator's clock-edge charge returned through
+unequal plate impedances, acting while stage 1 integrates). The forced-path carry deck read
+carry_error_lsb 0.133 at tt in the CI run of adcb467; closed loop it is 0.222.
+
+The commits differ in the search's steering only (which reading predicts the edge, the cap), not
+in what a conversion reads or how the figures are found; each run is of its commit's decks.
+
+**Time against the plan.** A conversion of this circuit took 1.6 to 1.8 minutes of one core here
+(40.5 minutes for 23 at tt, the first with its cold start; 43.7 for 25). Bracketing an edge to
+0.05 LSB takes two conversions at the least (one each side within the bracket) and three to four
+in practice: 23 for the carry bench's six edges, 25 for the thresholds bench's seven. A run is so
+about 40 minutes at tt, against the 20 minutes aimed at and the plan's 25 minutes for any run: the
+benches' `minutes` are 75, and their caps 32 (carry) and 34 (thresholds) conversions, which end a
+run near 60 minutes at this speed. Two such runs a corner add about 250 core minutes to CI's 180
+(its aim: 200), and the trim bench's confirming run is now one of them (about 40 minutes more
+than its weights session's one; its `minutes` 75: the bench was not run here since the change).
