@@ -403,6 +403,10 @@ def test_edge_decks_search_their_figures_edges():
         assert len(listed) == 1 and sorted(map(int, listed[0].split())) == sorted(figures.EDGES)
         assert ".include $ROOT/benches/edges.ctl" in text
         assert ".include $ROOT/benches/converter_harness.sp" in text
+        # the transient reaches the last conversion's stop, 2.5 + 2 (ncap - 1) us
+        ncap = int(re.search(r"(?m)^\.csparam ncap=(\d+) ", text)[1])
+        end = float(re.search(r"(?m)^\.tran \S+ ([\d.]+)u$", text)[1])
+        assert 2.5 + 2 * (ncap - 1) < end < 2.5 + 2 * ncap
 
 
 def test_sampler_droop_deck_is_what_its_generator_writes():
