@@ -271,10 +271,14 @@ its record's last line):
 | bench | corner | commit | figures | conversions | minutes |
 |---|---|---|---|---|---|
 | carry | tt | ff6df7e | widths of 63, 64, 959, 960: 0.812, 1.222, 1.211, 0.823 LSB; carry_error_lsb 0.222; shifts 62/63 -0.137, 63/64 -0.316, 64/65 -0.104, 958/959 +0.056, 959/960 +0.272, 960/961 +0.090: kick_lsb 0.316; edge_bracket_lsb 0.039; LSB_conv 1.5927 mV; e(63/64) -713.596 mV, e(959/960) +713.503 mV | 23 | 40.5 |
+| carry | ff_hot | 929f10c | widths 0.720, 1.538, 1.514, 0.753 LSB; carry_error_lsb 0.538; shifts 62/63 +0.076, 63/64 -0.305, 64/65 +0.025, 958/959 -0.100, 959/960 +0.222, 960/961 -0.141: kick_lsb 0.305; edge_bracket_lsb 0.039; LSB_conv 1.5813 mV; e(63/64) -708.51 mV, e(959/960) +708.35 mV | 26 | 53.1 |
 | thresholds | tt | 05b786c | widths of 255, 256, 767, 768: 0.426, 1.688, 1.626, 0.441 LSB; d8_width_error_lsb 0.688; shifts 254/255 -0.001, 255/256 -0.633, 256/257 -0.052, 511/512 +0.006, 766/767 +0.054, 767/768 +0.619, 768/769 -0.043: kick_lsb 0.633; edge_bracket_lsb 0.044; LSB_conv 1.5947 mV; e(511/512) +0.009 mV | 25 | 43.7 |
 
 Rows at tt: carry (0.5 LSB) met; carry_kick (0.1) missed, 0.316; carry_resolution and
-thresholds_resolution (0.05) met; d8_width (0.3) missed, 0.688; kick (0.1) missed, 0.633. The
+thresholds_resolution (0.05) met; d8_width (0.3) missed, 0.688; kick (0.1) missed, 0.633. At
+ff_hot the locked row carry is missed, 0.538 LSB (codes 63 and 960 narrow, 64 and 959 wide: D6's
+threshold 0.30 / 0.22 LSB off its residue's zero on top of the array's own carry error), and
+carry_kick, 0.305; carry_resolution met. The
 misses are the circuit's, not the benches': D8's threshold sits 0.63 LSB below its settled
 residue's zero after D9 = 0 and 0.62 LSB above it after D9 = 1, and D6's 0.32 / 0.27 LSB, where the
 D0 edges beside them move by at most 0.14 LSB (the comparator's clock-edge charge returned through
