@@ -498,3 +498,15 @@ def test_convert_refuses_a_missing_reference_charge():
     text = convert_file(vds, [0.475] * 4, codes, [FLAT] * 4, [(0.2e-12, -0.1e-12)] * 2)
     with pytest.raises(conversions.FigureError):
         convert.figures(conversions.read(text))
+
+
+def test_thresholds_missing_code():
+    """A code that never appears (D8's threshold moved past the D0 edge below it) is 0 LSB wide:
+    255/256 and 254/255 share one bracket."""
+    truth = thresholds_truth(w255=0.0, w256=2.46)
+    extra = [(truth[255][0] - 0.5 * L, 254)]          # a second reading of D0 on 255's path
+    f = thresholds.figures(edges.read(edge_record(truth, extra=extra)))
+    assert f["width_255_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert f["width_256_lsb"] == pytest.approx(2.46, abs=1e-6)
+    assert f["d8_width_error_lsb"] == pytest.approx(1.46, abs=1e-6)
+    assert f["edge_254_255_v"] == f["edge_255_256_v"]

@@ -273,12 +273,16 @@ its record's last line):
 | carry | tt | ff6df7e | widths of 63, 64, 959, 960: 0.812, 1.222, 1.211, 0.823 LSB; carry_error_lsb 0.222; shifts 62/63 -0.137, 63/64 -0.316, 64/65 -0.104, 958/959 +0.056, 959/960 +0.272, 960/961 +0.090: kick_lsb 0.316; edge_bracket_lsb 0.039; LSB_conv 1.5927 mV; e(63/64) -713.596 mV, e(959/960) +713.503 mV | 23 | 40.5 |
 | carry | ff_hot | 929f10c | widths 0.720, 1.538, 1.514, 0.753 LSB; carry_error_lsb 0.538; shifts 62/63 +0.076, 63/64 -0.305, 64/65 +0.025, 958/959 -0.100, 959/960 +0.222, 960/961 -0.141: kick_lsb 0.305; edge_bracket_lsb 0.039; LSB_conv 1.5813 mV; e(63/64) -708.51 mV, e(959/960) +708.35 mV | 26 | 53.1 |
 | thresholds | tt | 05b786c | widths of 255, 256, 767, 768: 0.426, 1.688, 1.626, 0.441 LSB; d8_width_error_lsb 0.688; shifts 254/255 -0.001, 255/256 -0.633, 256/257 -0.052, 511/512 +0.006, 766/767 +0.054, 767/768 +0.619, 768/769 -0.043: kick_lsb 0.633; edge_bracket_lsb 0.044; LSB_conv 1.5947 mV; e(511/512) +0.009 mV | 25 | 43.7 |
+| thresholds | ff_hot | 929f10c | widths 0, 2.457, 2.404, 0 LSB: codes 255 and 768 missing; d8_width_error_lsb 1.457; shifts 254/255 -0.131, 255/256 -1.200, 256/257 +0.020, 511/512 +0.003, 766/767 -0.027, 767/768 +1.188, 768/769 +0.077: kick_lsb 1.200; edge_bracket_lsb 0.042; LSB_conv 1.5864 mV; e(511/512) +0.005 mV | 30 | 63.6 |
 
 Rows at tt: carry (0.5 LSB) met; carry_kick (0.1) missed, 0.316; carry_resolution and
 thresholds_resolution (0.05) met; d8_width (0.3) missed, 0.688; kick (0.1) missed, 0.633. At
 ff_hot the locked row carry is missed, 0.538 LSB (codes 63 and 960 narrow, 64 and 959 wide: D6's
 threshold 0.30 / 0.22 LSB off its residue's zero on top of the array's own carry error), and
-carry_kick, 0.305; carry_resolution met. The
+carry_kick, 0.305; carry_resolution met. At ff_hot D8's threshold moves 1.20 LSB below its
+residue's zero after D9 = 0 and 1.19 above it after D9 = 1, past the D0 edges beside it: codes
+255 and 768 never appear (254/255 and 255/256 share one bracket, and the figures script gives
+the code 0 LSB); d8_width (1.457) and kick (1.200) missed, thresholds_resolution met. The
 misses are the circuit's, not the benches': D8's threshold sits 0.63 LSB below its settled
 residue's zero after D9 = 0 and 0.62 LSB above it after D9 = 1, and D6's 0.32 / 0.27 LSB, where the
 D0 edges beside them move by at most 0.14 LSB (the comparator's clock-edge charge returned through
@@ -288,11 +292,15 @@ carry_error_lsb 0.133 at tt in the CI run of adcb467; closed loop it is 0.222.
 The commits differ in the search's steering only (which reading predicts the edge, the cap), not
 in what a conversion reads or how the figures are found; each run is of its commit's decks.
 
-**Time against the plan.** A conversion of this circuit took 1.6 to 1.8 minutes of one core here
-(40.5 minutes for 23 at tt, the first with its cold start; 43.7 for 25). Bracketing an edge to
-0.05 LSB takes two conversions at the least (one each side within the bracket) and three to four
-in practice: 23 for the carry bench's six edges, 25 for the thresholds bench's seven. A run is so
-about 40 minutes at tt, against the 20 minutes aimed at and the plan's 25 minutes for any run: the
+Not run: either bench at ss_cold to its end, the trim bench since its confirming run changed, the
+crossings-edges target, a whole `signoff run`.
+
+**Time against the plan.** A conversion of this circuit took 1.8 to 2.1 minutes of one core here
+(40.5 minutes for 23 at tt, the first with its cold start; 43.7 for 25; 53.1 for 26 and 63.6 for
+30 at ff_hot). Bracketing an edge to 0.05 LSB takes two conversions at the least (one each side
+within the bracket) and three to four in practice: 23 and 26 for the carry bench's six edges, 25
+and 30 for the thresholds bench's seven. A run is so 40 to 65 minutes, against the 20 minutes
+aimed at and the plan's 25 minutes for any run: the
 benches' `minutes` are 75, and their caps 32 (carry) and 34 (thresholds) conversions, which end a
 run near 60 minutes at this speed. Two such runs a corner add about 250 core minutes to CI's 180
 (its aim: 200), and the trim bench's confirming run is now one of them (about 40 minutes more
