@@ -9,8 +9,8 @@
 #                   (carry, thresholds) at two of them (make crossings-edges), once, outside CI
 #   make plots   the datasheet's plots (docs/plots/) from the last `signoff run signoff/elmtap.toml`
 #   make trim-sweep the array's carry errors at trim codes 0, 15 and the committed one, tt (weights bench)
-#   make trim    the trim procedure at tt (the trim bench), rewriting trim/trim_code.sp
-#   make trim-carry-sweep  the converter's carry bench at all 16 trim codes, tt, outside CI
+#   make trim    the trim procedure at tt (inside the carry bench), rewriting trim/trim_code.sp
+#   make thresholds-corners  the thresholds bench at ss_cold and ff_hot, outside CI
 # Everything built goes into build/ (not committed).
 
 PDK_ROOT ?= /opt/pdk
@@ -19,7 +19,7 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sine plots build synth cosim layout tables crossings crossings-edges trim-sweep trim trim-carry-sweep pytest signoff test clean
+.PHONY: all sine plots build synth cosim layout tables crossings crossings-edges trim-sweep trim thresholds-corners pytest signoff test clean
 
 all: build
 
@@ -70,12 +70,12 @@ tables:
 # at the other supply or temperature (the locked corners with --at), and each with the other
 # passives (benches/crossings.toml). Three crossings at a time on two cores each, every bench of
 # CROSSING_BENCHES, mismatch samples left out; logs and tables in build/crossings/NAME/.
-# Then crossings-edges: the code-edge benches (carry, thresholds: about half an hour a run) at
-# ss_cold_high (ss, 1.32 V, 0 C) and ff_hot_low (ff, 1.08 V, 105 C) only, two runs at a time;
-# logs and tables in build/crossings/NAME-edges/.
+# Then crossings-edges: the code-edge benches (carry, thresholds: each about 20 minutes on two
+# cores) at ss_cold_high (ss, 1.32 V, 0 C) and ff_hot_low (ff, 1.08 V, 105 C) only, both benches
+# of a crossing at once (four ngspice runs); logs and tables in build/crossings/NAME-edges/.
 CROSSINGS := ss_hot_low:ss_cold:temp=105 ff_hot_low:ff_hot:vdd=1.08 ss_cold_high:ss_cold:vdd=1.32 \
              ff_cold_high:ff_hot:temp=0 ss_bcs:ss_bcs: ff_wcs:ff_wcs:
-CROSSING_BENCHES := comparator sampler_stress sampler_droop kick
+CROSSING_BENCHES := comparator sampler_stress sampler_droop
 EDGE_CROSSINGS := ss_cold_high:ss_cold:vdd=1.32 ff_hot_low:ff_hot:vdd=1.08
 EDGE_BENCHES := carry thresholds
 
@@ -99,32 +99,28 @@ crossings-edges: build
 trim-sweep: build
 	signoff sim signoff/elmtap.toml weights --corner tt --samples 0 --out build/trim/weights
 
-# The trim procedure (docs/trim.md): the trim command bench at tt (benches/trim.py: the extracted
-# array's carry errors at the 16 codes in one session, the pick, one carry run on the converter at
-# the chosen code), then trim/gen_trim_code.py writes trim/trim_code.sp from the bench's output.
-# signoff sim exits 1 when the row trim_code_change misses, which it must when the code moves; the
-# generator writes only from a complete log. Log and tables in build/trim/run/.
-TRIM_LOG := build/trim/run/spec/trim/tt/command.log
+# The trim procedure (docs/trim.md): the carry bench at tt (benches/edge_bench.py carry: the carry
+# edges where the running converter's decisions flip, at the committed code, and beside them the
+# extracted array's carry errors at the 16 codes in one session; the code from both), then
+# trim/gen_trim_code.py writes trim/trim_code.sp from the bench's output. signoff sim exits 1 when
+# the row trim_code_change misses, which it must when the code moves; the generator writes only
+# from a complete log. Log and tables in build/trim/run/.
+TRIM_LOG := build/trim/run/spec/carry/tt/command.log
 
 trim: build
 	rm -f $(TRIM_LOG)
-	signoff sim signoff/elmtap.toml trim --corner tt --out build/trim/run || \
+	signoff sim signoff/elmtap.toml carry --corner tt --out build/trim/run || \
 	  echo "signoff sim exit $$? (the generator judges the bench's log)"
 	$(PYTHON) trim/gen_trim_code.py $(TRIM_LOG) \
-	  "make trim (signoff sim signoff/elmtap.toml trim --corner tt), $$(date -u +%F)"
+	  "make trim (signoff sim signoff/elmtap.toml carry --corner tt), $$(date -u +%F)"
 
-# The converter's carry bench (benches/carry.sp: the carry edges where the running converter's
-# decisions flip) at each of the 16 trim codes, tt, SWEEP_J runs at a time (about half an hour of
-# a core a code); the codes away from the centre miss the carry row, so signoff sim exits 1 and
-# trim/carry_sweep.py judges each code's log and record. Table in build/trim/carry_sweep.md.
-SWEEP_J ?= 2
-
-trim-carry-sweep: build
-	signoff sim signoff/elmtap.toml carry --corner tt \
-	  --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 -j $(SWEEP_J) --out build/trim/carry_sweep || \
-	  echo "signoff sim exit $$? (trim/carry_sweep.py judges each code's log)"
-	$(PYTHON) trim/carry_sweep.py build/trim/carry_sweep > build/trim/carry_sweep.md
-	cat build/trim/carry_sweep.md
+# The thresholds bench at the corners where CI does not run it (ss_cold, ff_hot; CI runs it at
+# tt): logs and tables in build/thresholds/NAME/ (docs/benches.md).
+thresholds-corners: build
+	mkdir -p build/thresholds
+	for c in ss_cold ff_hot; do \
+	  signoff sim signoff/elmtap.toml thresholds --corner $$c --out build/thresholds/$$c \
+	    > build/thresholds/$$c.log 2>&1; echo "$$c: exit $$?"; done
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Figures of the carry bench, from the edges.txt that benches/carry.sp writes.
+"""Figures of the carry bench, from the edges.txt records of benches/carry.sp.
 
-    python3 benches/carry_figures.py [FILE]      (default: $SIGNOFF_DIR/edges.txt)
+    python3 benches/carry_figures.py [FILE ...]  (each half's record; default: $SIGNOFF_DIR/edges.txt)
 
 The edges (benches/edges.py says how each is found): 62/63, 63/64, 64/65 (the P side's carry
 decision D6 and the D0 edges beside it) and 958/959, 959/960, 960/961 (the N side's). Prints, as
@@ -11,8 +11,8 @@ decision D6 and the D0 edges beside it) and 958/959, 959/960, 960/961 (the N sid
   lsb_conv_mv      LSB_conv = (e(959/960) - e(63/64)) / 896, the converter's mean step
   kick_lsb         the largest |threshold shift| over the six edges
   edge_bracket_lsb the widest final bracket
-  conversions      the conversions the search made, the first (cold start) included
-It exits non-zero, with no figure, when the record is missing, garbled, cut short or not
+  conversions      the conversions the search made, each run's first (cold start) included
+It exits non-zero, with no figure, when a record is missing, garbled, cut short or not
 monotonic, or an edge is not bracketed to 0.05 LSB.
 """
 import os

@@ -19,10 +19,6 @@
 *               depends on the time step, 22 to 320 uV at tt)
 *   code        data9..data0, 15 ns after valid's rise
 *   r_k         the settled residue: topp - topn 1 ns before the rise of D_k's comparator clock
-*   f_k         the latch's imbalance, lp - ln when (lp + ln) / 2 has fallen 0.1 V below vdd in
-*               D_k's evaluation: it grows with the input that the comparator integrates, the kick
-*               of its own clock edge included, and steers the search only (a probe: no figure
-*               rests on it)
 * and write "conversion = ( n xset vd cm code r9 .. r0 )" to edges.txt (benches/edges.py).
 *
 * The search. Conversion 1 starts from the cold start: it steers, but takes no part in a bracket
@@ -30,13 +26,13 @@
 * lowest at T or above; an edge is done when hi - lo <= w = 0.045 LSB (the figures scripts hold it
 * to 0.05 LSB of the converter's own step). The next input serves the first edge in the list that
 * is not done, decided by D_k (k: T's lowest set bit), whose path is T's bits above k:
-*   g   the predicted edge: where f_k crosses zero on the line through two of the path's
-*       readings, the nearest each side of the flip, or where all lie on one side the two with
-*       the smallest |f_k| (at two inputs); or through the one reading with the slope of f
-*       against the input that the run's small-residue readings give (also where the two
-*       readings' slope is off that by more than a factor 3); readings count where their settled
-*       residue r_k lies within 4 LSB of zero; without such a reading on the path,
-*       the mirror edge (1024 - T) negated when it is done, else the nearest edge done plus
+*   g   the predicted edge: where r_k crosses zero on the line through two of the path's
+*       readings, the nearest each side of zero, or where all lie on one side the two with the
+*       smallest |r_k| (at two inputs; the nominal slope where theirs is off it by over 20 %), or
+*       through the one reading with the nominal slope (the settled residue follows the input,
+*       about 0.998 V/V): a decision that flips at its settled residue's zero flips there;
+*       readings count where r_k lies within 4 LSB of zero; without such a reading on the
+*       path, the mirror edge (1024 - T) negated when it is done, else the nearest edge done plus
 *       (T - its code) steps measured between the two edges done that lie farthest apart (at
 *       least 64 codes), else the D0 residue's zero of the conversion nearest in code plus
 *       (T - its D0 edge) nominal steps (1.8 V / 1024 over a gain of 1.10)
@@ -61,7 +57,6 @@ let rwin = 4*1.8/1024
 let slope = 0.998
 let cm0 = 0.45
 let half = vddv/2
-let flev = 2*(vddv - 0.1)
 let ek = edges*0
 let ep = edges*0
 let ie = 0
@@ -83,7 +78,6 @@ let ntry = edges*0
 let xv = vector(ncap + 1)*0
 let cv = vector(ncap + 1)*0
 let rr = vector(10*(ncap + 1))*0
-let ff = vector(10*(ncap + 1))*0
 echo "# benches/edges.ctl: conversion = ( n xset vd cm code r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 ), V" > edges.txt
 print line edges >> edges.txt
 * the first input: the first edge's nominal place
@@ -101,8 +95,6 @@ let ndone = 0
 while n le ncap
   let base = (n - 1)*2e-6
   let topd = v(xh.xcore.topp) - v(xh.xcore.topn)
-  let lsum = v(xh.xcore.xcmp.lp) + v(xh.xcore.xcmp.ln)
-  let ldif = v(xh.xcore.xcmp.lp) - v(xh.xcore.xcmp.ln)
   * the sampling instant
   let m_ts = -1
   let tw = base + 1000e-9
@@ -149,7 +141,7 @@ while n le ncap
     echo "conversion $&n: a data line was not read"
     break
   end
-  * each decision: settled residue and the latch's imbalance
+  * each decision's settled residue
   let conversion = vector(15)
   let conversion[0] = n
   let conversion[1] = xset
@@ -169,20 +161,11 @@ while n le ncap
     let m_r = 1e3
     let tw = m_tk - 1e-9
     meas tran m_r find topd at=$&tw
-    let m_tf = -1
-    meas tran m_tf when lsum=$&flev fall=1 td=$&m_tk
-    if (abs(m_r) gt 10) | (m_tf lt m_tk) | (m_tf gt m_tk + 60e-9)
-      let ok = 0
-      break
-    end
-    let m_f = 1e3
-    meas tran m_f find ldif at=$&m_tf
-    if abs(m_f) gt 10
+    if abs(m_r) gt 10
       let ok = 0
       break
     end
     let rr[10*n + k] = m_r
-    let ff[10*n + k] = m_f
     let conversion[5 + 9 - k] = m_r
     let k = k - 1
   end
@@ -228,31 +211,10 @@ while n le ncap
   let k = ek[fe]
   let lof = lo[fe]
   let hif = hi[fe]
-  * the slope of the imbalance against the input, from every small-residue reading so far
-  let sfr = 0
-  let srr = 0
-  let m = 1
-  while m le n
-    let j = 0
-    while j lt 10
-      let rj = rr[10*m + j]
-      if (abs(rj) gt 0.3e-3) & (abs(rj) lt 3e-3)
-        let sfr = sfr + ff[10*m + j]*rj
-        let srr = srr + rj*rj
-      end
-      let j = j + 1
-    end
-    let m = m + 1
-  end
-  let gf = 5*slope
-  if srr gt 0
-    let gf = slope*sfr/srr
-  end
-  * the path's readings: the nearest each side of the flip (the highest input with f < 0 and
-  * the lowest with f >= 0), or where all lie on one side, the two with the smallest |f| (at two
-  * inputs); only readings whose settled residue lies within rwin (4 LSB) of zero, where the
-  * imbalance follows the input; conversion 1, from the cold start, only while no other such
-  * reading is on the path
+  * the path's readings: the nearest each side of the settled residue's zero (the highest input
+  * with r_k < 0 and the lowest with r_k >= 0), or where all lie on one side, the two with the
+  * smallest |r_k| (at two inputs); only readings within rwin (4 LSB) of zero; conversion 1, from
+  * the cold start, only while no other such reading is on the path
   let m0 = 1
   let m = 2
   while m le n
@@ -266,7 +228,7 @@ while n le ncap
   let m = m0
   while m le n
     if (floor(cv[m]/2^(k+1)) eq ep[fe]) & (abs(rr[10*m + k]) le rwin)
-      if ff[10*m + k] lt 0
+      if rr[10*m + k] lt 0
         if mneg eq 0
           let mneg = m
         else
@@ -300,11 +262,11 @@ while n le ncap
     let m = m0
     while m le n
       if (floor(cv[m]/2^(k+1)) eq ep[fe]) & (abs(rr[10*m + k]) le rwin)
-        let fm = abs(ff[10*m + k])
+        let fm = abs(rr[10*m + k])
         if m1 eq 0
           let m1 = m
         else
-          if fm lt abs(ff[10*m1 + k])
+          if fm lt abs(rr[10*m1 + k])
             let m2 = m1
             let m1 = m
           else
@@ -312,7 +274,7 @@ while n le ncap
               if m2 eq 0
                 let m2 = m
               else
-                if fm lt abs(ff[10*m2 + k])
+                if fm lt abs(rr[10*m2 + k])
                   let m2 = m
                 end
               end
@@ -329,13 +291,12 @@ while n le ncap
     end
   end
   if m1 gt 0
-    let g = xv[m1] - ff[10*m1 + k]/gf
-    * two readings: the line through both; on one side, only if its slope is within a factor 3
-    * of the run's
+    let g = xv[m1] - rr[10*m1 + k]/slope
+    * two readings: the line through both, if its slope is within 20 % of the nominal
     if m2 gt 0
-      let sx = (ff[10*m1 + k] - ff[10*m2 + k])/(xv[m1] - xv[m2])
-      if (both eq 1) | ((sx gt gf/3) & (sx lt 3*gf))
-        let g = xv[m1] - ff[10*m1 + k]/sx
+      let sx = (rr[10*m1 + k] - rr[10*m2 + k])/(xv[m1] - xv[m2])
+      if (sx gt 0.8*slope) & (sx lt 1.2*slope)
+        let g = xv[m1] - rr[10*m1 + k]/sx
       end
     end
   else

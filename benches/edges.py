@@ -29,6 +29,9 @@ LSB_conv is the converter's mean step between two far edges, given by each bench
 
 The first conversion after reset (cold start: bootstrap capacitors empty, the comparator's well
 bias not settled) steers the search but is left out of every bracket and fit (FIRST_JUDGED).
+A bench whose edges are searched in two runs side by side (benches/edge_bench.py) joins the two
+records with merge(): one circuit, so each edge is bracketed over both runs' conversions, every
+run's first conversion is left out, and both together must be monotonic.
 A record that is missing, garbled, cut short, not monotonic (a higher input giving a lower code) or
 leaves an edge unbracketed to BRACKET_LSB raises EdgeError: no figure is printed.
 """
@@ -108,7 +111,25 @@ def read(text):
 
 
 def judged(data):
-    return [rec for n, rec in sorted(data["conversions"].items()) if n >= FIRST_JUDGED]
+    cold = data.get("cold", set(range(1, FIRST_JUDGED)))
+    return [rec for n, rec in sorted(data["conversions"].items()) if n not in cold]
+
+
+def merge(parts):
+    """One record of several runs' records (each from read()): their edges in turn, their
+    conversions numbered on, each run's first FIRST_JUDGED - 1 conversions marked cold."""
+    data = {"edges": [], "conversions": {}, "end": 0, "done": 0, "cold": set()}
+    for part in parts:
+        base = data["end"]
+        data["edges"] += part["edges"]
+        for n, rec in part["conversions"].items():
+            data["conversions"][base + n] = rec
+        data["cold"] |= {base + n for n in range(1, FIRST_JUDGED)}
+        data["end"] += part["end"]
+        data["done"] += part["done"]
+    if len(set(data["edges"])) != len(data["edges"]):
+        raise EdgeError(f"the runs searched an edge twice: {data['edges']}")
+    return data
 
 
 def check_monotonic(records):
@@ -201,12 +222,13 @@ def load(path):
 
 
 def main(figures, argv):
-    """Run a figures function on argv[1] (default $SIGNOFF_DIR/edges.txt) and print its figures
-    as "name = number"; exit non-zero with the reason when the record does not serve."""
+    """Run a figures function on the records argv[1:] (one run's, or each part's of a bench run
+    in two; default $SIGNOFF_DIR/edges.txt) and print its figures as "name = number"; exit
+    non-zero with the reason when the records do not serve."""
     name = os.path.splitext(os.path.basename(argv[0]))[0]
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edges.txt")
+    paths = argv[1:] or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), "edges.txt")]
     try:
-        result = figures(load(path))
+        result = figures(merge([load(path) for path in paths]))
     except EdgeError as e:
         sys.exit(f"{name}: {e}")
     for key, value in result.items():

@@ -308,8 +308,7 @@ def thresholds_truth(w255=0.45, w256=1.66, w767=1.59, w768=0.48):
     e256 = -0.4085
     e768 = e256 + 512 * L
     return {255: (e256 - w255 * L, 0.1), 256: (e256, -0.55), 257: (e256 + w256 * L, 0.1),
-            767: (e768 - w767 * L, -0.1), 768: (e768, 0.5), 769: (e768 + w768 * L, -0.1),
-            512: (e256 + 256 * L + 0.2 * L, 0.03)}
+            767: (e768 - w767 * L, -0.1), 768: (e768, 0.5), 769: (e768 + w768 * L, -0.1)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -320,7 +319,6 @@ def test_thresholds_known_answer(order):
         [0.45, 1.66, 1.59, 0.48], abs=1e-6)
     assert f["d8_width_error_lsb"] == pytest.approx(0.66, abs=1e-6)
     assert f["kick_lsb"] == pytest.approx(0.55, abs=1e-6)
-    assert f["shift_511_512_lsb"] == pytest.approx(0.03, abs=1e-6)
     f = thresholds.figures(edges.read(edge_record(thresholds_truth(w256=1.2, w767=1.7), order=order)))
     assert f["d8_width_error_lsb"] == pytest.approx(0.7, abs=1e-6)
 
@@ -396,17 +394,53 @@ def test_edge_figures_script_missing_file_fails(tmp_path):
 
 
 def test_edge_decks_search_their_figures_edges():
-    """Each deck's edge list is its figures script's, and the control block is the shared one."""
+    """Each deck's two halves (part 1, part 2) list its figures script's edges between them, the
+    first edge of each its decision's own, and the control block is the shared one."""
     for deck, figures in (("carry", carry), ("thresholds", thresholds)):
         text = (ROOT / f"benches/{deck}.sp").read_text()
-        listed = re.findall(r"(?m)^compose edges values (.*)$", text)
-        assert len(listed) == 1 and sorted(map(int, listed[0].split())) == sorted(figures.EDGES)
+        halves = re.findall(r"(?m)^if cpart = 1\n  compose edges values (.*)\nelse\n"
+                            r"  compose edges values (.*)\nend$", text)
+        assert len(halves) == 1 and len(re.findall(r"(?m)^\s*compose edges", text)) == 2
+        lists = [list(map(int, half.split())) for half in halves[0]]
+        assert sorted(lists[0] + lists[1]) == sorted(figures.EDGES)
+        assert all(edges.decision(half[0]) > 0 for half in lists)
+        assert re.search(r"(?m)^\.csparam ncap=\d+ vddv=\{vdd\} cpart=\{part\}$", text)
+        assert re.search(r"(?m)^\.param part=1$", text)
         assert ".include $ROOT/benches/edges.ctl" in text
         assert ".include $ROOT/benches/converter_harness.sp" in text
         # the transient reaches the last conversion's stop, 2.5 + 2 (ncap - 1) us
         ncap = int(re.search(r"(?m)^\.csparam ncap=(\d+) ", text)[1])
         end = float(re.search(r"(?m)^\.tran \S+ ([\d.]+)u$", text)[1])
         assert 2.5 + 2 * (ncap - 1) < end < 2.5 + 2 * ncap
+
+
+def test_edge_records_of_two_halves_merge():
+    """The two halves' records give the figures of one record of all six edges; each half's
+    first conversion (cold start) is left out, and an edge searched in both halves is refused."""
+    truth = carry_truth()
+    whole = carry.figures(edges.read(edge_record(truth)))
+    half1 = edge_record({T: truth[T] for T in (63, 64, 65)}, first=(truth[64][0] + 0.005 * L, 62))
+    half2 = edge_record({T: truth[T] for T in (959, 960, 961)}, first=(truth[960][0] - 0.005 * L, 961))
+    merged = carry.figures(edges.merge([edges.read(half1), edges.read(half2)]))
+    for key in ("carry_error_lsb", "kick_lsb", "lsb_conv_mv", "width_64_lsb", "width_959_lsb"):
+        assert merged[key] == pytest.approx(whole[key], abs=1e-9)
+    assert merged["conversions"] == 14
+    with pytest.raises(edges.EdgeError, match="twice"):
+        edges.merge([edges.read(half1), edges.read(half1)])
+
+
+def test_edge_figures_script_reads_two_records(tmp_path):
+    truth = thresholds_truth()
+    for part, codes in ((1, (255, 256, 257)), (2, (767, 768, 769))):
+        (tmp_path / f"part{part}.txt").write_text(edge_record({T: truth[T] for T in codes}))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/thresholds_figures.py"),
+                           str(tmp_path / "part1.txt"), str(tmp_path / "part2.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"(?m)^d8_width_error_lsb = 0\.66", done.stdout)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/thresholds_figures.py"),
+                           str(tmp_path / "part1.txt")], capture_output=True, text=True)
+    assert done.returncode != 0 and "d8_width_error_lsb" not in done.stdout
 
 
 def test_sampler_droop_deck_is_what_its_generator_writes():
@@ -457,28 +491,6 @@ def test_sampler_stress_and_droop_decks_drive_sample_b_from_sample():
     assert len(samplers) == 6
     for words in samplers:
         assert follows_logic_order(drivers, words[4], words[5])
-
-
-def test_kick_deck_is_what_its_generator_writes():
-    subprocess.run([sys.executable, str(ROOT / "benches/gen_kick.py"), "--check"], check=True)
-
-
-def test_kick_parts_hold_every_code_once():
-    """The kick deck's two runs (part 1, part 2) convert all six codes between them, three each,
-    and each part's sources sit in its own .if branch; the rows run both parts."""
-    gen = module("gen_kick")
-    assert [c for part in gen.PARTS for c in part] == gen.CODES
-    assert all(len(part) == 3 for part in gen.PARTS)
-    deck = (ROOT / "benches/kick.sp").read_text()
-    branches = re.findall(r"(?ms)^\.(?:if|elseif) \(part == (\d)\)\n(.*?)(?=^\.(?:elseif|endif))", deck)
-    assert [b[0] for b in branches] == ["1", "2"]
-    for number, body in branches:
-        assert body.count("\nVinp ") + body.startswith("Vinp ") == 1
-        assert f"{{p{number}vp0}}" in body and f"p{3 - int(number)}vp" not in body
-    toml = (ROOT / "signoff/elmtap.toml").read_text()
-    for row in ("kick_cm",):
-        block = re.search(rf'(?ms)^\[\[spec\]\]\nname = "{row}"\n(.*?)(?=^\[)', toml)[1]
-        assert "at = {part = [1, 2]}" in block
 
 
 def test_convert_reference_currents():
