@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the carry bench, from the edges.txt records of benches/carry.sp.
 
-    python3 benches/carry_figures.py [FILE ...]  (each half's record; default: $SIGNOFF_DIR/edges.txt)
+    python3 benches/carry_figures.py [FILE ...]  (each part's record; default: $SIGNOFF_DIR/edges.txt)
 
 The edges (benches/edges.py says how each is found): 62/63, 63/64, 64/65 (the P side's carry
 decision D6 and the D0 edges beside it) and 958/959, 959/960, 960/961 (the N side's). Prints, as

@@ -1,21 +1,21 @@
 #!/usr/bin/env python3
-"""The code-edge benches as commands: each bench's two halves searched side by side.
+"""The code-edge benches as commands: each bench's three parts searched side by side.
 
     python3 benches/edge_bench.py carry        signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
     python3 benches/edge_bench.py thresholds   SIGNOFF_DIR and SIGNOFF_CORNER
                                                (`signoff sim signoff/elmtap.toml carry`)
 
-A bench's deck (benches/carry.sp, benches/thresholds.sp) searches one half of its edges, chosen by
-the parameter part. This command writes the deck for part 1 and for part 2, each after the
-corner's header and the cells' netlist, into part1/ and part2/ of the run folder, and runs the two
-at once, one ngspice a run (one thread each). It then prints the figures of the two records
-taken together (benches/carry_figures.py, benches/thresholds_figures.py): LSB_conv spans both
-halves, and every edge is bracketed over both runs' conversions. A search takes about eight
-conversions a half, where one run of all six edges took fourteen or more, over the 25 minutes
-that a run may take (docs/benches.md).
+A bench's deck (benches/carry.sp, benches/thresholds.sp) searches two of its six edges, chosen by
+the parameter part. This command writes the deck for parts 1, 2 and 3, each after the corner's
+header and the cells' netlist, into part1/ to part3/ of the run folder, and runs the three at
+once, one ngspice a run (one thread each). It then prints the figures of the three records
+taken together (benches/carry_figures.py, benches/thresholds_figures.py): LSB_conv spans the
+parts, and every edge is bracketed over all runs' conversions. A part takes about six
+conversions, where one run of all six edges took fourteen or more, over the 25 minutes that a
+run may take (docs/benches.md).
 
-The carry bench at tt also runs the trim procedure (benches/trim.py, docs/trim.md) beside its two
-halves: the weights session over the 16 trim codes, then the code from the closed-loop carry
+The carry bench at tt also runs the trim procedure (benches/trim.py, docs/trim.md) beside its
+parts: the weights session over the 16 trim codes, then the code from the closed-loop carry
 errors at the committed code, each side's moved by that code's change in the array's errors.
 
 Exits non-zero, with no figure, when a run fails, a record is missing, cut short or garbled, or
@@ -35,7 +35,7 @@ import trim  # noqa: E402
 
 BENCHES = {"carry": carry_figures, "thresholds": thresholds_figures}
 HARNESS = "$ROOT/benches/converter_harness.sp"
-PARTS = (1, 2)
+PARTS = (1, 2, 3)
 
 
 class BenchError(Exception):
@@ -47,13 +47,13 @@ def deck_text(name, part, code=None):
     $ROOT, which ngspice reads only in an .include's path), the part's parameter after the deck's
     own, which it overrides, and a trim code likewise where one is given."""
     if part not in PARTS:
-        raise ValueError(f"part is 1 or 2, not {part!r}")
+        raise ValueError(f"part is 1, 2 or 3, not {part!r}")
     text = (ROOT / f"benches/{name}.sp").read_text()
     harness = (ROOT / "benches/converter_harness.sp").read_text()
     if text.count(f".include {HARNESS}\n") != 1 or not text.rstrip().endswith("\n.end"):
         raise BenchError(f"benches/{name}.sp does not include the converter's harness once and end with .end")
     text = text.replace(f".include {HARNESS}\n", harness.rstrip("\n") + "\n")
-    held = f"* this run's half of the edges\n.param part={part}\n"
+    held = f"* this run's part of the edges\n.param part={part}\n"
     if code is not None:
         if not (isinstance(code, int) and 0 <= code <= 15):
             raise ValueError(f"a trim code is an integer 0..15, not {code!r}")
@@ -80,7 +80,7 @@ def finish(run, deck, log):
 
 
 def records(name, folder, header, netlist, code=None, beside=None):
-    """Run both halves of bench NAME at once (and the weights session, where given as beside =
+    """Run the parts of bench NAME at once (and the weights session, where given as beside =
     (deck, log), with them); return the merged record, and beside's log or None."""
     runs = []
     for part in PARTS:

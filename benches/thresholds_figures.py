@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the thresholds bench, from the edges.txt records of benches/thresholds.sp.
 
-    python3 benches/thresholds_figures.py [FILE ...]  (each half's record; default:
+    python3 benches/thresholds_figures.py [FILE ...]  (each part's record; default:
                                                       $SIGNOFF_DIR/edges.txt)
 
 The edges (benches/edges.py says how each is found): D8's after each D9 outcome (255/256,

@@ -394,16 +394,19 @@ def test_edge_figures_script_missing_file_fails(tmp_path):
 
 
 def test_edge_decks_search_their_figures_edges():
-    """Each deck's two halves (part 1, part 2) list its figures script's edges between them, the
-    first edge of each its decision's own, and the control block is the shared one."""
+    """Each deck's three parts list its figures script's edges between them, two each, and the
+    control block is the shared one. A part's second edge is found from its first's readings (an
+    edge of the same decision's path, one code away) or from its mirror (1024 - T)."""
     for deck, figures in (("carry", carry), ("thresholds", thresholds)):
         text = (ROOT / f"benches/{deck}.sp").read_text()
-        halves = re.findall(r"(?m)^if cpart = 1\n  compose edges values (.*)\nelse\n"
-                            r"  compose edges values (.*)\nend$", text)
-        assert len(halves) == 1 and len(re.findall(r"(?m)^\s*compose edges", text)) == 2
-        lists = [list(map(int, half.split())) for half in halves[0]]
-        assert sorted(lists[0] + lists[1]) == sorted(figures.EDGES)
-        assert all(edges.decision(half[0]) > 0 for half in lists)
+        parts = re.findall(r"(?m)^if cpart = 1\n  compose edges values (.*)\nelse\n  if cpart = 2\n"
+                           r"    compose edges values (.*)\n  else\n    compose edges values (.*)\n"
+                           r"  end\nend$", text)
+        assert len(parts) == 1 and len(re.findall(r"(?m)^\s*compose edges", text)) == 3
+        lists = [list(map(int, part.split())) for part in parts[0]]
+        assert sorted(sum(lists, [])) == sorted(figures.EDGES) and all(len(l) == 2 for l in lists)
+        for first, second in lists:
+            assert abs(second - first) == 1 or second == 1024 - first
         assert re.search(r"(?m)^\.csparam ncap=\d+ vddv=\{vdd\} cpart=\{part\}$", text)
         assert re.search(r"(?m)^\.param part=1$", text)
         assert ".include $ROOT/benches/edges.ctl" in text
@@ -414,9 +417,9 @@ def test_edge_decks_search_their_figures_edges():
         assert 2.5 + 2 * (ncap - 1) < end < 2.5 + 2 * ncap
 
 
-def test_edge_records_of_two_halves_merge():
-    """The two halves' records give the figures of one record of all six edges; each half's
-    first conversion (cold start) is left out, and an edge searched in both halves is refused."""
+def test_edge_records_of_parts_merge():
+    """The parts' records give the figures of one record of all six edges; each part's first
+    conversion (cold start) is left out, and an edge searched in two parts is refused."""
     truth = carry_truth()
     whole = carry.figures(edges.read(edge_record(truth)))
     half1 = edge_record({T: truth[T] for T in (63, 64, 65)}, first=(truth[64][0] + 0.005 * L, 62))
