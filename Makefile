@@ -18,6 +18,12 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Jobs at a time for each configuration's run. signoff counts a job as one core, but the carry
+# and thresholds benches run three ngspice runs each (benches/edge_bench.py): with five jobs the
+# three carry runs and two other jobs keep 11 ngspice runs on the 8 cores. A conversion of the
+# converter took 3.1 minutes with 9 runs on them and 4.3 with 12 to 13 (signoff sim, 2026-12-26);
+# a carry part of six conversions must stay within the 25 minutes a run may take (docs/benches.md).
+SIGNOFF_JOBS ?= 5
 
 .PHONY: all sine plots build synth cosim layout tables crossings crossings-edges trim-sweep trim thresholds-corners pytest signoff test clean
 
@@ -133,7 +139,7 @@ signoff: build
 	@mkdir -p build; runs=""; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); echo "== signoff run $$c (log build/signoff-$$n.log)"; \
-	  signoff run $$c > build/signoff-$$n.log 2>&1 & runs="$$runs $$!:$$c"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$c > build/signoff-$$n.log 2>&1 & runs="$$runs $$!:$$c"; \
 	done; \
 	status=0; for r in $$runs; do wait $${r%%:*} || { status=1; failed="$$failed $${r#*:}"; }; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo; echo "== signoff run $$c"; \

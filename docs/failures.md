@@ -244,6 +244,18 @@ schematic simulations in the work folders made while designing unless a bench is
   1 kOhm; the nodes dip for a few ns, and the reading at the edge depends on the time step (22 uV
   in a copy of that run that wrote the waveforms). Fix: the input read 2 ns before that instant,
   where it equals the setting to under 1 uV.
+- **Edge benches over the run-time limit.** The carry and thresholds searches first ran all six or
+  seven edges in one ngspice run: 23 to 30 conversions on the first comparator, and 14 or more for
+  the carry's six edges once the search predicted from the settled residue's zero (the decisions
+  flip there within 0.01 LSB on the present comparator). A conversion of the whole converter takes
+  2.5 minutes of a core with one other run beside it and 3.1 with eight (about 3500 time points,
+  84 % of them within 10 ns of a clock edge), so a run took 35 to 60 minutes against the 25
+  allowed. Not kept: trapezoidal integration (17 % faster at tt, within 3 uV of gear, but at
+  ff_hot valid never rose in the second conversion), reltol 2e-4 (9 % faster, residues 5 uV off),
+  abstol 1e-10 (4 %). Fix: each bench's edges in three parts of two (a decision's edge and the D0
+  edge beside it, or two D0 edges that mirror each other), run side by side by one command
+  (benches/edge_bench.py): about six conversions a part. The carry row is locked without parts, so
+  the three runs sit inside one bench; signoff counts the bench as one core.
 - **Carry deck indices.** Reading the waveform by array index assumed a 0.1 ns grid while the
   run took 0.05 ns. Fix: measures at times.
 - **Power bench convergence.** The whole converter with the logic on transistors stopped with
