@@ -196,46 +196,61 @@ the figures stayed.
 
 ## Code edges where the decisions flip: carry and thresholds (R38, R39)
 
-A decision's threshold is the input at which the running converter's decision flips. The carry
-and kick decks read the top plates' difference at the latch split, a probe that misses an offset
-acting while the comparator's stage 1 integrates and gone by the split. Two benches now find the
-edges closed loop, on the whole converter: benches/converter_harness.sp's circuit (elmtap_core on
-transistors with the extracted array, the synthesised logic in d_cosim through the kit's cells,
-the committed trim code held, vref and vrefh through 50 Ohm, each input through 1 kOhm at 0.45 V
-common mode, the 8 MHz clock), converting DC inputs back to back from the cold start.
+A decision's threshold is the input at which the running converter's decision flips. Two benches
+find such edges closed loop, on the whole converter: benches/converter_harness.sp's circuit
+(elmtap_core on transistors with the extracted array, the synthesised logic in d_cosim through the
+kit's cells, the committed trim code held, vref and vrefh through 50 Ohm, each input through
+1 kOhm at 0.45 V common mode, the 8 MHz clock), converting DC inputs back to back from the cold
+start.
 
-- `carry` (benches/carry.sp; replaces the forced-path deck and benches/gen_carry.py): edges
-  62/63, 63/64, 64/65 (the P side's carry decision D6 and the D0 edges beside it) and 958/959,
-  959/960, 960/961 (the N side's). carry_error_lsb = max |width - 1| over codes 63, 64, 959, 960,
-  widths in the converter's mean step LSB_conv = (e(959/960) - e(63/64)) / 896. Row carry
-  (locked, 0.5 LSB), and the project's carry_kick (0.1 LSB) and carry_resolution (0.05 LSB).
-- `thresholds` (benches/thresholds.sp): D8 after each D9 outcome (255/256, 767/768), the D0
-  edges beside them (254/255, 256/257, 766/767, 768/769) and D9's (511/512).
-  d8_width_error_lsb = max |width - 1| over codes 255, 256, 767, 768 (LSB_conv = (e(767/768) -
-  e(255/256)) / 512): row d8_width (the architecture's 0.3 LSB); kick_lsb: row kick (0.1 LSB,
-  moved here from the kick bench, whose kick_cm row stays); thresholds_resolution (0.05 LSB).
+- `carry` (benches/carry.sp): edges 62/63, 63/64, 64/65 (the P side's carry decision D6 and the
+  D0 edges beside it) and 958/959, 959/960, 960/961 (the N side's). carry_error_lsb = max
+  |width - 1| over codes 63, 64, 959, 960, widths in the converter's mean step LSB_conv =
+  (e(959/960) - e(63/64)) / 896. Rows carry (locked, 0.5 LSB, every corner), and the project's
+  carry_kick (0.1 LSB) and carry_resolution (0.05 LSB). At tt the bench also runs the trim
+  procedure (docs/trim.md): row trim_code_change.
+- `thresholds` (benches/thresholds.sp): D8 after each D9 outcome (255/256, 767/768) and the D0
+  edges beside them (254/255, 256/257, 766/767, 768/769). d8_width_error_lsb = max |width - 1|
+  over codes 255, 256, 767, 768 (LSB_conv = (e(767/768) - e(255/256)) / 512): row d8_width (the
+  architecture's 0.3 LSB); kick_lsb: row kick (0.1 LSB); thresholds_resolution (0.05 LSB). These
+  rows hold at tt in CI (the reason is in signoff/elmtap.toml: CI's time); `make
+  thresholds-corners` runs ss_cold and ff_hot, and `make crossings-edges` both benches at two
+  crossings (docs/crossings.md).
 
 Both print, for every edge, its place (V), its final bracket (LSB) and its threshold shift: the
 edge minus the input at which that decision's settled residue (topp - topn 1 ns before the rise of
 its comparator clock) is zero, from a straight line through the readings of the conversions on the
 edge's path, in LSB_conv; kick_lsb is the largest |shift| and edge_bracket_lsb the widest bracket.
 
-**How the search runs** (benches/edges.ctl, one ngspice run a corner). The transient stops after
-each conversion at the clock's breakpoint 2500 + 2000 (n - 1) ns (valid has risen, the next track
-begins 62.5 ns later), reads the code, the input at the sampling instant (2 ns before sample
-falls), the ten settled residues and the latch's imbalance at each decision (lp - ln as their mean
-falls 0.1 V below vdd: it grows with the input that stage 1 integrates, the clock edge's kick
-included), writes the conversion to edges.txt, picks the next input and sets it with `alter`,
-then resumes. Each edge in turn: the next input lies 0.4 w either side of the predicted flip (the
-zero of the imbalance on the line through the path's readings), stepping out by doubling where the
-prediction hugs a bound, bisecting after three tries, until the bracket is w = 0.045 LSB (nominal
-step) or less; every conversion updates every edge's bracket. The figures scripts
+**Parts.** Each bench's six edges are searched in three ngspice runs side by side, two edges a
+run (the deck's parameter part): a decision's edge and the D0 edge beside it, and the two other D0
+edges, each the other's mirror (upper codes T and 1024 - T). benches/edge_bench.py writes the
+three decks into part1/ to part3/ of the run folder, runs them at once (one thread each) and
+prints the figures of the three records merged (benches/edges.py, merge): LSB_conv spans the
+parts, every edge is bracketed over all the runs' conversions, each run's first conversion is
+left out. The locked carry row has no parts, so the runs sit inside one bench, which signoff
+counts as one core: the Makefile runs `signoff run` four jobs at a time, so that the three carry
+benches and one other job keep about ten ngspice runs on the eight cores.
+
+**How the search runs** (benches/edges.ctl). The transient stops after each conversion at the
+clock's breakpoint 2500 + 2000 (n - 1) ns (valid has risen, the next track begins 62.5 ns later),
+reads the code, the input at the sampling instant (2 ns before sample falls) and the ten settled
+residues, writes the conversion to edges.txt, picks the next input and sets it with `alter`, then
+resumes. Each edge in turn: the next input lies 0.4 w either side of the predicted flip (the
+settled residue's zero on the line through the path's readings, or with the nominal slope
+0.998 V/V through one; without a reading on the path, the mirror edge negated when it is done),
+stepping out by doubling where the prediction hugs a bound, bisecting after three tries, until
+the bracket is w = 0.045 LSB (nominal step) or less; every conversion updates every edge's
+bracket. A part takes the cold start, three conversions for its first edge (the cold start's
+readings predict it only to 0.15 to 0.3 LSB) and two for its second: six conversions, five where
+an aim falls within the bracket at once; ncap 8. The figures scripts
 (benches/carry_figures.py, benches/thresholds_figures.py, with benches/edges.py) recompute the
-brackets, edges, widths and shifts from edges.txt alone and refuse a missing, garbled, cut-short
-or non-monotonic record, or an edge not bracketed to 0.05 LSB_conv: an undecided search prints no
-figure. The first conversion after reset (cold start: the bootstrap capacitors empty, the
-comparator's well bias at vdd) steers the search but is left out of every bracket and fit; reset
-is not lengthened.
+brackets, edges, widths and shifts from the records alone and refuse a missing, garbled,
+cut-short or non-monotonic record, or an edge not bracketed to 0.05 LSB_conv: an undecided search
+prints no figure. The first conversion after reset (cold start: the bootstrap capacitors empty,
+the comparator's well bias at vdd) steers the search but is left out of every bracket and fit;
+reset is not lengthened. Setting the bootstrap capacitors charged at the start (a work copy,
+tt) left the first conversion's prediction 0.3 LSB off: its error is not the bootstrap's alone.
 
 **Stopping and resuming.** ngspice's `stop when time > T` / `resume` with `alter` between, checked
 against uninterrupted runs (work copies of the harness, tt, extracted array, three conversions of
@@ -263,45 +278,23 @@ codes and residues within 7.8 uV once 0.998 times the inputs' difference is take
 edge bracketed within [-713.636, -713.588] mV at 1 ns and [-713.638, -713.572] mV at 5 ns. The
 5 ns run made six conversions in the time the 1 ns run made five. Kept.
 
-**Runs** (`signoff sim signoff/elmtap.toml BENCH --corner CORNER --out /tmp/...`, 2026-12-26, this
-machine with other work beside it (load 6 to 7 on 8 cores), one ngspice a run; extracted array,
-every other block its schematic, transistors, no mismatch; wall minutes from the deck's start to
-its record's last line):
+**Runs** (`signoff sim signoff/elmtap.toml BENCH --corner tt --out /tmp/...`, 2026-12-26, the
+decks of b60f29d, this machine with the two benches side by side (six or seven ngspice runs on the
+eight cores); extracted array, every other block its schematic, transistors, no mismatch):
 
-| bench | corner | commit | figures | conversions | minutes |
-|---|---|---|---|---|---|
-| carry | tt | ff6df7e | widths of 63, 64, 959, 960: 0.812, 1.222, 1.211, 0.823 LSB; carry_error_lsb 0.222; shifts 62/63 -0.137, 63/64 -0.316, 64/65 -0.104, 958/959 +0.056, 959/960 +0.272, 960/961 +0.090: kick_lsb 0.316; edge_bracket_lsb 0.039; LSB_conv 1.5927 mV; e(63/64) -713.596 mV, e(959/960) +713.503 mV | 23 | 40.5 |
-| carry | ff_hot | 929f10c | widths 0.720, 1.538, 1.514, 0.753 LSB; carry_error_lsb 0.538; shifts 62/63 +0.076, 63/64 -0.305, 64/65 +0.025, 958/959 -0.100, 959/960 +0.222, 960/961 -0.141: kick_lsb 0.305; edge_bracket_lsb 0.039; LSB_conv 1.5813 mV; e(63/64) -708.51 mV, e(959/960) +708.35 mV | 26 | 53.1 |
-| thresholds | tt | 05b786c | widths of 255, 256, 767, 768: 0.426, 1.688, 1.626, 0.441 LSB; d8_width_error_lsb 0.688; shifts 254/255 -0.001, 255/256 -0.633, 256/257 -0.052, 511/512 +0.006, 766/767 +0.054, 767/768 +0.619, 768/769 -0.043: kick_lsb 0.633; edge_bracket_lsb 0.044; LSB_conv 1.5947 mV; e(511/512) +0.009 mV | 25 | 43.7 |
-| thresholds | ff_hot | 929f10c | widths 0, 2.457, 2.404, 0 LSB: codes 255 and 768 missing; d8_width_error_lsb 1.457; shifts 254/255 -0.131, 255/256 -1.200, 256/257 +0.020, 511/512 +0.003, 766/767 -0.027, 767/768 +1.188, 768/769 +0.077: kick_lsb 1.200; edge_bracket_lsb 0.042; LSB_conv 1.5864 mV; e(511/512) +0.005 mV | 30 | 63.6 |
+| bench | corner | figures | conversions (parts) | wall minutes |
+|---|---|---|---|---|
+| carry | tt | widths of 63, 64, 959, 960: 0.989, 1.008, 0.994, 1.004 LSB; carry_error_lsb 0.011; shifts 62/63 +0.0021, 63/64 +0.0000, 64/65 +0.0003, 958/959 +0.0008, 959/960 +0.0000, 960/961 -0.0008: kick_lsb 0.0021; edge_bracket_lsb 0.036; LSB_conv 1.5904 mV; e(63/64) -712.510 mV, e(959/960) +712.486 mV; trim: code 8, code_change 0 (docs/trim.md) | 18 (6, 6, 6) | 16.5 |
+| thresholds | tt | widths of 255, 256, 767, 768: 1.063, 1.109, 1.063, 1.103 LSB; d8_width_error_lsb 0.109; shifts 254/255 -0.0018, 255/256 +0.0002, 256/257 +0.0004, 766/767 +0.0002, 767/768 +0.0005, 768/769 -0.0009: kick_lsb 0.0018; edge_bracket_lsb 0.040; LSB_conv 1.5895 mV | 18 (6, 6, 6) | 16.5 |
 
-Rows at tt: carry (0.5 LSB) met; carry_kick (0.1) missed, 0.316; carry_resolution and
-thresholds_resolution (0.05) met; d8_width (0.3) missed, 0.688; kick (0.1) missed, 0.633. At
-ff_hot the locked row carry is missed, 0.538 LSB (codes 63 and 960 narrow, 64 and 959 wide: D6's
-threshold 0.30 / 0.22 LSB off its residue's zero on top of the array's own carry error), and
-carry_kick, 0.305; carry_resolution met. At ff_hot D8's threshold moves 1.20 LSB below its
-residue's zero after D9 = 0 and 1.19 above it after D9 = 1, past the D0 edges beside it: codes
-255 and 768 never appear (254/255 and 255/256 share one bracket, and the figures script gives
-the code 0 LSB); d8_width (1.457) and kick (1.200) missed, thresholds_resolution met. The
-misses are the circuit's, not the benches': D8's threshold sits 0.63 LSB below its settled
-residue's zero after D9 = 0 and 0.62 LSB above it after D9 = 1, and D6's 0.32 / 0.27 LSB, where the
-D0 edges beside them move by at most 0.14 LSB (the comparator's clock-edge charge returned through
-unequal plate impedances, acting while stage 1 integrates). The forced-path carry deck read
-carry_error_lsb 0.133 at tt in the CI run of adcb467; closed loop it is 0.222.
+Rows at tt: carry (0.5 LSB), carry_kick and kick (0.1), d8_width (0.3), carry_resolution and
+thresholds_resolution (0.05), trim_code_change (0): met. Every threshold lies within 0.0021 LSB
+of its settled residue's zero. D8's codes are 6 to 11 % wide of a step: the extracted array's
+b7 and b6 against b5 and the LSB sub-array (docs/model.md), no longer the comparator.
 
-The commits differ in the search's steering only (which reading predicts the edge, the cap), not
-in what a conversion reads or how the figures are found; each run is of its commit's decks.
-
-Not run: either bench at ss_cold to its end, the trim bench since its confirming run changed, the
-crossings-edges target, a whole `signoff run`.
-
-**Time against the plan.** A conversion of this circuit took 1.8 to 2.1 minutes of one core here
-(40.5 minutes for 23 at tt, the first with its cold start; 43.7 for 25; 53.1 for 26 and 63.6 for
-30 at ff_hot). Bracketing an edge to 0.05 LSB takes two conversions at the least (one each side
-within the bracket) and three to four in practice: 23 and 26 for the carry bench's six edges, 25
-and 30 for the thresholds bench's seven. A run is so 40 to 65 minutes, against the 20 minutes
-aimed at and the plan's 25 minutes for any run: the
-benches' `minutes` are 75, and their caps 32 (carry) and 34 (thresholds) conversions, which end a
-run near 60 minutes at this speed. Two such runs a corner add about 250 core minutes to CI's 180
-(its aim: 200), and the trim bench's confirming run is now one of them (about 40 minutes more
-than its weights session's one; its `minutes` 75: the bench was not run here since the change).
+Earlier the same day all four benches ran at once (carry at tt, ss_cold, ff_hot and thresholds at
+tt: 12 to 13 ngspice runs on the eight cores, 4.3 minutes a conversion): each was cut at its 25
+minutes after five conversions a part. From their records, the edges bracketed to 0.05 LSB: at
+ss_cold 63/64, 64/65 and 959/960 (code 64 0.895 LSB wide, LSB_conv taken as 1.60 mV), at ff_hot
+63/64, 64/65, 959/960 and 960/961 (codes 64 and 960 1.21 and 1.12 LSB wide, LSB_conv 1.579 mV),
+every threshold shift there within 0.007 LSB. The CI run gives the whole figures.

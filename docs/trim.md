@@ -61,7 +61,29 @@ hold the figures of the run that wrote it. Do not edit it by hand.
 
 ## Figures
 
-FIGURES
+**The run that now writes trim/trim_code.sp:** the carry bench at tt (`signoff sim
+signoff/elmtap.toml carry --corner tt`, the decks of b60f29d, 2026-12-26, then
+trim/gen_trim_code.py), the extracted array, every other block its schematic, transistors. The
+closed loop at code 8: widths of codes 63, 64, 959, 960 = 0.989, 1.008, 0.994, 1.004 LSB,
+carry_error_lsb 0.011; e_P -0.0085, e_N +0.0063 LSB. Each code's errors (the closed loop's at
+code 8 moved by the weights session's change; the session's own in brackets):
+
+| code | P | N | | code | P | N |
+|---|---|---|---|---|---|---|
+| 0 | -0.839 (-0.844) | -0.824 (-0.845) | | 8 | -0.009 (-0.014) | +0.006 (-0.015) |
+| 1 | -0.748 (-0.754) | -0.733 (-0.755) | | 9 | +0.078 (+0.072) | +0.092 (+0.071) |
+| 2 | -0.637 (-0.643) | -0.622 (-0.644) | | 10 | +0.183 (+0.177) | +0.198 (+0.176) |
+| 3 | -0.553 (-0.558) | -0.538 (-0.559) | | 11 | +0.263 (+0.258) | +0.278 (+0.256) |
+| 4 | -0.421 (-0.426) | -0.406 (-0.427) | | 12 | +0.379 (+0.373) | +0.393 (+0.372) |
+| 5 | -0.327 (-0.333) | -0.312 (-0.334) | | 13 | +0.468 (+0.462) | +0.482 (+0.461) |
+| 6 | -0.224 (-0.230) | -0.210 (-0.231) | | 14 | +0.565 (+0.560) | +0.580 (+0.559) |
+| 7 | -0.137 (-0.142) | -0.122 (-0.144) | | 15 | +0.649 (+0.643) | +0.663 (+0.642) |
+
+Chosen code 8 (largest error 0.0085 LSB), the committed code: code_change 0; the session alone
+picks 8 too. Steps between neighbouring codes 0.080 to 0.132 LSB. The closed loop and the
+session agree at code 8 within 0.022 LSB (N) and 0.005 (P). On the first comparator (before its
+stage 1 started late) the closed loop read widths 0.81 to 1.22 LSB at code 8 (carry_error 0.222,
+docs/failures.md): the threshold shifts, not the array.
 
 ## Production trim (datasheet text)
 
