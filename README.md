@@ -83,10 +83,11 @@ array (both targets above run it first).
 
 `make tables` remakes the sizing tables (gm/ID, switch resistance, inverter delay) in
 build/sizing/; `make layout` draws the array (build/layout/cdac.gds); `make crossings` runs each
-block's shortest bench at the six crossings of the ranges (docs/crossings.md); `make trim` finds
-the bridge trim code at tt and writes trim/trim_code.sp, `make trim-carry-sweep` runs the carry
-bench at all 16 codes (docs/trim.md); `make plots` draws the datasheet's plots from the last
-`signoff run signoff/elmtap.toml`. .ci/run installs what the project uses and runs `make test`.
+block's shortest bench at the six crossings of the ranges, then the code-edge benches at two of
+them (docs/crossings.md); `make thresholds-corners` runs the thresholds bench at ss_cold and
+ff_hot, where CI does not; `make trim` finds the bridge trim code at tt (inside the carry bench)
+and writes trim/trim_code.sp (docs/trim.md); `make plots` draws the datasheet's plots from the
+last `signoff run signoff/elmtap.toml`. .ci/run installs what the project uses and runs `make test`.
 
 ## Sign-off
 

@@ -222,15 +222,18 @@ edge minus the input at which that decision's settled residue (topp - topn 1 ns 
 its comparator clock) is zero, from a straight line through the readings of the conversions on the
 edge's path, in LSB_conv; kick_lsb is the largest |shift| and edge_bracket_lsb the widest bracket.
 
-**Parts.** Each bench's six edges are searched in three ngspice runs side by side, two edges a
-run (the deck's parameter part): a decision's edge and the D0 edge beside it, and the two other D0
-edges, each the other's mirror (upper codes T and 1024 - T). benches/edge_bench.py writes the
-three decks into part1/ to part3/ of the run folder, runs them at once (one thread each) and
-prints the figures of the three records merged (benches/edges.py, merge): LSB_conv spans the
-parts, every edge is bracketed over all the runs' conversions, each run's first conversion is
-left out. The locked carry row has no parts, so the runs sit inside one bench, which signoff
-counts as one core: the Makefile runs `signoff run` four jobs at a time, so that the three carry
-benches and one other job keep about ten ngspice runs on the eight cores.
+**Parts.** Each bench's six edges are searched in two ngspice runs side by side, three edges a
+run (the deck's parameter part): a decision's edge (63/64, 959/960; 255/256, 767/768) and the two
+D0 edges beside it. benches/edge_bench.py writes the two decks into part1/ and part2/ of the run
+folder, runs them at once (one thread each) and prints the figures of the two records merged
+(benches/edges.py, merge): LSB_conv spans the parts, every edge is bracketed over both runs'
+conversions, each run's first conversion is left out. The locked carry row has no parts, so the
+runs sit inside one bench, which signoff counts as one core: the Makefile runs `signoff run` four
+jobs at a time, so that the three carry benches and one other job keep seven ngspice runs on the
+eight cores. A conversion takes about 2.5 minutes of a core with up to eight runs on the cores and
+4 minutes with ten (3.1 with nine): a part's eight conversions fit in the 25 minutes a run may take
+only without oversubscription. Three parts of two edges, six conversions each, were tried in a CI
+run first: the three carry benches then kept ten runs on the cores and took 23 to 24 minutes.
 
 **How the search runs** (benches/edges.ctl). The transient stops after each conversion at the
 clock's breakpoint 2500 + 2000 (n - 1) ns (valid has risen, the next track begins 62.5 ns later),
@@ -242,8 +245,8 @@ settled residue's zero on the line through the path's readings, or with the nomi
 stepping out by doubling where the prediction hugs a bound, bisecting after three tries, until
 the bracket is w = 0.045 LSB (nominal step) or less; every conversion updates every edge's
 bracket. A part takes the cold start, three conversions for its first edge (the cold start's
-readings predict it only to 0.15 to 0.3 LSB) and two for its second: six conversions, five where
-an aim falls within the bracket at once; ncap 8. The figures scripts
+readings predict it only to 0.15 to 0.3 LSB) and two for each other: eight conversions, fewer
+where an aim falls within the bracket at once; ncap 9. The figures scripts
 (benches/carry_figures.py, benches/thresholds_figures.py, with benches/edges.py) recompute the
 brackets, edges, widths and shifts from the records alone and refuse a missing, garbled,
 cut-short or non-monotonic record, or an edge not bracketed to 0.05 LSB_conv: an undecided search

@@ -161,10 +161,10 @@ TRIM[3:0] is read while the converter tracks, so a new code holds from the next 
    on TRIM[3:0] in operation.
 
 One code step moves each side's carry by 0.08 to 0.13 LSB. The design's code at typical is 8
-(trim/trim_code.sp, written by `make trim`; the `trim` bench finds it again in every sign-off run:
-code_change 0, the largest carry error of the two sides at code 8 0.015 LSB in the array's 16-code
-session, 0.133 LSB in the confirming converter run). This procedure is written from the carry deck's figures (docs/trim.md); it has not been
-run on a simulated ramp. The model's own trim of each mismatch sample picks by the largest |DNL|
+(trim/trim_code.sp, written by `make trim`). The carry bench finds it again at tt in every
+sign-off run: the converter's own carry codes, where its decisions flip, give each side's error
+at code 8, and the array's 16-code session how each code moves it (docs/trim.md). This procedure
+is written from the carry bench's figures; it has not been run on a simulated ramp. The model's own trim of each mismatch sample picks by the largest |DNL|
 at codes 64j - 1 and 64j and chose codes 6 to 8 (five of the ten samples 8).
 
 ## Area
@@ -194,7 +194,7 @@ picture by layout/cdac.py.
   build/signoff/elmtap/spec/ (power: power/tt; convert: convert/CORNER; carry: carry/CORNER;
   agree: agree/tt_part_K; the model: model/CORNER and model/tt_sample_K; trim: trim/tt; flow:
   flow/tt). The plots were made from that run's folders.
-- The trim code: `make trim` and `make trim-carry-sweep`, 2026-12-25 (docs/trim.md).
+- The trim code: the carry bench at tt (`make trim`'s bench), 2026-12-26 (docs/trim.md).
 - Comparator timing, R19: comparator_cold bench (docs/comparator.md).
 - The drawn array's area: `make layout` (layout/cdac.py); the other blocks' area is the estimate
   stated above.
