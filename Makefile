@@ -19,12 +19,11 @@ LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Jobs at a time for each configuration's run. signoff counts a job as one core, but the carry
-# and thresholds benches run two ngspice runs each (benches/edge_bench.py). A conversion of the
-# converter takes about 2.5 minutes of a core with up to eight runs on the 8 cores and 4 minutes
-# with ten (signoff sim and CI, 2026-12-26); a part takes about eight conversions, within the 25
-# minutes a run may take only without oversubscription: with four jobs the three carry runs and
-# one other job keep seven ngspice runs on the cores.
-SIGNOFF_JOBS ?= 4
+# and thresholds benches run three ngspice runs each (benches/edge_bench.py), and a part's six
+# conversions must stay within the 25 minutes a run may take. A conversion of the converter took
+# 2.5 minutes of a core with up to seven runs on the 8 cores, 3.1 with nine, 3.2 to 4 with ten
+# (signoff sim and CI runs, 2026-12-26): with three jobs the three carry runs keep nine.
+SIGNOFF_JOBS ?= 3
 
 .PHONY: all sine plots build synth cosim layout tables crossings crossings-edges trim-sweep trim thresholds-corners pytest signoff test clean
 

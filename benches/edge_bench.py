@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
-"""The code-edge benches as commands: each bench's two parts searched side by side.
+"""The code-edge benches as commands: each bench's three parts searched side by side.
 
     python3 benches/edge_bench.py carry        signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
     python3 benches/edge_bench.py thresholds   SIGNOFF_DIR and SIGNOFF_CORNER
                                                (`signoff sim signoff/elmtap.toml carry`)
 
-A bench's deck (benches/carry.sp, benches/thresholds.sp) searches three of its six edges, chosen
-by the parameter part. This command writes the deck for parts 1 and 2, each after the corner's
-header and the cells' netlist, into part1/ and part2/ of the run folder, and runs the two at once,
-one ngspice a run (one thread each). It then prints the figures of the two records taken together
-(benches/carry_figures.py, benches/thresholds_figures.py): LSB_conv spans the parts, and every
-edge is bracketed over both runs' conversions. A part takes about eight conversions, where one
-run of all six edges took fourteen or more, over the 25 minutes that a run may take
-(docs/benches.md).
+A bench's deck (benches/carry.sp, benches/thresholds.sp) searches two of its six edges, chosen by
+the parameter part. This command writes the deck for parts 1, 2 and 3, each after the corner's
+header and the cells' netlist, into part1/ to part3/ of the run folder, and runs the three at
+once, one ngspice a run (one thread each). It then prints the figures of the three records
+taken together (benches/carry_figures.py, benches/thresholds_figures.py): LSB_conv spans the
+parts, and every edge is bracketed over all runs' conversions. A part takes about six
+conversions, where one run of all six edges took fourteen or more, over the 25 minutes that a
+run may take (docs/benches.md).
 
 The carry bench at tt also runs the trim procedure (benches/trim.py, docs/trim.md) beside its
 parts: the weights session over the 16 trim codes, then the code from the closed-loop carry
@@ -35,7 +35,7 @@ import trim  # noqa: E402
 
 BENCHES = {"carry": carry_figures, "thresholds": thresholds_figures}
 HARNESS = "$ROOT/benches/converter_harness.sp"
-PARTS = (1, 2)
+PARTS = (1, 2, 3)
 
 
 class BenchError(Exception):
@@ -47,7 +47,7 @@ def deck_text(name, part, code=None):
     $ROOT, which ngspice reads only in an .include's path), the part's parameter after the deck's
     own, which it overrides, and a trim code likewise where one is given."""
     if part not in PARTS:
-        raise ValueError(f"part is 1 or 2, not {part!r}")
+        raise ValueError(f"part is 1, 2 or 3, not {part!r}")
     text = (ROOT / f"benches/{name}.sp").read_text()
     harness = (ROOT / "benches/converter_harness.sp").read_text()
     if text.count(f".include {HARNESS}\n") != 1 or not text.rstrip().endswith("\n.end"):

@@ -28,7 +28,8 @@
 * is not done, decided by D_k (k: T's lowest set bit), whose path is T's bits above k:
 *   g   the predicted edge: where r_k crosses zero on the line through two of the path's
 *       readings, the nearest each side of zero, or where all lie on one side the two with the
-*       smallest |r_k| (at two inputs; the nominal slope where theirs is off it by over 20 %), or
+*       smallest |r_k| (at two inputs; the nominal slope where theirs is off it by over 20 %, or
+*       where they lie on one side of zero within 0.2 LSB of each other), or
 *       through the one reading with the nominal slope (the settled residue follows the input,
 *       about 0.998 V/V): a decision that flips at its settled residue's zero flips there;
 *       readings count where r_k lies within 4 LSB of zero; without such a reading on the
@@ -292,11 +293,17 @@ while n le ncap
   end
   if m1 gt 0
     let g = xv[m1] - rr[10*m1 + k]/slope
-    * two readings: the line through both, if its slope is within 20 % of the nominal
+    * two readings: the line through both, if its slope is within 20 % of the nominal and the
+    * two lie either side of zero or at least 0.2 LSB apart (a slope over a shorter span, carried
+    * out to a zero farther off, missed it by 0.13 LSB at ff_hot)
     if m2 gt 0
-      let sx = (rr[10*m1 + k] - rr[10*m2 + k])/(xv[m1] - xv[m2])
-      if (sx gt 0.8*slope) & (sx lt 1.2*slope)
-        let g = xv[m1] - rr[10*m1 + k]/sx
+      let dx = xv[m1] - xv[m2]
+      let rp = rr[10*m1 + k]*rr[10*m2 + k]
+      if (abs(dx) gt 0.2*lnom) | (rp lt 0)
+        let sx = (rr[10*m1 + k] - rr[10*m2 + k])/dx
+        if (sx gt 0.8*slope) & (sx lt 1.2*slope)
+          let g = xv[m1] - rr[10*m1 + k]/sx
+        end
       end
     end
   else

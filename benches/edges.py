@@ -29,7 +29,7 @@ LSB_conv is the converter's mean step between two far edges, given by each bench
 
 The first conversion after reset (cold start: bootstrap capacitors empty, the comparator's well
 bias not settled) steers the search but is left out of every bracket and fit (FIRST_JUDGED).
-A bench whose edges are searched in two runs side by side (benches/edge_bench.py) joins their
+A bench whose edges are searched in three runs side by side (benches/edge_bench.py) joins their
 records with merge(): one circuit, so each edge is bracketed over all the runs' conversions, every
 run's first conversion is left out, and all together must be monotonic.
 A record that is missing, garbled, cut short, not monotonic (a higher input giving a lower code) or

@@ -2,16 +2,18 @@ Elmtap thresholds: D8's code edges, found where the running converter's decision
 * The converter of benches/converter_harness.sp (elmtap_core on transistors, the extracted array
 * through signoff, the logic in d_cosim, the committed trim code held, cold start), converting DC
 * inputs back to back; benches/edges.ctl sets each input during the previous conversion's hold
-* and searches half of the bench's edges (e(T-1/T): the input at which the code turns from T-1
-* to T), chosen by the parameter part:
-*   part 1   255/256, D8 after D9 = 0, and the D0 edges beside it, 254/255 and 256/257
-*   part 2   767/768, D8 after D9 = 1, and 766/767, 768/769
-* the decision's edge first, the D0 edges then predicted from its readings, until each is
-* bracketed to 0.045 LSB, or for at most ncap conversions. It writes edges.txt. The bench
-* (benches/edge_bench.py thresholds) runs both parts side by side and prints from their records
-* (benches/thresholds_figures.py) each edge, its bracket and threshold shift, the widths of codes
-* 255, 256, 767 and 768 in the converter's own step LSB_conv = (e(767/768) - e(255/256)) / 512,
-* d8_width_error_lsb = max |width - 1| over the four, kick_lsb and edge_bracket_lsb.
+* and searches a third of the bench's edges (e(T-1/T): the input at which the code turns from
+* T-1 to T), chosen by the parameter part:
+*   part 1   255/256, D8 after D9 = 0, and 254/255 below it
+*   part 2   767/768, D8 after D9 = 1, and 768/769 above it
+*   part 3   256/257 and 766/767, the D0 edges on the other side of each (each the other's mirror)
+* each part's first edge its search's first, the second predicted from the first's readings or
+* from its mirror, until each is bracketed to 0.045 LSB, or for at most ncap conversions. It
+* writes edges.txt. The bench (benches/edge_bench.py thresholds) runs the three parts side by
+* side and prints from their records (benches/thresholds_figures.py) each edge, its bracket and
+* threshold shift, the widths of codes 255, 256, 767 and 768 in the converter's own step
+* LSB_conv = (e(767/768) - e(255/256)) / 512, d8_width_error_lsb = max |width - 1| over the four,
+* kick_lsb and edge_bracket_lsb.
 * ncap: a run that ends undecided prints no figure (docs/benches.md has the counts runs took).
 .include $ROOT/benches/converter_harness.sp
 Vinp vinp_s 0 dc 0.45
@@ -20,13 +22,17 @@ Vinn vinn_s 0 dc 0.45
 .param part=1
 * conversion n ends (its stop) at 2.5 + 2 (n - 1) us; largest step 5 ns, not the converter decks'
 * 1 ns: the same codes and residues within 8 uV at tt (docs/benches.md)
-.tran 5n 18.6u
-.csparam ncap=9 vddv={vdd} cpart={part}
+.tran 5n 16.6u
+.csparam ncap=8 vddv={vdd} cpart={part}
 .control
 if cpart = 1
-  compose edges values 256 255 257
+  compose edges values 256 255
 else
-  compose edges values 768 767 769
+  if cpart = 2
+    compose edges values 768 769
+  else
+    compose edges values 257 767
+  end
 end
 .endc
 .include $ROOT/benches/edges.ctl

@@ -394,18 +394,19 @@ def test_edge_figures_script_missing_file_fails(tmp_path):
 
 
 def test_edge_decks_search_their_figures_edges():
-    """Each deck's two parts list its figures script's edges between them, three each, a
-    decision's edge first (the D0 edges beside it are then found from its readings), and the
-    control block is the shared one."""
+    """Each deck's three parts list its figures script's edges between them, two each, and the
+    control block is the shared one. A part's second edge is found from its first's readings (an
+    edge of the same decision's path, one code away) or from its mirror (1024 - T)."""
     for deck, figures in (("carry", carry), ("thresholds", thresholds)):
         text = (ROOT / f"benches/{deck}.sp").read_text()
-        parts = re.findall(r"(?m)^if cpart = 1\n  compose edges values (.*)\nelse\n"
-                           r"  compose edges values (.*)\nend$", text)
-        assert len(parts) == 1 and len(re.findall(r"(?m)^\s*compose edges", text)) == 2
+        parts = re.findall(r"(?m)^if cpart = 1\n  compose edges values (.*)\nelse\n  if cpart = 2\n"
+                           r"    compose edges values (.*)\n  else\n    compose edges values (.*)\n"
+                           r"  end\nend$", text)
+        assert len(parts) == 1 and len(re.findall(r"(?m)^\s*compose edges", text)) == 3
         lists = [list(map(int, part.split())) for part in parts[0]]
-        assert sorted(lists[0] + lists[1]) == sorted(figures.EDGES)
-        for first, *rest in lists:
-            assert edges.decision(first) > 0 and sorted(rest) == [first - 1, first + 1]
+        assert sorted(sum(lists, [])) == sorted(figures.EDGES) and all(len(l) == 2 for l in lists)
+        for first, second in lists:
+            assert abs(second - first) == 1 or second == 1024 - first
         assert re.search(r"(?m)^\.csparam ncap=\d+ vddv=\{vdd\} cpart=\{part\}$", text)
         assert re.search(r"(?m)^\.param part=1$", text)
         assert ".include $ROOT/benches/edges.ctl" in text

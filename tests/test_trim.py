@@ -151,4 +151,4 @@ def test_edge_deck_holds_its_part_and_a_code():
     with pytest.raises(ValueError):
         edge_bench.deck_text("carry", 1, 16)
     with pytest.raises(ValueError):
-        edge_bench.deck_text("carry", 3)
+        edge_bench.deck_text("carry", 4)

@@ -44,8 +44,8 @@ otherwise.
 | source impedance at vref, vrefh as simulated | | 50 Ohm | |
 
 The vrefh tolerance is set by the model so that DNL and INL hold at both ends of it (R22): at
-vref/2 +- 0.25 mV the largest |DNL| over the ten mismatch samples is 0.434 LSB and |INL|
-0.432 LSB (model). An error e of vrefh from vref/2 widens codes 255/256 and 767/768 by 255 e
+vref/2 +- 0.25 mV the largest |DNL| over the ten mismatch samples is 0.386 LSB and |INL|
+0.398 LSB (model). An error e of vrefh from vref/2 widens codes 255/256 and 767/768 by 255 e
 LSB; trim cannot correct it.
 
 ## Timing
@@ -85,16 +85,16 @@ data     == previous code ============================================= new code
 |---|---|---|---|
 | resolution | | 10 bits | |
 | full scale | differential, +-alpha*vref | +-0.815 V at tt (alpha 0.906), +-0.820 V at ss_cold, +-0.809 V at ff_hot | transistors (convert, endpoint gain) |
-| offset before trim | 10 mismatch samples, tt | -0.95 to +1.46 LSB | model |
-| offset after trim | the same | -0.95 to +1.46 LSB (trim moves the bridge, not the offset) | model |
-| gain before trim (code step over 1.8 V / 1024) | the same | 0.9044 to 0.9048 | model |
-| gain after trim | the same | 0.9044 to 0.9052 | model |
-| DNL after trim | the same | 0.12 to 0.36 LSB (each sample's largest DNL magnitude; limit +-0.8 LSB) | model |
-| INL after trim | the same | 0.13 to 0.32 LSB (limit +-1.0 LSB) | model |
-| DNL / INL before trim (committed code 8) | the same | 0.12 to 0.36 / 0.13 to 0.42 LSB | model |
-| DNL / INL, code 8 held | tt / ss_cold / ff_hot | 0.26 / 0.22, 0.24 / 0.22, 0.62 / 0.54 LSB | model |
-| SNDR | 237 kHz (236.94), -1 dBFS, after trim | 59.12 / 59.50 / 57.43 dB at tt / ss_cold / ff_hot (code 8 held); 58.69 to 59.49 dB over the 10 samples at tt (limit 56 dB, stretch 58) | model |
-| ENOB | (SNDR - 1.76) / 6.02 | 9.25 bits at the worst corner (ff_hot), 9.46 at the worst sample | model |
+| offset before trim | 10 mismatch samples, tt | -1.22 to +0.84 LSB | model |
+| offset after trim | the same | -1.22 to +0.84 LSB (trim moves the bridge, not the offset) | model |
+| gain before trim (code step over 1.8 V / 1024) | the same | 0.9043 to 0.9048 | model |
+| gain after trim | the same | 0.9042 to 0.9054 | model |
+| DNL after trim | the same | 0.12 to 0.32 LSB (each sample's largest DNL magnitude; limit +-0.8 LSB), with each decision's threshold shift found where the model's own comparator runs flip (within 0.021 LSB) | model |
+| INL after trim | the same | 0.15 to 0.40 LSB (limit +-1.0 LSB) | model |
+| DNL / INL before trim (committed code 8) | the same | 0.12 to 0.45 / 0.15 to 0.40 LSB | model |
+| DNL / INL, code 8 held, nominal devices with the 3-sigma offset-change pattern | tt / ss_cold / ff_hot | 0.36 / 0.33, 0.33 / 0.34, 1.01 / 0.66 LSB (ff_hot over the 0.8 LSB that the mismatch samples are held to at tt: the pattern, 0.58 LSB there, added to the LSB node's droop, which the model takes as if held since tracking) | model |
+| SNDR | 237 kHz (236.94), -1 dBFS, after trim | 59.50 / 59.76 / 57.84 dB at tt / ss_cold / ff_hot (code 8 held); 58.54 to 59.92 dB over the 10 samples at tt (limit 56 dB, stretch 58) | model |
+| ENOB | (SNDR - 1.76) / 6.02 | 9.32 bits at the worst corner (ff_hot), 9.43 at the worst sample | model |
 | carry step error | trim code 8 held | 0.133 / 0.193 / 0.288 LSB at tt / ss_cold / ff_hot (limit 0.5 LSB) | transistors |
 | largest error from the endpoint line, six DC inputs to +-0.80 V | every corner | 0.37 / 0.60 / 0.33 LSB at tt / ss_cold / ff_hot (limit 2 LSB) | transistors |
 | model against transistors, 16 DC inputs | tt | 1 LSB at most (1, 1, 1, 0 over the four runs of four inputs) (limit 1 LSB) | model and transistors |
@@ -107,8 +107,8 @@ Trim moves the bridge, not the gain or offset; it sets the carry steps at the co
 
 | source | tt / ss_cold / ff_hot | from |
 |---|---|---|
-| comparator, input-referred rms | 0.254 / 0.228 / 0.344 mV | model's .noise estimate of the comparator |
-| kT/C, both sides' top nodes, rms | 0.137 / 0.125 / 0.161 mV | model, from the simulated top-node capacitance |
+| comparator, input-referred rms | 0.203 / 0.202 / 0.232 mV | model's .noise estimate of the comparator |
+| kT/C, both sides' top nodes, rms | 0.137 / 0.126 / 0.162 mV | model, from the simulated top-node capacitance |
 
 ## Power
 
@@ -161,11 +161,12 @@ TRIM[3:0] is read while the converter tracks, so a new code holds from the next 
    on TRIM[3:0] in operation.
 
 One code step moves each side's carry by 0.08 to 0.13 LSB. The design's code at typical is 8
-(trim/trim_code.sp, written by `make trim`). The carry bench finds it again at tt in every
-sign-off run: the converter's own carry codes, where its decisions flip, give each side's error
-at code 8, and the array's 16-code session how each code moves it (docs/trim.md). This procedure
-is written from the carry bench's figures; it has not been run on a simulated ramp. The model's own trim of each mismatch sample picks by the largest |DNL|
-at codes 64j - 1 and 64j and chose codes 6 to 8 (five of the ten samples 8).
+(trim/trim_code.sp, written by `make trim`). The carry bench finds it again at tt in every sign-off
+run: the converter's own carry codes, where its decisions flip, give each side's error at code 8,
+and the array's 16-code session how each code moves it (docs/trim.md). This procedure is written
+from the carry bench's figures; it has not been run on a simulated ramp. The model's own trim of
+each mismatch sample picks by the largest |DNL| at codes 64j - 1 and 64j and chose codes 6 to 9
+(two of the ten samples 8).
 
 ## Area
 
