@@ -1,38 +1,38 @@
 # Benches: figures and run times
 
-Unless a line says otherwise, every figure here is from the CI run of 2026-12-25 on a clean clone
-of commit adcb467 (`.ci/run`, 19:37 UTC, this machine: 8 cores, ngspice 45, one thread a run):
-`signoff run signoff/cdac.toml` (SIGNOFF PASS) and `signoff run signoff/elmtap.toml` (every row
-met but kick, which is on signoff/pending), tables in build/signoff/NAME/spec/. In the models
+Unless a line says otherwise, every figure here is from the CI run of 2026-12-26 on a clean clone
+of commit bfa4f05 (`.ci/run`, 21:29 UTC, this machine: 8 cores, ngspice 45, one thread a run,
+`signoff run` three jobs at a time): `signoff run signoff/cdac.toml` (SIGNOFF PASS) and `signoff
+run signoff/elmtap.toml` (every row met; two of its three planted faults caught and the third still
+running when this was written), tables in build/signoff/NAME/spec/. In the models
 configuration the capacitor array is the extracted layout (Magic, capacitance only) and every
 other block its schematic with the kit's cparasitic wire estimates: "extracted array" below. The
-array's own configuration simulates the extracted array alone. That commit has b5's unit at
-5.68 um and the bridge at 5.99 um (docs/layout.md); figures from earlier runs name their run.
+array's own configuration simulates the extracted array alone; figures from earlier runs name
+their run.
 
 ## Figures
 
 | bench | corner | figures | row |
 |---|---|---|---|
-| comparator | ss_cold | delay_ns 6.69 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
-| comparator_cold | ss_cold | cold_delay_ns 6.46 (well bias from vdd, decision at 1 us) | cold_delay, at most 8 ns: met |
-| comparator_offset | tt, 10 samples | offset_change_lsb 0.019 to 0.164 | offset_change, at most 0.2 LSB: met |
-| convert | tt | fit_error_lsb 0.37, cm_swing_mv 206.8, cm_max_v 0.683, rail_excursion_mv 3.8 (top plates -0.004 to 0.915 V, LSB nodes 0.080 to 0.936 V), endpoint gain 1.104; codes 706, 9, 1014, 72, 932, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V; Vref 0.186 to 0.274 uA, Vref/2 -0.199 to +0.055 uA | function_corners, cm_swing, cm_max (0.70 V), rail_excursion (50 mV): met |
-| convert | ss_cold | fit_error_lsb 0.60, cm_swing_mv 206.2, cm_max_v 0.683, rail_excursion_mv 7.8, endpoint gain 1.098; codes 705, 12, 1011, 75, 930, 505; Vref 0.206 to 0.285 uA, Vref/2 -0.219 to +0.048 uA | as at tt |
-| convert | ff_hot | fit_error_lsb 0.33, cm_swing_mv 206.5, cm_max_v 0.685, rail_excursion_mv 4.3, endpoint gain 1.113; codes 708, 5, 1018, 68, 936, 505; Vref 0.180 to 0.268 uA, Vref/2 -0.152 to +0.099 uA | as at tt |
-| sine | tt, parts 1 / 2 | fit_error_lsb 0.66 / 0.84 | function_typical, at most 2 LSB: met |
-| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.133 / 0.193 / 0.288 | carry, at most 0.5 LSB: met; design target 0.2 LSB missed at ff_hot |
+| comparator | ss_cold | delay_ns 7.68 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
+| comparator_cold | ss_cold | cold_delay_ns 7.23 (well bias from vdd, decision at 1 us) | cold_delay, at most 8 ns: met |
+| comparator_offset | tt, 10 samples | offset_change_lsb 0.003 to 0.186 | offset_change, at most 0.2 LSB: met |
+| convert | tt | fit_error_lsb 0.61, cm_swing_mv 207.4, cm_max_v 0.682, rail_excursion_mv 2.2 (top plates -0.002 to 0.910 V, LSB nodes 0.065 to 0.937 V), endpoint gain 1.1063; codes 706, 8, 1015, 71, 933, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V; Vref 0.185 to 0.273 uA, Vref/2 -0.200 to +0.056 uA | function_corners, cm_swing, cm_max (0.70 V), rail_excursion (50 mV): met |
+| convert | ss_cold | fit_error_lsb 0.47, cm_swing_mv 208.5, cm_max_v 0.682, rail_excursion_mv 6.1, endpoint gain 1.0975; codes 705, 12, 1011, 74, 930, 505; Vref 0.205 to 0.284 uA, Vref/2 -0.219 to +0.050 uA | as at tt |
+| convert | ff_hot | fit_error_lsb 0.33, cm_swing_mv 203.3, cm_max_v 0.682, rail_excursion_mv 2.6, endpoint gain 1.1129; codes 708, 5, 1018, 68, 936, 505; Vref 0.178 to 0.268 uA, Vref/2 -0.153 to +0.099 uA | as at tt |
+| sine | tt, parts 1 / 2 | fit_error_lsb 0.28 / 0.84 | function_typical, at most 2 LSB: met |
+| carry | tt / ss_cold / ff_hot | carry_error_lsb 0.009 / 0.125 / 0.211 (closed loop, below); kick_lsb 0.0008 / 0.0009 / 0.0073; edge_bracket_lsb at most 0.037; at tt the trim procedure: code 8, code_change 0 | carry, at most 0.5 LSB: met; carry_kick (0.1), carry_resolution (0.05), trim_code_change (0): met; design target 0.2 LSB missed at ff_hot |
+| thresholds | tt | widths of 255, 256, 767, 768: 1.061, 1.109, 1.063, 1.105 LSB; d8_width_error_lsb 0.109; kick_lsb 0.0005; edge_bracket_lsb 0.039 | d8_width (0.3), kick (0.1), thresholds_resolution (0.05): met |
 | cdac_carry (array alone, signoff/cdac.toml) | tt / ss_cold / ff_hot | carry error at code 8 (P / N) -0.014 / -0.015, -0.128 / -0.129, +0.126 / +0.125 LSB | cdac_carry, at most 0.2 LSB: met |
-| weights | tt, 10 samples | needed codes 7.29 to 10.09 over both sides; weights_drawn 0.089 LSB (see below) | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
-| kick | tt / ss_cold / ff_hot, parts 1 and 2 | kick_lsb 0.129, 0.200 / 0.048, 0.046 / 0.169, 0.178; dcm_max_v at most 0.684 / 0.682 / 0.686 | kick, at most 0.1 LSB: missed at tt and ff_hot (pending); kick_cm, at most 0.72 V: met |
+| weights | tt, 10 samples | needed codes 7.29 to 10.09 over both sides; weights_drawn 0.089 LSB | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
 | sampler_stress | tt / ss_cold / ff_hot; ss_cold at 1.32 V | max_pair_v 1.350 / 1.360 / 1.390; 1.434 | sampler_stress, sampler_stress_ss_hv, at most 1.5 V: met |
-| sampler_droop | tt / ss_cold / ff_hot | droop_lsb at most 0.083 (ff_hot, the shifted side at the low input) | sampler_droop, at most 0.25 LSB: met |
-| agree | tt, parts 1..4 | code_diff_lsb 1 / 1 / 1 / 0 (transistor against model codes; docs/model.md) | model_agreement, at most 1 LSB: met |
-| model | tt / ss_cold / ff_hot, code 8 held | sndr_db 59.12 / 59.50 / 57.43; dnl_lsb 0.256 / 0.240 / 0.617; inl_lsb 0.220 / 0.225 / 0.537 | sndr (56 dB): met; sndr_stretch (58 dB): missed at ff_hot |
-| model | tt, 10 samples, each trimmed | sndr_db 58.69 to 59.49; dnl_lsb 0.116 to 0.362; inl_lsb 0.129 to 0.318; at vrefh -0.25 / +0.25 mV DNL at most 0.432 / 0.434, INL 0.352 / 0.432; trim codes 6 to 8 | dnl (0.8), inl (1.0), dnl_vrefh_lo/hi, inl_vrefh_lo/hi: met |
+| sampler_droop | tt / ss_cold / ff_hot | droop_lsb at most 0.083 (ff_hot, the shifted side at the low input); 0.0037 tt, 0.0032 ss_cold | sampler_droop, at most 0.25 LSB: met |
+| agree | tt, parts 1..4 | code_diff_lsb 1 / 1 / 1 / 1 (transistor against model codes; docs/model.md) | model_agreement, at most 1 LSB: met |
+| model | tt / ss_cold / ff_hot, code 8 held | sndr_db 59.50 / 59.76 / 57.84; dnl_lsb 0.364 / 0.330 / 1.013; inl_lsb 0.329 / 0.344 / 0.661; largest threshold shift 0.009 LSB | sndr (56 dB): met; sndr_stretch (58 dB): missed at ff_hot |
+| model | tt, 10 samples, each trimmed | sndr_db 58.54 to 59.92; dnl_lsb 0.119 to 0.316; inl_lsb 0.149 to 0.398; at vrefh -0.25 / +0.25 mV DNL at most 0.386 / 0.382, INL 0.398 / 0.398; trim codes 6 to 9 | dnl (0.8), inl (1.0), dnl_vrefh_lo/hi, inl_vrefh_lo/hi: met |
 | logic | no corner | conversions 2069, failures 0, unknown_outputs 0 | logic_bench, logic_reset: met |
 | flow | no corner (its own slow and fast) | route_violations 0; setup slack 2.86 ns slow / 4.04 fast; hold 0.37 / 0.09 ns (5 % derate) | flow_route, flow_setup, flow_hold: met |
-| trim | tt | code 8 found again, code_change 0 (largest carry error at code 8 0.015 LSB in the 16-code session); confirming carry run 0.133 LSB | trim_code_change (= 0): met |
-| power | tt | power_uw 7.29: vdd core 2.226, vref 0.255, vrefh 0.109, the logic with its 29 output buffers 4.699 (64 %) | power (20 uW), power_stretch (10 uW): met |
+| power | tt | power_uw 8.11: vdd core 3.041, vref 0.255, vrefh 0.110, the logic with its 29 output buffers 4.705 (58 %) | power (20 uW), power_stretch (10 uW): met |
 
 Planted faults, every one caught in that run: tests/faults/comparator_tail.patch (comparator_delay),
 tests/faults/logic_trim_late.patch (logic_bench), tests/faults/bridge_unit.patch (sndr at every
@@ -81,9 +81,11 @@ block's note (docs/sampler.md, docs/comparator.md, docs/driver.md, docs/cdac.md,
 
 ## Power
 
-power_uw 7.29 at tt, one whole conversion at +0.30 V: vdd core 2.226, vref 0.255, vrefh 0.109,
-the logic with its 29 output buffers 4.699 uW (64 %; 9.22 uW before the logic's clocking was
-reworked, docs/logic.md). Rows power (at most 20 uW) and power_stretch (10 uW): met. The deck puts
+power_uw 8.11 at tt, one whole conversion at +0.30 V: vdd core 3.041, vref 0.255, vrefh 0.110,
+the logic with its 29 output buffers 4.705 uW (58 %; 9.22 uW before the logic's clocking was
+reworked, docs/logic.md). The core drew 2.226 uW before the comparator's delayed start of stage 1
+(CI run of adcb467); the comparator is the one block changed since (7a048ac), and where in it the
+0.8 uW goes was not measured. Rows power (at most 20 uW) and power_stretch (10 uW): met. The deck puts
 1 fF from every node to ground (cshunt): without it an earlier run stopped with 'timestep too
 small' at node vref; the 1 fF adds to the logic's switching power, whose netlist has no wire loads
 of its own, so the figure errs high (docs/failures.md). The power by supply is plotted in
@@ -91,47 +93,36 @@ docs/plots/power.png (benches/datasheet_plots.py, from this run).
 
 ## Run times (R11)
 
-From the same CI run: each run is one ngspice process on one core (the flow two threads), so its
-core minutes are about its wall minutes (the run folder's first file to its last write). The whole
-`.ci/run` took 26.5 minutes wall and 179 core minutes (time's user figure). The two configurations
-run side by side (Makefile, target signoff): the array's (DRC, LVS, extraction, its row and its
-planted fault) took 4.6 minutes beside the models configuration's first runs; the models
-configuration's rows took 22.0 minutes and its three planted faults 4.2 minutes after them.
+From the same CI run (the run folder's first file to its last write, one ngspice a run, the carry
+and thresholds benches three at once, so their core minutes are three times their wall minutes):
 
 | bench | runs (corners x parts or samples) | wall minutes a run | core minutes |
 |---|---|---|---|
-| model | 3 corners + 10 samples (tt) | 2.3 to 2.7; samples 1.3 to 1.6 | 22.3 |
-| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.05, 0.24 | 0.3 |
-| comparator_offset | 10 samples (tt) | 0.6 to 0.7 | 6.4 |
-| sampler_stress | 4 | 0.8 to 0.9 | 3.3 |
-| sampler_droop | 3 | 0.2 | 0.6 |
-| weights | 10 samples (tt) | 0.2 | 2.0 |
-| kick | 3 x 2 parts | 3.4 to 3.7 | 21.6 |
-| carry | 3 | 7.0 to 7.2 | 21.1 |
-| convert | 3 | 10.3 to 10.9 | 31.9 |
-| sine | 1 x 2 | 7.0 to 7.1 | 14.1 |
-| agree | 1 x 4 | 8.0 to 8.3 | 32.5 |
-| power | 1 | 8.7 | 8.7 |
-| trim | 1 (tt) | 8.0 | 8.0 |
-| logic, flow | 1 + 1 | 0.03, 1.1 | 1.1 (the flow on two threads: about 2) |
-| total of the rows' runs | 51 | longest 10.9 | 174 |
+| model | 3 corners + 10 samples (tt) | 3.7 to 5.0 | 57.6 |
+| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.1, 0.5 | 0.6 |
+| comparator_offset | 10 samples (tt) | 1.0 to 1.2 | 10.9 |
+| sampler_stress | 4 | 1.0 to 1.2 | 4.4 |
+| sampler_droop | 3 | 0.3 to 0.4 | 1.1 |
+| weights | 10 samples (tt) | 0.2 to 0.3 | 2.6 |
+| carry (three ngspice runs each; at tt the weights session beside them) | 3 | 17.5 to 18.3 | about 164 |
+| thresholds (three ngspice runs) | 1 (tt) | 22.1 | about 66 |
+| convert | 3 | 16.6 to 17.1 | 50.4 |
+| sine | 1 x 2 | 12.1, 16.9 | 29.0 |
+| agree | 1 x 4 | 14.8 to 15.3 | 60.2 |
+| power | 1 | 12.1 | 12.1 |
+| logic, flow | 1 + 1 | 0.03, 1.5 | 1.5 (the flow on two threads: about 3) |
+| total of the rows' runs | 56 | longest 22.1 | about 460 |
 
-Limits: at most 200 core minutes and no run over 25 minutes on 8 cores, the whole CI within 30
-minutes: met. A last CI run on a clean clone of 28854ac (2026-12-25, 20:22 UTC; its decks differ
-from adcb467's only in comments, its docs and signoff/pending in text): exit 0, every figure the
-same as above, 26.8 minutes wall, 180 core minutes, longest run 10.7 minutes (convert). Against the CI run of 2d74a70 (41.6 minutes, 249 core minutes): the convert, sine
-and agree decks hold XSPICE bridges, for which ngspice had lowered trtol from 7 to 1; they now set
-xtrtol back to 7 (convert 17.9-19.0 to 10.3-10.9 minutes, agree 13.5-13.7 to 8.0-8.3, sine
-12.8-13.0 to 7.0-7.1); the kick bench runs in two parts; the trim bench's row comes first of the
-project's; the array's configuration runs beside the other (next section). The kick and carry
-runs, which have no XSPICE device, are as long as before (a kick part about half a whole run).
-The CI run of 7d422a6 (26.2 minutes, 172 core minutes) ran convert in 13.2 to 13.7 minutes and kick
-in 5.0 to 5.3; measured apart on the kick bench (work copies of c1681f4 side by side, 2026-12-25)
-the comparator's delayed reset costs about 17 % of a kick run, and the rest of that rise is not
-found (the kick deck changed only in its inputs). The transistor runs take 1 ns as their largest
-step (`.tran 1n`). Before this run, the CI runs of 4dec3fa (exit 2: the convert deck at ss_cold
-found no operating point under KLU) and e6be166 (exit 2: one model sample's kick deck found no
-operating point without a re-parse) took 22.6 and 24.8 minutes wall (docs/failures.md).
+Limits: no run over 25 minutes: met (thresholds 22.1, carry 18.3). The aims of 300 core minutes
+and 45 minutes for the whole CI are not met: about 460 core minutes, and the models
+configuration's rows took 106 minutes (three jobs at a time, so that the carry benches' nine
+ngspice runs have the cores), its planted faults after them (signoff/pending: ci_time). Against
+the CI run of adcb467 (179 core minutes, 26.5 minutes): the closed-loop edge benches (about 230
+core minutes) replace the forced-path carry and kick decks (43), the model's threshold runs add
+about 35, and the convert, sine, agree and power runs took 1.5 to 2 times as long (16.6 to 17.1
+minutes a convert run against 10.3 to 10.9): the comparator of 7a048ac, whose clock chain adds
+edges to every cycle, and the load of the edge benches beside them; the share of each was not
+measured.
 
 The weights bench (shortened after the CI run of 7d422a6): its LSB nodes held at
 vref/2 until 4 ns, moves at 10, 25, 40 and 55 ns read 10 ns after each edge (67 ns a code against
@@ -222,18 +213,24 @@ edge minus the input at which that decision's settled residue (topp - topn 1 ns 
 its comparator clock) is zero, from a straight line through the readings of the conversions on the
 edge's path, in LSB_conv; kick_lsb is the largest |shift| and edge_bracket_lsb the widest bracket.
 
-**Parts.** Each bench's six edges are searched in two ngspice runs side by side, three edges a
-run (the deck's parameter part): a decision's edge (63/64, 959/960; 255/256, 767/768) and the two
-D0 edges beside it. benches/edge_bench.py writes the two decks into part1/ and part2/ of the run
-folder, runs them at once (one thread each) and prints the figures of the two records merged
-(benches/edges.py, merge): LSB_conv spans the parts, every edge is bracketed over both runs'
-conversions, each run's first conversion is left out. The locked carry row has no parts, so the
-runs sit inside one bench, which signoff counts as one core: the Makefile runs `signoff run` four
-jobs at a time, so that the three carry benches and one other job keep seven ngspice runs on the
-eight cores. A conversion takes about 2.5 minutes of a core with up to eight runs on the cores and
-4 minutes with ten (3.1 with nine): a part's eight conversions fit in the 25 minutes a run may take
-only without oversubscription. Three parts of two edges, six conversions each, were tried in a CI
-run first: the three carry benches then kept ten runs on the cores and took 23 to 24 minutes.
+**Parts.** Each bench's six edges are searched in three ngspice runs side by side, two edges a
+run (the deck's parameter part): a decision's edge and the D0 edge beside it (63/64 and 62/63,
+959/960 and 960/961; 255/256 and 254/255, 767/768 and 768/769), and the two other D0 edges, each
+the other's mirror (upper codes T and 1024 - T: 64/65 and 958/959; 256/257 and 766/767).
+benches/edge_bench.py writes the three decks into part1/ to part3/ of the run folder, runs them at
+once (one thread each) and prints the figures of the three records merged (benches/edges.py,
+merge): LSB_conv spans the parts, every edge is bracketed over all the runs' conversions, each
+run's first conversion is left out. The locked carry row has no parts, so the runs sit inside one
+bench, which signoff counts as one core: the Makefile runs `signoff run` three jobs at a time, so
+that the three carry benches keep nine ngspice runs on the eight cores.
+
+A conversion of the converter took 2.5 minutes of a core with up to seven runs on the cores, 3.1
+with nine, 2.9 to 4 with seven to ten beside CI's other jobs (signoff sim and the CI runs of
+3b5dcce and 30deb36, 2026-12-26). Tried in CI first: three parts with four jobs at a time (ten
+runs), where the carry benches at tt and ss_cold took 22.5 and 22.9 minutes and ff_hot's first
+part needed a seventh conversion past its 25 minutes; then two parts of three edges (eight
+conversions a part) with four jobs (seven runs), stopped when the tt bench's fourth conversion
+came at 13.3 minutes.
 
 **How the search runs** (benches/edges.ctl). The transient stops after each conversion at the
 clock's breakpoint 2500 + 2000 (n - 1) ns (valid has risen, the next track begins 62.5 ns later),
@@ -245,8 +242,10 @@ settled residue's zero on the line through the path's readings, or with the nomi
 stepping out by doubling where the prediction hugs a bound, bisecting after three tries, until
 the bracket is w = 0.045 LSB (nominal step) or less; every conversion updates every edge's
 bracket. A part takes the cold start, three conversions for its first edge (the cold start's
-readings predict it only to 0.15 to 0.3 LSB) and two for each other: eight conversions, fewer
-where an aim falls within the bracket at once; ncap 9. The figures scripts
+readings predict it only to 0.15 to 0.3 LSB) and two for its second: six conversions, five where
+an aim falls within the bracket at once; ncap 8. A line through two path readings is used only
+where they lie either side of zero or 0.2 LSB apart: at ff_hot two readings 24 uV apart gave a
+slope of 0.89 against the nominal 0.998, and carried 2 mV out it put 62/63 0.13 LSB off. The figures scripts
 (benches/carry_figures.py, benches/thresholds_figures.py, with benches/edges.py) recompute the
 brackets, edges, widths and shifts from the records alone and refuse a missing, garbled,
 cut-short or non-monotonic record, or an edge not bracketed to 0.05 LSB_conv: an undecided search
@@ -254,6 +253,56 @@ prints no figure. The first conversion after reset (cold start: the bootstrap ca
 the comparator's well bias at vdd) steers the search but is left out of every bracket and fit;
 reset is not lengthened. Setting the bootstrap capacitors charged at the start (a work copy,
 tt) left the first conversion's prediction 0.3 LSB off: its error is not the bootstrap's alone.
+
+**Stopping and resuming.** ngspice's `stop when time > T` / `resume` with `alter` between, checked
+against uninterrupted runs (work copies of the harness, tt, extracted array, three conversions of
+one DC input, vd = -0.7153 V, largest step 1 ns; 2026-12-26):
+- stopped at 2.46 and 4.46 us (not breakpoints): the time points differ from the stop on; the top
+  plates differ by up to 11.8 uV at the residue readings (1 ns before each comparator clock) and
+  12 uV anywhere 20 ns or more after a clock edge; the residues by up to 6.2 uV; ngspice prints
+  "doAnalyses: Too many iterations without convergence" at each stop;
+- stopped at 2.5 and 4.5 us, breakpoints of the clock's source, as the benches do: the time points
+  are those of the uninterrupted run until 0.6 ns after the stop, then 1e-19 s apart (the resumed
+  time's rounding), and drift apart from there; the top plates differ by up to 4.6 uV at the
+  residue readings and 5.5 uV anywhere settled, the residues by up to 4.2 uV (0.003 LSB); ngspice
+  prints "doAnalyses: pause requested"; the codes are the same.
+The 1e-6 V aimed at is not met: a stop moves the time grid at the 1e-19 s level and the step
+control carries that to a few microvolts, as any other change of the time grid does (the 1 and
+5 ns steps below differ by as much). It is 0.003 LSB, under a tenth of the 0.05 LSB to which the
+edges are bracketed, and the codes do not move.
+
+**Largest step 5 ns** (in place of the converter decks' 1 ns). The carry deck at tt, both ways,
+side by side (signoff sim ... carry --corner tt, 2026-12-26, work copies between 64aace7 and
+d632f0c, the search then aimed 0.4 w either side without the later steering changes), over the
+five conversions both made: conversion 1 (same input) the same code and residues within 1.0 uV;
+conversions 2 to 4 (inputs up to 39 uV apart, each run steering by its own readings) the same
+codes and residues within 7.8 uV once 0.998 times the inputs' difference is taken off; the 63/64
+edge bracketed within [-713.636, -713.588] mV at 1 ns and [-713.638, -713.572] mV at 5 ns. The
+5 ns run made six conversions in the time the 1 ns run made five. Kept.
+
+**Runs.** The CI run of bfa4f05 (2026-12-26, three jobs at a time; the carry benches side by side,
+nine ngspice runs on the eight cores); extracted array, every other block its schematic,
+transistors, no mismatch; wall minutes from the run folder's first file to its figures:
+
+| bench | corner | figures | conversions (parts) | wall minutes |
+|---|---|---|---|---|
+| carry | tt | widths of 63, 64, 959, 960: 0.991, 1.008, 0.994, 1.005 LSB; carry_error_lsb 0.009; shifts 62/63 +0.0005, 63/64 +0.0001, 64/65 +0.0003, 958/959 +0.0008, 959/960 +0.0000, 960/961 +0.0005: kick_lsb 0.0008; edge_bracket_lsb 0.036; LSB_conv 1.5904 mV; e(63/64) -712.510 mV, e(959/960) +712.486 mV; trim: code 8, code_change 0 (docs/trim.md) | 18 (6, 6, 6) | 18.0 |
+| carry | ss_cold | widths 0.875, 0.895, 0.881, 0.890; carry_error_lsb 0.125; largest shift +0.0009; edge_bracket_lsb 0.037; LSB_conv 1.6005 mV | 18 (6, 6, 6) | 18.3 |
+| carry | ff_hot | widths 1.102, 1.211, 1.191, 1.124; carry_error_lsb 0.211; largest shift -0.0073 (959/960); edge_bracket_lsb 0.037; LSB_conv 1.5793 mV | 17 (6, 5, 6) | 17.5 |
+| thresholds | tt | widths of 255, 256, 767, 768: 1.061, 1.109, 1.063, 1.105 LSB; d8_width_error_lsb 0.109; kick_lsb 0.0005; edge_bracket_lsb 0.039; LSB_conv 1.5895 mV | 18 (6, 6, 6) | 22.5 |
+
+Rows: carry (0.5 LSB) met at every corner; carry_kick (0.1) and carry_resolution (0.05) met;
+the design target of 0.2 LSB missed at ff_hot by 0.011 (signoff/pending: carry_target_ff_hot),
+where all four codes are wide: the array's own carry error there (+0.126, cdac_carry) and the
+trim switches' leakage, no longer the comparator. At ss_cold all four are narrow (the array's
+-0.128). Every threshold lies within 0.0073 LSB of its settled residue's zero. D8's codes are 6 to 11 % wide of a step: the extracted array's b7 and b6 against b5 and the LSB sub-array (docs/model.md), no longer the comparator; d8_width (0.3), kick (0.1) and thresholds_resolution (0.05) met.
+
+A `signoff sim` of the carry and thresholds benches at tt before (the decks of b60f29d, the
+search's earlier two-reading rule, six or seven ngspice runs on the cores, 16.5 minutes each)
+gave carry_error_lsb 0.011 (widths 0.989, 1.008, 0.994, 1.004) and d8_width_error_lsb 0.109
+(widths of 255, 256, 767, 768: 1.063, 1.109, 1.063, 1.103), kick_lsb 0.0021 and 0.0018: the
+edges within a bracket of the CI run's. Earlier the same day all four benches ran at once (12 to
+13 ngspice runs on the cores, 4.3 minutes a conversion) and were each cut at 25 minutes.
 
 **Stopping and resuming.** ngspice's `stop when time > T` / `resume` with `alter` between, checked
 against uninterrupted runs (work copies of the harness, tt, extracted array, three conversions of

@@ -2,9 +2,15 @@
 
 Each block's shortest bench, run once outside CI at the crossings of the specification's ranges:
 `make crossings` (benches/crossings.toml adds the two corners whose passives cross the process;
-the other four are the locked corners at the other supply or temperature). Run on this machine on
-2026-12-25 at 08:19 UTC, commit fa6d44c (the extracted cdac; the other
-blocks from their schematics), logs in build/crossings/ (not committed). Mismatch samples were left
+the other four are the locked corners at the other supply or temperature), then the code-edge
+benches (carry, thresholds) at ss, 1.32 V, 0 C and ff, 1.08 V, 105 C (`make crossings-edges`).
+
+The table below is from the comparator before its delayed start of stage 1 (commit fa6d44c), whose
+kick and carry benches read the top plates at the latch split; the kick bench is gone since. Not
+run again on the present comparator (1.0 ns slower at ss_cold), nor the code-edge benches at the
+two crossings: signoff/pending, crossings_carry_kick. Run on this machine on 2026-12-25 at
+08:19 UTC, commit fa6d44c (the extracted cdac; the other blocks from their schematics), logs in
+build/crossings/ (not committed). Mismatch samples were left
 out (`--samples 0`). Figures as the runs printed them; "met" and "missed" are against the rows of
 signoff/elmtap.toml.
 
@@ -18,8 +24,9 @@ signoff/elmtap.toml.
 | ff_wcs | ff, 1.32 V, 105 C, wcs | 1.46 | 1.384 | 0.067 | 0.137 | 0.520 missed | 0.706 |
 
 What failed there, and its state:
-- **kick** misses at five of the six crossings, as at tt and ff_hot (signoff/pending: elmtap:spec:kick).
-  Not mended; the kick is the open finding R23.
+- **kick** (the latch-split reading) missed at five of the six crossings, as it did at tt and
+  ff_hot on that comparator; the threshold shifts it stood for are mended at their cause since
+  (docs/comparator.md) and not measured at the crossings yet.
 - **carry** stays within its 0.5 LSB row everywhere but over the 0.2 LSB design target at three
   crossings (signoff/pending: carry_target_ff_hot).
 - **comparator delay** at ss with the fast passives, 7.69 ns, is 0.31 ns from its row: the narrowest

@@ -84,7 +84,7 @@ data     == previous code ============================================= new code
 | quantity | condition | figure | from |
 |---|---|---|---|
 | resolution | | 10 bits | |
-| full scale | differential, +-alpha*vref | +-0.815 V at tt (alpha 0.906), +-0.820 V at ss_cold, +-0.809 V at ff_hot | transistors (convert, endpoint gain) |
+| full scale | differential, +-alpha*vref | +-0.814 V at tt (alpha 0.904), +-0.820 V at ss_cold, +-0.809 V at ff_hot | transistors (convert, endpoint gain) |
 | offset before trim | 10 mismatch samples, tt | -1.22 to +0.84 LSB | model |
 | offset after trim | the same | -1.22 to +0.84 LSB (trim moves the bridge, not the offset) | model |
 | gain before trim (code step over 1.8 V / 1024) | the same | 0.9043 to 0.9048 | model |
@@ -95,9 +95,11 @@ data     == previous code ============================================= new code
 | DNL / INL, code 8 held, nominal devices with the 3-sigma offset-change pattern | tt / ss_cold / ff_hot | 0.36 / 0.33, 0.33 / 0.34, 1.01 / 0.66 LSB (ff_hot over the 0.8 LSB that the mismatch samples are held to at tt: the pattern, 0.58 LSB there, added to the LSB node's droop, which the model takes as if held since tracking) | model |
 | SNDR | 237 kHz (236.94), -1 dBFS, after trim | 59.50 / 59.76 / 57.84 dB at tt / ss_cold / ff_hot (code 8 held); 58.54 to 59.92 dB over the 10 samples at tt (limit 56 dB, stretch 58) | model |
 | ENOB | (SNDR - 1.76) / 6.02 | 9.32 bits at the worst corner (ff_hot), 9.43 at the worst sample | model |
-| carry step error | trim code 8 held | 0.133 / 0.193 / 0.288 LSB at tt / ss_cold / ff_hot (limit 0.5 LSB) | transistors |
-| largest error from the endpoint line, six DC inputs to +-0.80 V | every corner | 0.37 / 0.60 / 0.33 LSB at tt / ss_cold / ff_hot (limit 2 LSB) | transistors |
-| model against transistors, 16 DC inputs | tt | 1 LSB at most (1, 1, 1, 0 over the four runs of four inputs) (limit 1 LSB) | model and transistors |
+| carry step error (widths of codes 63, 64, 959, 960 where the running converter's decisions flip) | trim code 8 held | 0.009 / 0.125 / 0.211 LSB at tt / ss_cold / ff_hot (limit 0.5 LSB) | transistors |
+| D8's code widths (255, 256, 767, 768), largest error | tt, no mismatch | 0.109 LSB (widths 1.061, 1.109, 1.063, 1.105) | transistors |
+| a decision's threshold against its settled residue's zero (kick) | carry edges, every corner; D8 and D0 edges, tt | at most 0.0073 LSB (ff_hot); 0.0005 LSB at D8 and its D0 edges (tt) | transistors |
+| largest error from the endpoint line, six DC inputs to +-0.80 V | every corner | 0.61 / 0.47 / 0.33 LSB at tt / ss_cold / ff_hot (limit 2 LSB) | transistors |
+| model against transistors, 16 DC inputs | tt | 1 LSB at most (1, 1, 1, 1 over the four runs of four inputs) (limit 1 LSB) | model and transistors |
 
 Gain is below 1 because the array's top-plate parasitic scales every DAC step by alpha but not
 the sampled input (R2): a code step is alpha LSB of input, and the full scale is +-alpha*vref.
@@ -116,11 +118,11 @@ At 1.2 V, 27 C, 500 kS/s, one conversion of a +0.30 V input (power bench, transi
 
 | supply | power |
 |---|---|
-| vdd, analog core (samplers, 18 drivers, comparator, trim switches) | 2.226 uW |
+| vdd, analog core (samplers, 18 drivers, comparator, trim switches) | 3.041 uW |
 | vref | 0.255 uW |
-| vrefh | 0.109 uW |
-| vdd, SAR logic with its 29 output buffers | 4.699 uW |
-| total | 7.29 uW (limit 20 uW, stretch 10 uW) |
+| vrefh | 0.110 uW |
+| vdd, SAR logic with its 29 output buffers | 4.705 uW |
+| total | 8.11 uW (limit 20 uW, stretch 10 uW) |
 
 The logic's netlist carries no wire loads of its own; the bench puts 1 fF on every node for
 convergence, which adds to the logic's switching power, so its share errs high (docs/benches.md).
@@ -136,9 +138,9 @@ into the source:
 
 | corner | Vref | Vref/2 |
 |---|---|---|
-| tt | +0.186 to +0.274 uA | -0.199 to +0.055 uA |
-| ss_cold | +0.206 to +0.285 uA | -0.219 to +0.048 uA |
-| ff_hot | +0.180 to +0.268 uA | -0.152 to +0.099 uA |
+| tt | +0.185 to +0.273 uA | -0.200 to +0.056 uA |
+| ss_cold | +0.205 to +0.284 uA | -0.219 to +0.050 uA |
+| ff_hot | +0.178 to +0.268 uA | -0.153 to +0.099 uA |
 
 vrefh must hold vref/2 within +-0.25 mV while it sources and sinks these currents (and the
 switching charge within each cycle, which the mean does not show).
@@ -190,11 +192,11 @@ picture by layout/cdac.py.
 
 ## Runs
 
-- Sign-off run: `.ci/run` on a clean clone of commit adcb467, 2026-12-25 (19:37 UTC), this
+- Sign-off run: `.ci/run` on a clean clone of commit bfa4f05, 2026-12-26 (21:29 UTC), this
   machine (8 cores, ngspice 45): `signoff run signoff/elmtap.toml`, run folders in
   build/signoff/elmtap/spec/ (power: power/tt; convert: convert/CORNER; carry: carry/CORNER;
-  agree: agree/tt_part_K; the model: model/CORNER and model/tt_sample_K; trim: trim/tt; flow:
-  flow/tt). The plots were made from that run's folders.
+  thresholds: thresholds/tt; agree: agree/tt_part_K; the model: model/CORNER and
+  model/tt_sample_K; flow: flow/tt). The plots were made from that run's folders.
 - The trim code: the carry bench at tt (`make trim`'s bench), 2026-12-26 (docs/trim.md).
 - Comparator timing, R19: comparator_cold bench (docs/comparator.md).
 - The drawn array's area: `make layout` (layout/cdac.py); the other blocks' area is the estimate

@@ -10,7 +10,7 @@ the run that made them.
 | id | fault | test or run that shows it | state |
 |---|---|---|---|
 | R1 | bit map off by one (nine moves for eight capacitors) | tests/test_logic.py: the synthesised netlist in Icarus against an ideal SAR computed from the input (floor(x + 512)), +100.5 LSB reads 612, 16 inputs; `convert` codes on transistors | logic: passing in CI; convert: run at tt (docs/benches.md), in CI at every corner |
-| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.906 for the whole top node at tt from the convert codes (endpoint gain 1.104, CI run of 2d74a70), 0.916 from the model's extraction (each side's weights on its own top); the model's SNDR in dBFS against the converter's own full scale; gain and offset before and after trim in docs/datasheet.md | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha) |
+| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.904 for the whole top node at tt from the convert codes (endpoint gain 1.1063, CI run of bfa4f05), 0.920 from the model's extraction (each side's weights on its own top); the model's SNDR in dBFS against the converter's own full scale; gain and offset before and after trim in docs/datasheet.md | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha) |
 | R3 | model gain is not the transistors' gain | `agree.code_diff_lsb`: the model's codes (its parameters from its own short tt runs inside each agree run) against the transistors' at 16 inputs, +-0.80 V among them (model/agree.py) | in CI; 1 / 1 / 1 / 0 LSB over the four parts (signoff sim agree, 2026-12-25): met at its limit, the model one code steeper at +-0.55 V and beyond |
 | R4 | code-dependent offset lands as DNL at 255/256 and 767/768 | comparator offset against common mode per matched pair (threshold and current factor), block runs; the model takes each sample's own offsets at each decision's common mode; `model.dnl_lsb` over 10 samples | in CI: dnl at most 0.395 LSB over the samples (signoff sim model, 2026-12-25); the corner pattern 0.169 / 0.200 / 0.213 LSB at tt / ss_cold / ff_hot against its 0.2 budget (pending: budget_offset_change) |
 | R5 | first conversion after reset unjudged | `convert` starts cold (bootstrap capacitors at 0 V) and judges its first conversion; tests/test_logic.py: reset is a hold state (sample, valid low, no unknown output) and valid first rises 15 clock edges after the first track starts, whichever clock half the reset is released in | logic: passing; convert: in CI at every corner |
@@ -48,16 +48,16 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R20 | two flops a decision | one latch a decision (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist; the `logic` bench: exactly one plate of each pair moved, every code | in CI |
 | R21 | top-to-LSB coupling adds to the bridge | grounded TopMetal1 shield between the top and LSB nets (layout/cdac.py); bridge resized after the first extraction (5.925 to 6.01 um; 5.99 um since b5's unit was trimmed to 5.68 um, docs/layout.md) | signoff/cdac.toml: DRC, LVS, extraction, row cdac_carry (at most 0.2 LSB at the committed code, every corner); planted fault tests/faults/cdac_shield.patch must fail it | in CI; extracted: 0.474 fF a side (bridge's own fringe 0.300, wiring 0.174 against 0.3) |
 | R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); vrefh tolerance vref/2 +- 0.25 mV stated at the ports (spice/elmtap_core.sp, docs/elmtap.md) and in docs/datasheet.md | extraction (docs/cdac.md); own rows dnl_vrefh_lo/hi and inl_vrefh_lo/hi (the model over the 10 samples at both limits) | in CI: at most 0.528 LSB DNL and 0.592 INL (signoff sim model, 2026-12-25); the routes between the array and the other blocks carry no estimated load yet (pending: route_loads) |
-| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input; stage 1's integrating nodes held at vss until about 2 ns after the clock's rise (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB: the shift of a decision's threshold where the running converter's decision flips, D8 after each D9 outcome and the D0 edges beside them; thresholds bench, tt) and `carry_kick` (the same at the carry edges; carry bench, every corner) | in CI: kick 0.0018 LSB, carry_kick 0.0021 at tt (signoff sim, 2026-12-26, docs/benches.md) |
+| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input; stage 1's integrating nodes held at vss until about 2 ns after the clock's rise (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB: the shift of a decision's threshold where the running converter's decision flips, D8 after each D9 outcome and the D0 edges beside them; thresholds bench, tt) and `carry_kick` (the same at the carry edges; carry bench, every corner) | in CI: carry_kick 0.0008 / 0.0009 / 0.0073 LSB at tt / ss_cold / ff_hot, kick 0.0005 LSB at tt (CI run of bfa4f05, docs/benches.md) |
 | R24 | plates below ground at the level shift | cause: the comparator's reset pulled the pair's charge out of the shifted side while its drivers' break-before-make left every bottom plate floating (docs/failures.md); the reset now waits about 3 ns behind the clock's fall, past that gap, and 6.3 fF from the reset clock to each input cancels part of the charge (docs/comparator.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | met: 3.8 / 7.8 / 4.3 mV at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md); 98 / 104 / 72 mV before the delayed reset |
 | R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample; the model simulates the weights in every run (model/extract.py) | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn); tests/test_model.py | in CI |
-| R26 | a 16-code trim bench takes 64 minutes | the closed loop read once, at the committed code, inside the carry bench at tt; each code's errors from it, moved by the extracted array's change over the 16 codes in one ngspice session (benches/trim_weights.sp, alterparam and reset; benches/edge_bench.py, docs/trim.md) | row trim_code_change on `carry` at tt; tests/test_trim.py (the pick, garbled output) | in CI; code 8, code_change 0, the closed loop's e_P -0.0085 and e_N +0.0063 LSB at code 8 (signoff sim carry --corner tt, 2026-12-26, docs/trim.md) |
+| R26 | a 16-code trim bench takes 64 minutes | the closed loop read once, at the committed code, inside the carry bench at tt; each code's errors from it, moved by the extracted array's change over the 16 codes in one ngspice session (benches/trim_weights.sp, alterparam and reset; benches/edge_bench.py, docs/trim.md) | row trim_code_change on `carry` at tt; tests/test_trim.py (the pick, garbled output) | in CI; code 8, code_change 0 (CI run of bfa4f05; the closed loop's e_P -0.0085 and e_N +0.0063 LSB at code 8 in `make trim`'s run, docs/trim.md) |
 | R27 | model CI time | each extraction one ngspice session with alterparam and short windows (model/extract.py); agree takes its parameters from short tt runs | run times in docs/benches.md | measured: the model's 13 runs about 19 core minutes (corners 2.0 to 2.1 min, samples 1.2 to 1.5), agree's model part about 4 (signoff sim, 2026-12-25); in the CI run of adcb467 the 13 runs 22.3 core minutes and the whole CI 26.5 minutes wall, 179 core minutes, within its 30 and 200 (docs/benches.md) |
 | R28 | output latches close as the flags clear | the code is read from the decision latches; the race left is the gating check of those latches' gates against the flags' clear (docs/logic.md) | `flow_hold` at the slow and fast corners, 5 % derate | in CI: 0.37 ns slow, 0.09 ns fast (signoff sim flow, 2026-12-25), held by the flow's hold repair: thin at the fast corner |
-| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl) | `convert.cm_max_v` (own row, at most 0.70 V, within the comparator bench's 0.72 V) | in CI: cm_max 0.682 V at every corner on the present comparator (signoff sim convert, 2026-12-26) |
+| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl) | `convert.cm_max_v` (own row, at most 0.70 V, within the comparator bench's 0.72 V) | in CI: cm_max 0.682 V at every corner (CI run of bfa4f05) |
 
 ## Review of stages 2 and 3: decision thresholds (R30, R38, R39)
 
 | id | finding, in short | what was done | test or run that shows it | state |
 |---|---|---|---|---|
-| R30, R38, R39 | thresholds moved with plate state | comparator's stage 1 starts after the plates return its clock-edge charge (docs/comparator.md) | carry (every corner) and thresholds (tt) benches: edges where decisions flip | met at tt: shifts under 0.003 LSB |
+| R30, R38, R39 | thresholds moved with plate state | comparator's stage 1 starts after the plates return its clock-edge charge (docs/comparator.md) | carry (every corner) and thresholds (tt) benches: edges where decisions flip | met: shifts at most 0.0073 LSB |

@@ -255,7 +255,12 @@ schematic simulations in the work folders made while designing unless a bench is
   abstol 1e-10 (4 %). Fix: each bench's edges in three parts of two (a decision's edge and the D0
   edge beside it, or two D0 edges that mirror each other), run side by side by one command
   (benches/edge_bench.py): about six conversions a part. The carry row is locked without parts, so
-  the three runs sit inside one bench; signoff counts the bench as one core.
+  the three runs sit inside one bench, which signoff counts as one core: with four jobs at a time
+  the CI run of 3b5dcce kept ten runs on the cores, 4 minutes a conversion, and ff_hot's carry
+  bench passed its 25 minutes; signoff now runs three jobs at a time (nine runs). The same run's
+  ff_hot part took a seventh conversion because the search carried a slope through two readings 24
+  uV apart (0.89 against 0.998) 2 mV out; the two-reading line now needs a span of 0.2 LSB or
+  readings either side of zero.
 - **Carry deck indices.** Reading the waveform by array index assumed a 0.1 ns grid while the
   run took 0.05 ns. Fix: measures at times.
 - **Power bench convergence.** The whole converter with the logic on transistors stopped with
