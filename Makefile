@@ -1,7 +1,8 @@
 # Elmtap: build and test.
 #   make build   synthesise the SAR logic, write its SPICE netlist and its d_cosim simulation
 #   make sine    the main job: the whole converter on transistors (tt) converting a 237 kHz sine;
-#                prints the codes and writes build/sine/sine.png (about 9 minutes on 2 cores)
+#                prints the codes and writes build/sine/sine.png (two parts of two runs each: four
+#                ngspice runs at once)
 #   make test    build, then pytest, then `signoff run` on each configuration in signoff/, side by side
 #   make tables  the gm/ID, switch and delay tables used for sizing (build/sizing/)
 #   make layout  the cdac's layout (build/layout/cdac.gds) and its picture (docs/cdac_layout.png)
@@ -18,11 +19,12 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC    := build/logic
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Jobs at a time for each configuration's run. signoff counts a job as one core, but the carry
-# and thresholds benches run three ngspice runs each (benches/edge_bench.py), and a part's six
-# conversions must stay within the 25 minutes a run may take. A conversion of the converter took
-# 2.5 minutes of a core with up to seven runs on the 8 cores, 3.1 with nine, 3.2 to 4 with ten
-# (signoff sim and CI runs, 2026-12-26): with three jobs the three carry runs keep nine.
+# Jobs at a time for each configuration's run. signoff counts a job as one core, but the model,
+# convert, carry and thresholds benches run three ngspice runs each, agree and sine two (one
+# thread each), and a run may take at most 25 minutes. The three carry runs start together and
+# take nine runs on the eight cores for about 18 minutes; with a fourth job beside them a
+# conversion took 4 minutes of a core instead of 3 (CI run of 3b5dcce), and eleven runs on the
+# cores took 1.7 times as long as two (docs/benches.md). Three jobs keep the cores to nine runs.
 SIGNOFF_JOBS ?= 3
 
 .PHONY: all sine plots build synth cosim layout tables crossings crossings-edges trim-sweep trim thresholds-corners pytest signoff test clean

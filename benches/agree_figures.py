@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the agree bench, from the conversions.txt that benches/agree.sp writes.
+"""Figures of the agree bench, from the conversions.txt that each run of benches/agree.sp writes
+(combine(): benches/agree_bench.py takes a part's two runs together), or from one file:
 
     python3 benches/agree_figures.py [FILE]      (default: $SIGNOFF_DIR/conversions.txt)
 
@@ -7,7 +8,7 @@ Prints code_K = the transistors' code for each of this run's inputs, K being the
 among the sixteen; model_code_K, the model's code for the same input (noiseless, committed trim
 code), its parameters taken from the model's own short block simulations of this run's netlist
 at its corner (model/agree.py); and code_diff_lsb, the largest |model code - transistor code| over
-this run's inputs (the row model_agreement holds the worst of the four parts). It exits non-zero
+the inputs (the row model_agreement holds the worst of the four parts). It exits non-zero
 when the file is missing, garbled or incomplete, or when a model simulation fails.
 """
 import os
@@ -41,6 +42,22 @@ def compare(data, model_codes):
             raise FigureError(f"no model code for input {k}")
         out[f"model_code_{k}"] = model_codes[k]
         diffs.append(abs(model_codes[k] - out[f"code_{k}"]))
+    out["code_diff_lsb"] = max(diffs)
+    return out
+
+
+def combine(runs, model_codes):
+    """compare() over several runs' files (a part's two runs): each input's codes, and the
+    largest |model code - transistor code| over all of them."""
+    out, diffs = {}, []
+    for data in runs:
+        own = compare(data, model_codes)
+        diffs.append(own.pop("code_diff_lsb"))
+        if set(own) & set(out):
+            raise FigureError("an input number in two runs")
+        out.update(own)
+    if not diffs:
+        raise FigureError("no run")
     out["code_diff_lsb"] = max(diffs)
     return out
 

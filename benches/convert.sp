@@ -1,52 +1,52 @@
-Elmtap convert: six DC inputs converted back to back from a cold start, logic in d_cosim
+Elmtap convert: six DC inputs, converted two at a time from a cold start, logic in d_cosim
 * The converter and sources of benches/converter_harness.sp (elmtap_core on transistors, the
-* logic in d_cosim, cold start). Each input is applied during the previous conversion's hold;
-* conversions 1, 3, 5 at 0.475 V common mode, 2, 4, 6 at 0.425 V. The inputs reach both ends
-* (+-0.80 V, where the top plates come nearest the rails after the level shift) and give every
-* bit from D2 up both values, so that a stuck bit moves some conversion by 4 LSB or more from the
-* line through the others (tests/test_benches.py checks this for every such bit).
+* logic in d_cosim, cold start). The six inputs below reach both ends (+-0.80 V, where the top
+* plates come nearest the rails after the level shift) and give every bit from D2 up both values,
+* so that a stuck bit moves some conversion by 4 LSB or more from the line through the others
+* (tests/test_benches.py checks this for every such bit). Inputs 1, 4, 5 at 0.475 V common mode,
+* 2, 3, 6 at 0.425 V. The parameter part picks a run's two: part 1 converts inputs 1 and 2, part
+* 2 inputs 3 and 4, part 3 inputs 5 and 6, each run from its own cold start; the second input is
+* applied during the first conversion's hold. A run starts at one of the three inputs off the
+* ends: from the cold start at +0.80 V (0.875 V on vinp) the transient stopped at 1.9 ns with
+* 'timestep too small' (tt). The bench (benches/convert_bench.py) runs the three
+* parts side by side.
 * Writes conversions.txt (each conversion's input and code, and the comparator's input common
-* mode where its latch splits at each decision); benches/convert_figures.py prints
-* fit_error_lsb, cm_swing_mv and cm_max_v from it. The deck prints the extremes of both top
-* plates and both LSB nodes over the run, and rail_excursion_mv, the farthest any of them goes
-* below vss or above vdd (0 when none leaves the rails).
+* mode where its latch splits at each decision), and prints the extremes of both top plates and
+* both LSB nodes over the run and rail_excursion_mv, the farthest any of them goes below vss or
+* above vdd (0 when none leaves the rails); the bench prints fit_error_lsb, cm_swing_mv and
+* cm_max_v over the three runs (benches/convert_figures.py).
 .include $ROOT/benches/converter_harness.sp
 .param vd1=0.31  cm1=0.475
 .param vd2=-0.80 cm2=0.425
-.param vd3=0.80  cm3=0.475
-.param vd4=-0.70 cm4=0.425
+.param vd3=-0.01 cm3=0.425
+.param vd4=0.80  cm4=0.475
 .param vd5=0.67  cm5=0.475
-.param vd6=-0.01 cm6=0.425
-* conversion n tracks from 562.5 + 2000 (n - 1) ns and samples 500 ns later; its input is set
-* 600 ns after the previous sampling instant, at tc_n
-.param tc2=1.66u tc3=3.66u tc4=5.66u tc5=7.66u tc6=9.66u tramp=20n
+.param vd6=-0.70 cm6=0.425
+.param part=1
+.param vda={part==1 ? vd1 : part==2 ? vd3 : vd5} cma={part==1 ? cm1 : part==2 ? cm3 : cm5}
+.param vdb={part==1 ? vd2 : part==2 ? vd4 : vd6} cmb={part==1 ? cm2 : part==2 ? cm4 : cm6}
+.param na={2*part-1} nb={2*part}
+* the first conversion tracks from 562.5 ns and samples 500 ns later; the second input is set
+* 600 ns after that sampling instant, at tc2
+.param tc2=1.66u tramp=20n
 
-Vinp vinp_s 0 pwl(0 {cm1+vd1/2} {tc2} {cm1+vd1/2} {tc2+tramp} {cm2+vd2/2} {tc3} {cm2+vd2/2}
-+ {tc3+tramp} {cm3+vd3/2} {tc4} {cm3+vd3/2} {tc4+tramp} {cm4+vd4/2} {tc5} {cm4+vd4/2}
-+ {tc5+tramp} {cm5+vd5/2} {tc6} {cm5+vd5/2} {tc6+tramp} {cm6+vd6/2})
-Vinn vinn_s 0 pwl(0 {cm1-vd1/2} {tc2} {cm1-vd1/2} {tc2+tramp} {cm2-vd2/2} {tc3} {cm2-vd2/2}
-+ {tc3+tramp} {cm3-vd3/2} {tc4} {cm3-vd3/2} {tc4+tramp} {cm4-vd4/2} {tc5} {cm4-vd4/2}
-+ {tc5+tramp} {cm5-vd5/2} {tc6} {cm5-vd5/2} {tc6+tramp} {cm6-vd6/2})
+Vinp vinp_s 0 pwl(0 {cma+vda/2} {tc2} {cma+vda/2} {tc2+tramp} {cmb+vdb/2})
+Vinn vinn_s 0 pwl(0 {cma-vda/2} {tc2} {cma-vda/2} {tc2+tramp} {cmb-vdb/2})
 
 * largest step 1 ns (ngspice's default is the print step); edges are resolved by the
 * truncation-error control
-.tran 1n 12.6u
+.tran 1n 4.6u
 
-.csparam nconv=6 vd1={vd1} vd2={vd2} vd3={vd3} vd4={vd4} vd5={vd5} vd6={vd6}
-.csparam cm1={cm1} cm2={cm2} cm3={cm3} cm4={cm4} cm5={cm5} cm6={cm6}
+.csparam nconv=2 vda={vda} vdb={vdb} cma={cma} cmb={cmb} na={na} nb={nb}
 * ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit when it
 * holds XSPICE devices (here the logic's bridges); xtrtol keeps the default that the decks without
 * them run at: a third fewer Newton iterations and 40 % less time, same codes (docs/benches.md)
 .control
 set xtrtol=7
 run
-echo "# convert.sp: input n vd cm; then benches/read_conversions.ctl's lines" > conversions.txt
-echo "input 1 $&vd1 $&cm1" >> conversions.txt
-echo "input 2 $&vd2 $&cm2" >> conversions.txt
-echo "input 3 $&vd3 $&cm3" >> conversions.txt
-echo "input 4 $&vd4 $&cm4" >> conversions.txt
-echo "input 5 $&vd5 $&cm5" >> conversions.txt
-echo "input 6 $&vd6 $&cm6" >> conversions.txt
+echo "# convert.sp, its inputs $&na and $&nb as 1 and 2: input n vd cm; then benches/read_conversions.ctl's lines" > conversions.txt
+echo "input 1 $&vda $&cma" >> conversions.txt
+echo "input 2 $&vdb $&cmb" >> conversions.txt
 let vtop = v(vdd)[0]
 let top_min_v = vecmin(v(xh.xcore.topp))
 let top_max_v = vecmax(v(xh.xcore.topp))

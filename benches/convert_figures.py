@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the convert bench, from the conversions.txt that benches/convert.sp writes.
+"""Figures of the convert bench, from the conversions.txt that each run of benches/convert.sp
+writes, taken together (combine(): benches/convert_bench.py), or from one file:
 
     python3 benches/convert_figures.py [FILE]      (default: $SIGNOFF_DIR/conversions.txt)
 
@@ -14,17 +15,18 @@ Prints, as "name = number":
   cm_swing_mv    largest excursion of the comparator's input common mode within one conversion:
                      max over conversions of (max_j cm_j - min_j cm_j), j its ten decisions
   cm_max_v       highest decision common mode among the conversions whose input common mode is
-                 the highest of the run (0.475 V in convert.sp)
+                 the highest of the bench (0.475 V in convert.sp)
   endpoint_gain  (c_hi - c_lo) / ((v_hi - v_lo) / LSB) over the whole run, and code_N for each
                  conversion.
   vref_ua_min, vref_ua_max, vrefh_ua_min, vrefh_ua_max
                  the mean current from Vref and from Vref/2 into the converter over each 2 us
                  period n (conversion n, its return and the next track), Q_n / 2 us, the least
-                 and the largest over the periods 1 .. N-1; negative: the converter pushes
-                 charge back into the source. For the datasheet; no row holds them.
-It exits non-zero when the file is missing, garbled or incomplete (an input, a sample, a code and
-ten decisions for each conversion, a reference charge for each period but the last), or when the endpoint gain is not within 0.5 .. 1.5 code per
-LSB of input (a converter that does not convert would otherwise fit its own flat line).
+                 and the largest over the periods 1 .. N-1 of each run; negative: the converter
+                 pushes charge back into the source. For the datasheet; no row holds them.
+It exits non-zero when a file is missing, garbled or incomplete (an input, a sample, a code and
+ten decisions for each conversion, a reference charge for each period but a run's last), or when
+the endpoint gain is not within 0.5 .. 1.5 code per LSB of input (a converter that does not
+convert would otherwise fit its own flat line).
 """
 import os
 import sys
@@ -34,13 +36,33 @@ from conversions import CONVERSION_S, LSB, FigureError, check_complete, main  # 
 
 
 def figures(data):
-    inputs = data["input"]
-    if not inputs or any(len(v) != 2 for v in inputs.values()):
-        raise FigureError("no inputs, or an input line without 'vd cm'")
-    per = check_complete(data, len(inputs))
-    if sorted(inputs) != sorted(per):
-        raise FigureError("input lines do not match the conversions")
-    codes = {n: data["code"][n][1] for n in inputs}
+    """The figures of one conversions file."""
+    return combine([data])
+
+
+def combine(runs):
+    """The figures of several runs' conversions files taken together (the convert bench's three
+    runs of two, benches/convert_bench.py): each run is checked on its own, and its conversions
+    are numbered on from the last run's."""
+    inputs, codes, per, refq = {}, {}, {}, []
+    for data in runs:
+        own = data["input"]
+        if not own or any(len(v) != 2 for v in own.values()):
+            raise FigureError("no inputs, or an input line without 'vd cm'")
+        own_per = check_complete(data, len(own))
+        if sorted(own) != sorted(own_per):
+            raise FigureError("input lines do not match the conversions")
+        periods = list(range(1, len(own)))
+        if not periods:
+            raise FigureError("a run of one conversion has no reference period")
+        if sorted(data["refq"]) != periods:
+            raise FigureError("reference charge lines do not match the periods 1 .. N-1")
+        base = len(inputs)
+        for n in sorted(own):
+            inputs[base + n] = own[n]
+            codes[base + n] = data["code"][n][1]
+            per[base + n] = own_per[n]
+        refq += [data["refq"][n] for n in periods]
     v = {n: inputs[n][0] for n in inputs}
     lo = min(v, key=v.get)
     hi = max(v, key=v.get)
@@ -67,11 +89,8 @@ def figures(data):
         "cm_max_v": max(max(per[n]) for n in inputs if inputs[n][1] == top_cm),
         "endpoint_gain": gain,
     }
-    periods = range(1, len(inputs))
-    if sorted(data["refq"]) != list(periods):
-        raise FigureError("reference charge lines do not match the periods 1 .. N-1")
     for name, i in (("vref", 0), ("vrefh", 1)):
-        current = [1e6 * data["refq"][n][i] / CONVERSION_S for n in periods]
+        current = [1e6 * q[i] / CONVERSION_S for q in refq]
         out[f"{name}_ua_min"] = min(current)
         out[f"{name}_ua_max"] = max(current)
     for n in sorted(codes):

@@ -67,14 +67,16 @@ def start(deck, log):
                             cwd=deck.parent), out
 
 
-def finish(run, deck, log):
+def finish(run, deck, log, allowed=()):
+    """The log of a run started by start(); a non-zero exit, an error line or a failed measure
+    (but the ALLOWED ones) raises BenchError."""
     process, out = run
     code = process.wait()
     out.close()
     text = Path(log).read_text(errors="replace")
     if code != 0:
         raise BenchError(f"ngspice exited {code} on {deck}; see {log}")
-    if bad := trim.errors(text):
+    if bad := trim.errors(text, allowed):
         raise BenchError(f"{deck}: {bad[0]}")
     return text
 
@@ -124,12 +126,17 @@ def closed_loop_pick(table, committed, closed):
     return moved, trim.pick(moved)
 
 
-def bench(name):
+def environment():
+    """(header, netlist, run folder) that signoff sets for a command bench."""
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: the bench runs under signoff") from None
-    folder = Path(folder)
+    return header, netlist, Path(folder)
+
+
+def bench(name):
+    header, netlist, folder = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     beside = None
     if name == "carry" and corner == "tt":

@@ -4,7 +4,7 @@
     python3 benches/sine_plot.py RUN_FOLDER [PNG]
 
 RUN_FOLDER is the --out folder of `signoff sim signoff/elmtap.toml sine --corner tt`; the
-conversions.txt of each of its parts is read (benches/conversions.py). For each sample it prints
+conversions.txt of each run of its parts is read (benches/conversions.py). For each sample it prints
 the differential input at the end of its track (the sine of benches/sine.sp),
     x_n = A sin(2 pi f (t_n + t_off) + phase),
 the converter's code and the code of the least-squares line through all samples, and it draws
@@ -23,9 +23,9 @@ from conversions import LSB, FigureError, check_complete, load  # noqa: E402
 
 
 def samples(folder):
-    files = sorted(Path(folder).glob("spec/sine/*/conversions.txt"))
+    files = sorted(Path(folder).glob("spec/sine/*/half*/conversions.txt"))
     if not files:
-        raise FigureError(f"no spec/sine/*/conversions.txt under {folder}")
+        raise FigureError(f"no spec/sine/*/half*/conversions.txt under {folder}")
     rows = []
     for f in files:
         data = load(f)

@@ -3,12 +3,12 @@ converter's equations (model/converter.py) on a sine and a ramp.
 
     python3 -m model.bench          (a command bench of signoff/elmtap.toml: reads $SIGNOFF_*)
 
-Order: the top node's weights, trim gain, alpha(V) and capacitances; the comparator's offsets
-(at a corner with the one-sigma steps of every matched pair); its noise (an estimate); hold
-droop; the decisions' thresholds in the plate states a conversion meets. A mismatch sample
-(SIGNOFF_SEED set) is trimmed first, as production would (the code with the smallest largest
-carry error at the 64j transitions); at a corner the committed code (trim/trim_code.sp) is
-held. Prints, as 'name = number':
+Order: the top node's weights, trim gain, alpha(V) and capacitances; then, side by side, the
+decisions' thresholds in the plate states a conversion meets, and the comparator's offsets (at a
+corner with the one-sigma steps of every matched pair), its noise (an estimate) and hold droop.
+A mismatch sample (SIGNOFF_SEED set) is trimmed first, as production would (the code with the
+smallest largest carry error at the 64j transitions); at a corner the committed code
+(trim/trim_code.sp) is held. Prints, as 'name = number':
     sndr_db           4096-point coherent sine, 236.94 kHz, -1 dBFS of the converter's own full
                       scale, sampled and comparator noise drawn from a fixed seed
     dnl_lsb, inl_lsb  largest |DNL| and |INL| (endpoint) from a dense noiseless ramp, after trim
@@ -32,6 +32,7 @@ missing or not a number.
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -70,13 +71,19 @@ def parameters(run, code0, pattern=None, with_noise=True):
     WITH_NOISE the comparator's noise is not simulated and set to zero (agree: noise off)."""
     pattern = run.seed is None if pattern is None else pattern
     top = extract.top_node(run, code0, trim=run.seed is not None)
-    off = extract.offsets(run, pattern)
-    if with_noise:
-        nz = extract.noise(run, off["tint"], off["dmid"])
-    else:
-        nz = {"cm": off["cm"], "sigma": [0.0] * len(off["cm"])}
-    dr = extract.droop(run, code0)
-    th = extract.thresholds(run, code0, top["lam"])
+    # the threshold runs' two sessions (one a common mode) beside the offsets, noise and droop
+    # runs: three ngspice runs of one thread at a time, each with its own deck and log in the
+    # run's folder (the bench's time at a corner about halves; docs/benches.md)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sessions = [pool.submit(extract.thresholds, run, code0, top["lam"], cm)
+                    for cm in extract.REFERENCE]
+        off = extract.offsets(run, pattern)
+        if with_noise:
+            nz = extract.noise(run, off["tint"], off["dmid"])
+        else:
+            nz = {"cm": off["cm"], "sigma": [0.0] * len(off["cm"])}
+        dr = extract.droop(run, code0)
+        th = merge_thresholds([s.result() for s in sessions])
     W = top["W"]
     if pattern:
         os, pat = corner_pattern(off)
@@ -93,6 +100,17 @@ def parameters(run, code0, pattern=None, with_noise=True):
                   droop_top=dr["top"] - np.mean(bridge) * dr["lsb"], droop_lsb=dr["lsb"])
     info = {"off": off, "pattern": pat, "noise": nz, "droop": dr, "thresholds": th, "top": top}
     return p, info
+
+
+def merge_thresholds(parts):
+    """The threshold runs' sessions (extract.thresholds with cm_only) as one result."""
+    th = {"x": {}, "shift": {}, "trials": [], "retries": [], "states": [], "tail": {}}
+    for part in parts:
+        for key in ("x", "shift", "tail"):
+            th[key].update(part[key])
+        for key in ("trials", "retries", "states"):
+            th[key] += part[key]
+    return th
 
 
 def _ratio(num, den):

@@ -577,9 +577,11 @@ def decision(f, vdd, what):
     return f["trial_d"] > 0, f["trial_r"]
 
 
-def thresholds(run, code, lam):
+def thresholds(run, code, lam, cm_only=None):
     """Each state's decision threshold, found as the converter finds it: the input at which the
-    clocked comparator's decision flips. Samplers in hold (inputs at vrefh), the array
+    clocked comparator's decision flips; with CM_ONLY, only the states at that common mode, in a
+    session of their own (thresholds_66, thresholds_45: model/bench.py runs the two side by
+    side, and each reference is then its session's first). Samplers in hold (inputs at vrefh), the array
     (extracted), both trim-switch banks at CODE, the 18 drivers holding the plates in the state,
     the comparator; vdd as the converter's benches feed it, vref and vrefh through 50 Ohm each
     (vdd behind 10 Ohm moved D8's shift by 4 uV, tt). Ideal switches hold the tops at cm + x/2
@@ -654,7 +656,11 @@ def thresholds(run, code, lam):
     volts = {"r": vref, "h": vh, "g": 0.0}
     trials, retries = [], []
 
-    with Session(run, "thresholds", "\n".join(lines)) as ngs:
+    states = [st for st in STATES if cm_only is None or st[1] == cm_only]
+    if not states:
+        raise ExtractionError(f"thresholds: no state at common mode {cm_only}")
+    session = "thresholds" if cm_only is None else f"thresholds_{round(cm_only * 100)}"
+    with Session(run, session, "\n".join(lines)) as ngs:
         ngs.command(f"let l9 = {0.9 * vdd}\nset l9 = \"$&l9\"\nlet l5 = {0.5 * vdd}\nset l5 = \"$&l5\"")
         state = {}
 
@@ -680,7 +686,7 @@ def thresholds(run, code, lam):
             return decision(f, vdd, f"{state['name']} at x = {x:.6g} V")
 
         x, shift, slope, tail, flip = {}, {}, {}, {}, {}
-        for name, cm, sp, sn in STATES:
+        for name, cm, sp, sn in states:
             levels = {"p": _levels(sp), "n": _levels(sn)}
             control = []
             for s in SIDES:
@@ -726,5 +732,5 @@ def thresholds(run, code, lam):
                 start = x[ref] - shift[MIRROR[name]] if name in MIRROR else x[ref]
                 x[name], _, _, _ = _search(trial, start, slope[cm], flip[cm])
             shift[name] = x[name] - x[ref]
-    return {"x": x, "shift": shift, "trials": trials, "retries": retries, "states": STATES,
+    return {"x": x, "shift": shift, "trials": trials, "retries": retries, "states": states,
             "tail": tail}

@@ -13,6 +13,7 @@ from conftest import L, ROOT, carry_truth, edge_record
 
 sys.path.insert(0, str(ROOT / "benches"))
 import conversions  # noqa: E402
+import convert_bench  # noqa: E402
 
 
 def module(name):
@@ -137,6 +138,40 @@ def test_convert_deck_inputs_pass_when_nothing_is_stuck():
         assert f["fit_error_lsb"] < 1.0
 
 
+def test_convert_runs_combine_as_one():
+    """The convert bench's three runs of two give the figures of one run of the six; each run's
+    own reference periods (its first) count, and a run with one conversion is refused."""
+    vds = [0.31, -0.80, -0.01, 0.80, 0.67, -0.70]
+    cms = [0.475, 0.425, 0.425, 0.475, 0.475, 0.425]
+    codes = [ideal(v, 1 / 0.92) for v in vds]
+    swing = [[0.45 + 0.001 * k * (n + 1) for k in range(10)] for n in range(6)]
+    whole = convert.figures(conversions.read(convert_file(vds, cms, codes, swing)))
+    runs = [conversions.read(convert_file(vds[i:i + 2], cms[i:i + 2], codes[i:i + 2], swing[i:i + 2]))
+            for i in (0, 2, 4)]
+    parts = convert.combine(runs)
+    for key in ("fit_error_lsb", "cm_swing_mv", "cm_max_v", "endpoint_gain"):
+        assert parts[key] == pytest.approx(whole[key])
+    assert [parts[f"code_{n}"] for n in range(1, 7)] == codes
+    one = conversions.read(convert_file(vds[:1], cms[:1], codes[:1], swing[:1]))
+    with pytest.raises(conversions.FigureError):
+        convert.combine(runs[:2] + [one])
+
+
+def test_convert_bench_parts_are_the_decks_pairs():
+    """benches/convert_bench.py sets the deck's part, and the deck's part p converts its inputs
+    2p - 1 and 2p; no run starts at either end of the range (from the cold start at +0.80 V the
+    transient stopped)."""
+    deck = (ROOT / "benches/convert.sp").read_text()
+    assert re.search(r"(?m)^\.param vda=\{part==1 \? vd1 : part==2 \? vd3 : vd5\}", deck)
+    assert re.search(r"(?m)^\.param vdb=\{part==1 \? vd2 : part==2 \? vd4 : vd6\}", deck)
+    vds, _ = convert_deck_inputs()
+    assert all(abs(vds[2 * p]) < 0.75 for p in range(3))
+    for part in convert_bench.PARTS:
+        text = convert_bench.parts.deck_text("convert", {"part": part})
+        assert re.findall(r"(?m)^\.param part=\d+$", text) == [f".param part={part}"]
+        assert ".include $ROOT/benches/converter_harness.sp" not in text
+
+
 def test_convert_cm_max_only_from_the_high_common_mode():
     vds = [0.30, -0.75, 0.75, -0.20]
     codes = [ideal(v) for v in vds]
@@ -232,6 +267,33 @@ def test_agree_refuses_repeated_input_number():
     text = "\n".join(lines + conversion_lines([10, 20, 30, 40], [FLAT] * 4))
     with pytest.raises(conversions.FigureError):
         agree.figures(conversions.read(text))
+
+
+def test_sine_runs_combine_as_one():
+    """A part's two runs of two (the second's source 4 us ahead) fit as the four samples of one
+    run: the ideal values follow each run's own time offset."""
+    amp, freq, phase = 0.592, 237e3, -0.23
+    codes = lambda n, x: int(round(1.1 * x + 512)) + (3 if n == 2 else 0)
+    whole = sine.figures(conversions.read(sine_file(amp, freq, phase, 0.0, codes, 4)))
+    halves = [conversions.read(sine_file(amp, freq, phase, 0.0, codes, 2)),
+              conversions.read(sine_file(amp, freq, phase, 4e-6,
+                                         lambda n, x: codes(n + 2, x), 2))]
+    both = sine.combine(halves)
+    assert both["fit_error_lsb"] == pytest.approx(whole["fit_error_lsb"])
+    assert [both[f"code_{k}"] for k in range(1, 5)] == [whole[f"code_{k}"] for k in range(1, 5)]
+
+
+def test_agree_runs_combine():
+    """A part's two runs: every input's codes, the largest difference over both, and an input
+    number in both runs refused."""
+    def run(ks, codes):
+        lines = [f"input {n} 0.1 0.45 {k}" for n, k in enumerate(ks, 1)]
+        return conversions.read("\n".join(lines + conversion_lines(codes, [FLAT] * len(ks))))
+    model = {1: 10, 2: 20, 3: 31, 4: 40}
+    f = agree.combine([run([1, 2], [10, 20]), run([3, 4], [30, 42])], model)
+    assert f["code_diff_lsb"] == 2 and f["code_3"] == 30 and f["model_code_4"] == 40
+    with pytest.raises(conversions.FigureError):
+        agree.combine([run([1, 2], [10, 20]), run([2, 3], [20, 30])], model)
 
 
 def test_sampler_stress_deck_is_what_its_generator_writes():

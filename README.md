@@ -78,7 +78,7 @@ Area of the drawn array: 74.40 um x 122.68 um = 9127 um^2 (docs/layout.md).
 ## Set-up
 
     make sine     # the main job: the whole converter on transistors at tt converts a 237 kHz sine;
-                  # prints each sample's input and code and writes build/sine/sine.png (~9 min, 2 cores)
+                  # prints each sample's input and code and writes build/sine/sine.png (4 runs at once)
     make test     # the tests: build, pytest, then `signoff run` on each configuration in signoff/
 
 `make build` alone synthesises the SAR logic, writes its SPICE and d_cosim views and draws the

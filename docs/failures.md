@@ -261,6 +261,27 @@ schematic simulations in the work folders made while designing unless a bench is
   ff_hot part took a seventh conversion because the search carried a slope through two readings 24
   uV apart (0.89 against 0.998) 2 mV out; the two-reading line now needs a span of 0.2 LSB or
   readings either side of zero.
+- **CI over its two hours.** The project's CI of 6aca9f2 (the runs of bfa4f05) was stopped at
+  its 7200 s in `signoff run signoff/elmtap.toml`; the same run on this machine (2026-12-26, 21:29
+  UTC) ended its rows after 106 minutes and its planted faults 18 minutes later. Cause: about 460
+  core minutes of runs, and a schedule that left most cores idle. signoff counts a job as one
+  core; the carry benches take three each, and their three corners start together, so signoff ran
+  three jobs at a time (nine ngspice runs: with ten a conversion took 4 minutes of a core instead
+  of 3, and eleven copies of one deck side by side took 1.7 times as long as two, 690 s against
+  400). The long single runs (the model's 13, convert's 3, power, agree's 4, sine's 2) then had
+  three of the eight cores, and the bridge fault's model ran at its three corners one after
+  another (5.7 minutes each). Fix: each long run split into runs side by side inside its bench,
+  so that three jobs fill the cores: the model's threshold runs in one session a common mode,
+  beside the offsets run (three ngspice; 2.4 minutes at tt against 5.7, every figure as before);
+  convert's six inputs in three runs of two (benches/convert_bench.py; 9.3 minutes against 16.6
+  to 17.1, the same codes and figures at the three corners); agree's and sine's parts each in two
+  runs of two (benches/agree_bench.py, benches/sine_bench.py). Not kept: the thresholds bench in
+  six parts of one edge (its deck's edge list then holds one value, which ngspice makes a scalar
+  that benches/edges.ctl cannot index; the whole saving, at the end of CI, was about 4 minutes).
+  Every run of these starts cold, so three of convert's six conversions, eight of
+  agree's sixteen and four of sine's eight come from a cold start, against one a run before. The
+  first convert run started at +0.80 V and stopped at 1.9 ns with 'timestep too small' (tt); the
+  inputs were reordered so that no run starts at an end of the range.
 - **Carry deck indices.** Reading the waveform by array index assumed a 0.1 ns grid while the
   run took 0.05 ns. Fix: measures at times.
 - **Power bench convergence.** The whole converter with the logic on transistors stopped with

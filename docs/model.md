@@ -8,7 +8,7 @@ locked rows sndr, sndr_stretch, dnl and inl, DNL and INL at both limits of vrefh
 the project's rows dnl_vrefh_lo/hi and inl_vrefh_lo/hi, offset and gain before and after trim,
 the widths of the codes the closed-loop benches measure (63/64, 255/256, 767/768, 959/960:
 width_C_lsb) and the threshold runs' shifts (shift_max_lsb, which replaces kick_max_lsb, and
-shift_STATE_lsb). The agree bench's script (benches/agree_figures.py) runs the same extractions inside each
+shift_STATE_lsb). The agree bench (benches/agree_bench.py) runs the same extractions in each
 of its runs and compares the model's codes with the transistors' (model/agree.py). Rules the
 model follows: model/README.md.
 
@@ -56,7 +56,7 @@ blocks' schematics). The decks are written into the run's folder.
 | offsets | the comparator as benches/comparator_offset.sp feeds it | its offset at 0.45 V (D9 and the late decisions) and 0.66 V (D8) by bisection (13 trials, 7 uV); at a corner, again for a one-sigma step of threshold (a source in series with the gate) and of current factor (W scaled by 1 + sigma) on the first device of each matched pair (pair, cascodes, the integrating nodes' holds, latch feet, latch NMOS and PMOS, latch resets, output inverters), bisection of 7 trials (15.6 uV) about the unstepped offset; the integration window T |
 | noise | the comparator held in evaluation, its integrating nodes held by 0 V sources | input-referred density at 100 MHz (Sparse 1.3, not KLU) |
 | droop | three arrays, a sampler and a trim-switch bank a side, in hold, tops and LSB nodes at 0.02..0.88 V | drift at 0.2, 0.6, 1.0 and 1.4 us |
-| thresholds | samplers in hold, the array, trim switches, the 18 drivers holding the plates in a state, the clocked comparator (clock through 100 Ohm, 1 ns edge); tops and LSB nodes set by ideal switches that open at 0.1 ns, the clock rising from 0.15 ns, the comparator's tail node held where one whole clock cycle left it; one session in pipe mode (alter, no re-parse), a transient from the operating point a trial, ended where lp and ln are vdd/2 apart | the input at which the decision flips, bracketed by two opposite decisions 16 uV apart (about 0.01 LSB), in ten states: every plate at vrefh at 0.66 V and at 0.45 V (the references), P all at vref and N all at vref at 0.66 V (D8 after each D9), P all at vref at 0.45 V and with b5, b6 or b7 moved, N's b7 and b6 grounded, P all at vref against N all grounded (the low end); each state's shift from its reference |
+| thresholds | samplers in hold, the array, trim switches, the 18 drivers holding the plates in a state, the clocked comparator (clock through 100 Ohm, 1 ns edge); tops and LSB nodes set by ideal switches that open at 0.1 ns, the clock rising from 0.15 ns, the comparator's tail node held where one whole clock cycle left it; one session in pipe mode a common mode (alter, no re-parse; the two sessions side by side with the offsets run), a transient from the operating point a trial, ended where lp and ln are vdd/2 apart | the input at which the decision flips, bracketed by two opposite decisions 16 uV apart (about 0.01 LSB), in ten states: every plate at vrefh at 0.66 V and at 0.45 V (the references), P all at vref and N all at vref at 0.66 V (D8 after each D9), P all at vref at 0.45 V and with b5, b6 or b7 moved, N's b7 and b6 grounded, P all at vref against N all grounded (the low end); each state's shift from its reference |
 
 The corner pattern (model/README.md): the pair's change of offset between D8's common mode and
 D9's, twice its first device's variance, combined root-sum-square over every step, times 3, added
@@ -89,7 +89,7 @@ released tops' difference at which the clocked comparator's decision flips
 plates held in the state by their drivers. The search places its next trial from the readout
 (the integrating nodes' difference where the latch takes over, about linear in the input, its
 slope from the reference's first two trials): the decision flips where the readout crosses the
-latch's own offset, which the first reference learns (a few mV of readout in a mismatch sample,
+latch's own offset, which each common mode's reference learns first (a few mV of readout in a mismatch sample,
 over a mV of input; a few hundred uV from state to state); where the readout points against
 the decision, steps double the decision's way; a bracket is halved once it is 64 uV or less. It
 ends with two opposite decisions 16 uV apart (about 0.01 LSB). Every trial must give a decision
