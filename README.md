@@ -35,12 +35,13 @@ bench figures and times, comparator attempts, layout, crossings).
 
 ## Results
 
-From the CI run of 2026-12-26 on a clean clone of commit bfa4f05 (`.ci/run`, started 21:29 UTC;
-docs/benches.md gives every figure and the times): `signoff run signoff/cdac.toml` SIGNOFF PASS;
-`signoff run signoff/elmtap.toml` every row met, two of its three planted faults caught (comparator_tail,
-logic_trim_late) and the third (bridge_unit) still running when this was written; what is not met stands
-in signoff/pending. "Extracted array" means the capacitor array extracted from its layout and every
-other block from its schematic with the kit's wire estimates. The datasheet is docs/datasheet.md.
+From the CI run of 2026-12-27 on a clean clone of commit e109437 (`.ci/run`, started 03:12 UTC,
+exit 0 after 98.5 minutes, 560 CPU minutes; docs/benches.md gives every figure and the times):
+`signoff run signoff/cdac.toml` SIGNOFF PASS; `signoff run signoff/elmtap.toml` SIGNOFF PASS,
+every row met and its three planted faults caught; what is not met stands in signoff/pending (the
+CI time's aims among it). "Extracted array" means the capacitor array extracted from its layout
+and every other block from its schematic with the kit's wire estimates. The datasheet is
+docs/datasheet.md.
 
 | row | limit | worst figure | from |
 |---|---|---|---|
@@ -54,8 +55,8 @@ other block from its schematic with the kit's wire estimates. The datasheet is d
 | Power, 1.2 V, 27 C, 500 kS/s | at most 20 uW | 8.11 uW (logic and its buffers 4.71; 1 fF on every node for convergence, docs/benches.md) | extracted array |
 | Power stretch | at most 10 uW | 8.11 uW | extracted array |
 | Model against transistors, 16 DC inputs | within +-1 LSB | 1 LSB (1, 1, 1, 1 over the four parts) | extracted array / model |
-| Sine 237 kHz, -3 dBFS, largest error from the fitted line, tt | at most 2 LSB | 0.84 LSB | extracted array |
-| DC inputs back to back (six, +-0.80 V included), every conversion judged, every corner | at most 2 LSB | 0.61 LSB (tt); 0.47 ss_cold, 0.33 ff_hot | extracted array |
+| Sine 237 kHz, -3 dBFS, largest error from the fitted line, tt | at most 2 LSB | 0.83 LSB | extracted array |
+| DC inputs (six, +-0.80 V included, two a run from a cold start), every conversion judged, every corner | at most 2 LSB | 0.61 LSB (tt); 0.47 ss_cold, 0.33 ff_hot | extracted array |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0, 0 (2069 conversions) | synthesised netlist |
 | Stock flow: route, setup, hold (slow and fast, 5 % derate) | 0 violations, slack >= 0 | 0; 2.86 ns; 0.09 ns (fast) | placed and routed logic |
 | Array alone: carry error at the committed code, every corner | at most 0.2 LSB | 0.129 LSB (ss_cold) | extracted array |

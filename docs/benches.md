@@ -1,10 +1,10 @@
 # Benches: figures and run times
 
-Unless a line says otherwise, every figure here is from the CI run of 2026-12-26 on a clean clone
-of commit bfa4f05 (`.ci/run`, 21:29 UTC, this machine: 8 cores, ngspice 45, one thread a run,
-`signoff run` three jobs at a time): `signoff run signoff/cdac.toml` (SIGNOFF PASS) and `signoff
-run signoff/elmtap.toml` (every row met; two of its three planted faults caught and the third still
-running when this was written), tables in build/signoff/NAME/spec/. In the models
+Unless a line says otherwise, every figure here is from the CI run of 2026-12-27 on a clean clone
+of commit e109437 (`.ci/run`, 03:12 UTC, exit 0 after 98.5 minutes; this machine: 8 cores,
+ngspice 45, one thread a run, `signoff run` three jobs at a time): `signoff run
+signoff/cdac.toml` (SIGNOFF PASS) and `signoff run signoff/elmtap.toml` (SIGNOFF PASS: every row
+met, its three planted faults caught), tables in build/signoff/NAME/spec/. In the models
 configuration the capacitor array is the extracted layout (Magic, capacitance only) and every
 other block its schematic with the kit's cparasitic wire estimates: "extracted array" below. The
 array's own configuration simulates the extracted array alone; figures from earlier runs name
@@ -17,17 +17,17 @@ their run.
 | comparator | ss_cold | delay_ns 7.68 (CM 0.72 V, 0.5 LSB, both signs) | comparator_delay, at most 8 ns: met |
 | comparator_cold | ss_cold | cold_delay_ns 7.23 (well bias from vdd, decision at 1 us) | cold_delay, at most 8 ns: met |
 | comparator_offset | tt, 10 samples | offset_change_lsb 0.003 to 0.186 | offset_change, at most 0.2 LSB: met |
-| convert | tt | fit_error_lsb 0.61, cm_swing_mv 207.4, cm_max_v 0.682, rail_excursion_mv 2.2 (top plates -0.002 to 0.910 V, LSB nodes 0.065 to 0.937 V), endpoint gain 1.1063; codes 706, 8, 1015, 71, 933, 505 for +0.31, -0.80, +0.80, -0.70, +0.67, -0.01 V; Vref 0.185 to 0.273 uA, Vref/2 -0.200 to +0.056 uA | function_corners, cm_swing, cm_max (0.70 V), rail_excursion (50 mV): met |
-| convert | ss_cold | fit_error_lsb 0.47, cm_swing_mv 208.5, cm_max_v 0.682, rail_excursion_mv 6.1, endpoint gain 1.0975; codes 705, 12, 1011, 74, 930, 505; Vref 0.205 to 0.284 uA, Vref/2 -0.219 to +0.050 uA | as at tt |
-| convert | ff_hot | fit_error_lsb 0.33, cm_swing_mv 203.3, cm_max_v 0.682, rail_excursion_mv 2.6, endpoint gain 1.1129; codes 708, 5, 1018, 68, 936, 505; Vref 0.178 to 0.268 uA, Vref/2 -0.153 to +0.099 uA | as at tt |
-| sine | tt, parts 1 / 2 | fit_error_lsb 0.28 / 0.84 | function_typical, at most 2 LSB: met |
+| convert | tt | three runs of two conversions, each from a cold start: fit_error_lsb 0.61, cm_swing_mv 207.4, cm_max_v 0.682, rail_excursion_mv 2.2 (top plates -0.002 to 0.910 V, LSB nodes 0.065 to 0.937 V), endpoint gain 1.1063; codes 706, 8, 505, 1015, 933, 71 for +0.31, -0.80, -0.01, +0.80, +0.67, -0.70 V (as in one run of six from one cold start, CI run of bfa4f05); Vref 0.258 to 0.273 uA, Vref/2 -0.251 to -0.063 uA (each run's first period) | function_corners, cm_swing, cm_max (0.70 V), rail_excursion (50 mV): met |
+| convert | ss_cold | fit_error_lsb 0.47, cm_swing_mv 208.5, cm_max_v 0.682, rail_excursion_mv 6.1, endpoint gain 1.0975; codes 705, 12, 505, 1011, 930, 74; Vref 0.268 to 0.284 uA, Vref/2 -0.260 to -0.063 uA | as at tt |
+| convert | ff_hot | fit_error_lsb 0.33, cm_swing_mv 203.3, cm_max_v 0.682, rail_excursion_mv 2.6, endpoint gain 1.1129; codes 708, 5, 505, 1018, 936, 68; Vref 0.248 to 0.268 uA, Vref/2 -0.219 to -0.018 uA | as at tt |
+| sine | tt, parts 1 / 2 | each part two runs of two samples, each from a cold start: fit_error_lsb 0.66 / 0.83 (0.28 / 0.84 with one run of four a part, CI run of bfa4f05) | function_typical, at most 2 LSB: met |
 | carry | tt / ss_cold / ff_hot | carry_error_lsb 0.009 / 0.125 / 0.211 (closed loop, below); kick_lsb 0.0008 / 0.0009 / 0.0073; edge_bracket_lsb at most 0.037; at tt the trim procedure: code 8, code_change 0 | carry, at most 0.5 LSB: met; carry_kick (0.1), carry_resolution (0.05), trim_code_change (0): met; design target 0.2 LSB missed at ff_hot |
 | thresholds | tt | widths of 255, 256, 767, 768: 1.061, 1.109, 1.063, 1.105 LSB; d8_width_error_lsb 0.109; kick_lsb 0.0005; edge_bracket_lsb 0.039 | d8_width (0.3), kick (0.1), thresholds_resolution (0.05): met |
 | cdac_carry (array alone, signoff/cdac.toml) | tt / ss_cold / ff_hot | carry error at code 8 (P / N) -0.014 / -0.015, -0.128 / -0.129, +0.126 / +0.125 LSB | cdac_carry, at most 0.2 LSB: met |
 | weights | tt, 10 samples | needed codes 7.29 to 10.09 over both sides; weights_drawn 0.089 LSB | trim_room_low (>= 2), trim_room_high (<= 13), weights_drawn (>= 0.01): met |
 | sampler_stress | tt / ss_cold / ff_hot; ss_cold at 1.32 V | max_pair_v 1.350 / 1.360 / 1.390; 1.434 | sampler_stress, sampler_stress_ss_hv, at most 1.5 V: met |
 | sampler_droop | tt / ss_cold / ff_hot | droop_lsb at most 0.083 (ff_hot, the shifted side at the low input); 0.0037 tt, 0.0032 ss_cold | sampler_droop, at most 0.25 LSB: met |
-| agree | tt, parts 1..4 | code_diff_lsb 1 / 1 / 1 / 1 (transistor against model codes; docs/model.md) | model_agreement, at most 1 LSB: met |
+| agree | tt, parts 1..4 | each part two runs of two inputs, each from a cold start: code_diff_lsb 1 / 1 / 1 / 1 (transistor against model codes; docs/model.md); input 3 (-0.10 V), now a cold start, 449 against the model's 448 (448 in one run of four) | model_agreement, at most 1 LSB: met |
 | model | tt / ss_cold / ff_hot, code 8 held | sndr_db 59.50 / 59.76 / 57.84; dnl_lsb 0.364 / 0.330 / 1.013; inl_lsb 0.329 / 0.344 / 0.661; largest threshold shift 0.009 LSB | sndr (56 dB): met; sndr_stretch (58 dB): missed at ff_hot |
 | model | tt, 10 samples, each trimmed | sndr_db 58.54 to 59.92; dnl_lsb 0.119 to 0.316; inl_lsb 0.149 to 0.398; at vrefh -0.25 / +0.25 mV DNL at most 0.386 / 0.382, INL 0.398 / 0.398; trim codes 6 to 9 | dnl (0.8), inl (1.0), dnl_vrefh_lo/hi, inl_vrefh_lo/hi: met |
 | logic | no corner | conversions 2069, failures 0, unknown_outputs 0 | logic_bench, logic_reset: met |
@@ -38,31 +38,17 @@ Planted faults, every one caught in that run: tests/faults/comparator_tail.patch
 tests/faults/logic_trim_late.patch (logic_bench), tests/faults/bridge_unit.patch (sndr at every
 corner), and in the array's configuration tests/faults/cdac_shield.patch (cdac_carry).
 
-The weights bench's needed code was then taken from a straight line through codes 0 and 15; the
-bank is not that straight (its smallest shunt's step is 13 % short), and the deck now takes the
-zero crossing on the line through the committed code and the code on the other side of it. With
-that change alone (`signoff sim signoff/elmtap.toml weights --corner tt -j 5`, 2026-12-25, 10
-samples, extracted array) the needed codes were 7.28 to 8.89 and the carry error at code 15
-spread far more than at code 0 (sigma 0.38 and 0.50 LSB on P and N against 0.06 and 0.08; values
-0.78 to 2.40 LSB). Cause: the deck left its LSB nodes on 100 GOhm to vref/2, so their operating
-point was set by the off switches' picoamperes: 0.41 V at code 0, 0.39 V at code 8 and 0.03 to
-0.07 V at code 15, where all four transmission gates are off. The LSB bits' move then took the
-node to -0.36 V at code 15 (nominal sample), the off devices' sources went below their gates and
-the junctions forward, and the charge lost depended on each sample's thresholds. Its nominal
-code-15 errors (+0.947 / +0.972) were 0.29 LSB above cdac_carry's (+0.660 / +0.659). The same
-fault was met and mended in the carry bench before (docs/failures.md, cdac).
-
-The committed deck holds each LSB node at vref/2 by a transmission gate of the kit's devices until
-4 ns, as the sampler does in tracking and as cdac_carry does, and feeds vdd through 50 Ohm and the
-trim gates through 1 kOhm. `signoff sim signoff/elmtap.toml weights --corner tt -j 2`, 2026-12-25,
-10 samples, extracted array (b5 at 5.7 um, the bridge at 6.01 um then): carry error at code 0
--1.010 to -0.723 (P, sigma 0.093) and -0.927 to -0.717 (N, sigma 0.067); at code 15 +0.484 to
-+0.760 (P, sigma 0.089) and +0.562 to +0.761 (N, sigma 0.064); at code 8 -0.176 to +0.110; needed
-codes 6.94 to 9.87 over both sides (needed_code_low 6.94, needed_code_high 9.87, rows met);
-weights_drawn 0.093 LSB. The spread at code 15 is now that of code 0. Without mismatch (`make
-trim-sweep`) it reads -0.826 / -0.827, +0.004 / +0.002 and +0.660 / +0.659 LSB at codes 0, 8 and
-15, cdac_carry's figures at tt to 1e-4. The samples are other draws than before: the hold's four
-devices come before the array in the netlist, and the draws follow the netlist's order.
+The weights bench holds each LSB node at vref/2 by a transmission gate of the kit's devices until
+4 ns (as the sampler does in tracking, and as cdac_carry does), feeds vdd through 50 Ohm and the
+trim gates through 1 kOhm, reads each plate move 10 ns after its edge (moves at 10, 25, 40 and
+55 ns: reads at 5, 10 and 25 ns after the edges agreed to 1e-4 LSB, tt, no mismatch) and sets
+`.option itl1=500` (at code 0 the operating point needs 109 Newton iterations; with the default
+100 it fell to a transient operating point of 90 s). It takes a side's needed code where the
+carry error crosses zero on the line through the committed code and the code on the other side
+(the bank's smallest shunt's step is 13 % short of a straight line through codes 0 and 15).
+Without mismatch (`make trim-sweep`, 2026-12-25) it reads -0.826 / -0.827, +0.004 / +0.002 and
++0.660 / +0.659 LSB at codes 0, 8 and 15: cdac_carry's figures at tt to 1e-4. How its LSB nodes
+once floated: docs/failures.md.
 
 The sampling rows with samples = 10 run at the typical corner only (signoff draws mismatch there).
 The comparator's offset change at the other corners was run while designing: `signoff sim
@@ -93,97 +79,65 @@ docs/plots/power.png (benches/datasheet_plots.py, from this run).
 
 ## Run times (R11)
 
-From the same CI run (the run folder's first file to its last write, one ngspice a run, the carry
-and thresholds benches three at once, so their core minutes are three times their wall minutes):
+From the same CI run: each run folder's first file to its last write, in minutes; a bench that
+runs several ngspice runs at once (one thread each) counts that many cores while they run.
 
-| bench | runs (corners x parts or samples) | wall minutes a run | core minutes |
+| bench | runs (corners x parts or samples) | ngspice runs at once | wall minutes a run |
 |---|---|---|---|
-| model | 3 corners + 10 samples (tt) | 3.7 to 5.0 | 57.6 |
-| comparator, comparator_cold | 1 + 1 (ss_cold) | 0.1, 0.5 | 0.6 |
-| comparator_offset | 10 samples (tt) | 1.0 to 1.2 | 10.9 |
-| sampler_stress | 4 | 1.0 to 1.2 | 4.4 |
-| sampler_droop | 3 | 0.3 to 0.4 | 1.1 |
-| weights | 10 samples (tt) | 0.2 to 0.3 | 2.6 |
-| carry (three ngspice runs each; at tt the weights session beside them) | 3 | 17.5 to 18.3 | about 164 |
-| thresholds (three ngspice runs) | 1 (tt) | 22.1 | about 66 |
-| convert | 3 | 16.6 to 17.1 | 50.4 |
-| sine | 1 x 2 | 12.1, 16.9 | 29.0 |
-| agree | 1 x 4 | 14.8 to 15.3 | 60.2 |
-| power | 1 | 12.1 | 12.1 |
-| logic, flow | 1 + 1 | 0.03, 1.5 | 1.5 (the flow on two threads: about 3) |
-| total of the rows' runs | 56 | longest 22.1 | about 460 |
+| model | 3 corners + 10 samples (tt) | 3 (two threshold sessions beside the offsets run) | 2.5 to 3.3 |
+| carry (at tt the weights session beside its parts) | 3 | 3 | 21.0 to 22.4 |
+| convert | 3 | 3 (runs of two conversions) | 9.1 to 9.2 |
+| comparator, comparator_cold | 1 + 1 (ss_cold) | 1 | 0.1, 0.5 |
+| power | 1 | 1 | 18.3 |
+| agree | 1 x 4 | 2, then the model's 3 | 11.0 to 11.7 |
+| sine | 1 x 2 | 2 | 9.8 to 10.0 |
+| logic, flow | 1 + 1 | 1 (the flow two threads) | 0.03, 1.6 |
+| thresholds | 1 (tt) | 3 | 22.2 |
+| sampler_stress, sampler_droop | 4 + 3 | 1 | 1.3 to 1.5, 0.3 to 0.5 |
+| weights | 10 samples (tt) | 1 | 0.3 |
+| comparator_offset | 10 samples (tt) | 1 | 1.0 to 1.1 |
 
-Limits: no run over 25 minutes: met (thresholds 22.1, carry 18.3). The aims of 300 core minutes
-and 45 minutes for the whole CI are not met: about 460 core minutes, and the models
-configuration's rows took 106 minutes (three jobs at a time, so that the carry benches' nine
-ngspice runs have the cores), its planted faults after them (signoff/pending: ci_time). Against
-the CI run of adcb467 (179 core minutes, 26.5 minutes): the closed-loop edge benches (about 230
-core minutes) replace the forced-path carry and kick decks (43), the model's threshold runs add
-about 35, and the convert, sine, agree and power runs took 1.5 to 2 times as long (16.6 to 17.1
-minutes a convert run against 10.3 to 10.9): the comparator of 7a048ac, whose clock chain adds
-edges to every cycle, and the load of the edge benches beside them; the share of each was not
-measured.
+The rows ran from 03:12:43 to 04:43:08 (90.4 minutes), the planted faults for 7.7 more (the
+bridge fault's model at its three corners one after another), the whole `.ci/run` 98.5 minutes
+with 560 minutes of CPU time (`time`'s user figure). Limits and aims: no run over 25 minutes:
+met (carry at tt 22.4, thresholds 22.2); 45 minutes and 300 core minutes for the whole CI: not met
+(signoff/pending: ci_time). The run's order is signoff's, the rows' order: the model's 13 runs,
+then the three carry benches (nine ngspice runs on the eight cores for 22 minutes), convert,
+comparator, power, agree, sine, logic, flow, the thresholds bench, then the short benches beside
+it. signoff counts a job as one core, so `signoff run` takes three jobs at a time (Makefile,
+SIGNOFF_JOBS): a fourth job beside the carry benches would put ten or more runs on the cores,
+where a conversion took 4 minutes of a core instead of 3 (CI run of 3b5dcce). The long runs that
+were single (the model, convert, agree, sine) are split into runs side by side inside their
+benches, so that the three jobs fill the cores; the CI run of bfa4f05, with them single, took
+106 minutes for its rows and 18 more for its faults (docs/failures.md). Against that run, the
+same machine ran a conversion about a fifth slower on this day (carry 21.0 to 22.4 minutes
+against 17.5 to 18.3 with the same nine runs on the cores).
 
-The weights bench (shortened after the CI run of 7d422a6): its LSB nodes held at
-vref/2 until 4 ns, moves at 10, 25, 40 and 55 ns read 10 ns after each edge (67 ns a code against
-170; the figures at 5, 10 and 25 ns after the edges agree to 1e-4 LSB in a work copy of the deck,
-tt, no mismatch), and `.option itl1=500`: at code 0 the operating point needs 109 Newton
-iterations at the deck's tolerances, and with the default 100 it fell through gmin and source
-stepping to a transient operating point of 90 s, which was most of each sample's time.
+## Where a run's time goes, and the simulator's settings
 
-## What was done for the run time after the CI run of 2d74a70
+A conversion of the whole converter is the unit of CI's time. The convert deck at tt cut to its
+first two conversions (4.6 us; a copy of the CI run's deck of bfa4f05 with `rusage all`, this
+machine, 2026-12-27, two runs on the cores): 398 s, 335 s of it evaluating the devices (1116 MOS
+transistors: 756 in the 18 drivers, 256 in the logic's interface cells), 47819 Newton iterations
+over 13395 time points; the comparator before its delayed start of stage 1 took 338 s and 42479
+iterations on the same deck. Most time points lie within 10 ns of a clock edge: a largest step
+of 5 ns in place of 1 took 382 s against 388 (a second run of the same deck).
 
-Recorded as it was measured; the run times that resulted are in the table above.
-
-Each measure below was timed on copies of that run's decks or with `signoff sim` in a work copy
-(2026-12-25, this machine, one ngspice a run, four to seven runs side by side), and kept only where
-the figures stayed.
-
-- Where the time goes: the convert deck at tt cut to its first two conversions (4.6 us) with
-  `rusage all`: 383.5 s, of which 331 s loading the devices (the deck has 1116 MOS transistors:
-  860 in elmtap_core, 756 of them in its 18 drivers, and 256 in the logic's interface cells),
-  27.8 s factoring, 8.7 s solving; 64259 Newton iterations over 15492 accepted and 4385 rejected
-  time points.
-- trtol: ngspice lowers the truncation-error tolerance from its default 7 to 1 for the whole circuit
-  when it holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), which the convert,
-  sine and agree decks do (the logic's bridges); the kick, carry and power decks, which have none,
-  always ran at 7. `set xtrtol=7` before `run` keeps the default: the same cut deck took 232.7 s,
-  42466 iterations, 9967 accepted time points; codes equal (706, 9), the decisions' common modes
-  within 0.15 mV. Now in benches/convert.sp, sine.sp and agree.sp.
-- Not kept: KLU in place of Sparse 1.3 (`.option klu`): 355.3 s against 383.5 at trtol 1, 209.8
-  against 232.7 at trtol 7, codes equal; but in the CI run of 4dec3fa (clean clone, 2026-12-25
-  18:29 UTC) the convert deck's operating point at ss_cold failed under it ("singular matrix: check
-  node xh.xcore.fn3", gmin and source stepping failed, then 'timestep too small'), where Sparse
-  converges (every run before). A trim shunt's free plate held only by off switches and rshunt is
-  what KLU's pivoting gave up on; it is taken out of every deck (docs/failures.md).
-- Not kept: a largest step of 4 ns in place of 1 on the cut convert deck (209.7 s against 209.8:
-  the edges, not the cap, set the steps); 1 ns in place of 0.5 on the carry deck (325 s against
-  425, but carry_error_lsb 0.1162 against 0.1123, the four widths moved by up to 0.005 LSB).
-- With xtrtol and KLU (`signoff sim signoff/elmtap.toml BENCH --corner tt`, runs against the CI
-  run's; the times without KLU are in the table above):
-  convert 10.0 minutes (19.0), codes 706, 9, 1014, 72, 933, 505 as before, fit_error_lsb 0.714,
-  cm_swing_mv 206.7 (206.8), rail_excursion_mv 3.73 (3.8); agree 9.2 (13.7), all 16 codes as
-  before; sine 8.0 (13.0), fit_error_lsb 0.165 / 0.839 (0.16 / 0.83); kick 6.7 (8.2), kick_lsb
-  0.20743 as before; carry 6.5 (7.9), carry_error_lsb 0.11226 as before; power 7.1 (9.3),
-  power_uw 7.2885 as before; trim 8.3 (9.2), code 8, confirming carry 0.1123.
-- The kick bench in two parts of three conversions (at = {part = [1, 2]} on its rows; the deck
-  picks each part's sources with .if on part, and names each part's input parameters apart, since
-  ngspice takes .param lines from every .if branch): 3.2 minutes a part at tt against 6.7 for the
-  whole; kick_lsb 0.20743 (part 2) and dcm_max_v 0.68369 (part 1) as before, every judged decision's
-  offset as before; code 512, now the first conversion of its run, moved its unjudged decisions
-  (residues of 9 LSB and more) by up to 0.094 LSB. Two runs of 3.2 minutes fill the cores' last
-  minutes better than one of 6.7.
-- Not kept: the model's trials by altered sources instead of alterparam and a re-parse each
-  (model/extract.py). On the CI run's tt header and netlist the offsets deck took 61.6 s against
-  80.6 (the same offsets and steps but one, a step at 0.45 V read -70.3 against -54.7 uV, one
-  bisection trial apart), the kick deck 30.3 s against 34.5 with the same kicks. But each run's
-  operating point then starts from the last point of the run before, with the latch decided: in
-  the CI run of e6be166 the kick deck's fourth state at sample 6 found no operating point ('timestep
-  too small' at node vdd). Taken out again; with alterparam and reset the ten samples ran (`signoff
-  sim signoff/elmtap.toml model --corner tt --samples 10`, 2026-12-25; docs/failures.md).
-- The trim bench's row now comes first of the project's rows, then the kick's.
-- The array's configuration runs beside the models configuration (Makefile, target signoff), each
-  into its log, printed in turn when both have ended.
+- `set xtrtol=7` (convert, sine, agree, carry, thresholds decks): ngspice lowers the truncation
+  error tolerance from 7 to 1 for the whole circuit when it holds XSPICE devices (the logic's
+  bridges); at 7 the cut deck took 40 % less time with the same codes and the decisions' common
+  modes within 0.15 mV (2026-12-25).
+- Sparse 1.3, not KLU: KLU took 10 % less time, but in the CI run of 4dec3fa the convert deck's
+  operating point at ss_cold failed under it (docs/failures.md).
+- Largest step: 1 ns in the converter decks (4 ns saved nothing, 2026-12-25), 5 ns in the code-edge
+  decks (below); 1 ns in place of 0.5 on the former forced-path carry deck moved its widths by up
+  to 0.005 LSB.
+- Not kept (the cut deck, 2026-12-27): trapezoidal integration, 379 s against 400 (on an earlier
+  carry deck at ff_hot valid never rose in the second conversion: docs/failures.md); reltol 2e-4, 397 s; reltol 1e-3, 145 s, but the
+  logic never raised valid.
+- Runs side by side: eleven copies of the cut deck at once took 670 to 711 s each, against 400 s
+  for two (2026-12-27): past the eight cores the machine loses more than their share. Hence three
+  jobs at a time (Run times, above).
 
 ## Code edges where the decisions flip: carry and thresholds (R38, R39)
 
@@ -224,13 +178,12 @@ run's first conversion is left out. The locked carry row has no parts, so the ru
 bench, which signoff counts as one core: the Makefile runs `signoff run` three jobs at a time, so
 that the three carry benches keep nine ngspice runs on the eight cores.
 
-A conversion of the converter took 2.5 minutes of a core with up to seven runs on the cores, 3.1
-with nine, 2.9 to 4 with seven to ten beside CI's other jobs (signoff sim and the CI runs of
-3b5dcce and 30deb36, 2026-12-26). Tried in CI first: three parts with four jobs at a time (ten
-runs), where the carry benches at tt and ss_cold took 22.5 and 22.9 minutes and ff_hot's first
-part needed a seventh conversion past its 25 minutes; then two parts of three edges (eight
-conversions a part) with four jobs (seven runs), stopped when the tt bench's fourth conversion
-came at 13.3 minutes.
+A part takes about six conversions, 3 to 3.7 minutes of a core each with nine runs on the cores
+(CI runs of bfa4f05 and e109437), so a part of three edges (eight conversions) or four jobs at a
+time (ten runs, four minutes a conversion) put the carry benches past their 25 minutes (CI runs
+of 3b5dcce and 30deb36, 2026-12-26). The searches are bounded by count (ncap conversions a
+part); signoff's time-out on the two benches is its longest, 30 minutes, so that a slower
+machine misses the 25-minute aim on the record rather than the carry row's figure.
 
 **How the search runs** (benches/edges.ctl). The transient stops after each conversion at the
 clock's breakpoint 2500 + 2000 (n - 1) ns (valid has risen, the next track begins 62.5 ns later),
@@ -280,73 +233,21 @@ codes and residues within 7.8 uV once 0.998 times the inputs' difference is take
 edge bracketed within [-713.636, -713.588] mV at 1 ns and [-713.638, -713.572] mV at 5 ns. The
 5 ns run made six conversions in the time the 1 ns run made five. Kept.
 
-**Runs.** The CI run of bfa4f05 (2026-12-26, three jobs at a time; the carry benches side by side,
+**Runs.** The CI run of e109437 (2026-12-27, three jobs at a time; the carry benches side by side,
 nine ngspice runs on the eight cores); extracted array, every other block its schematic,
-transistors, no mismatch; wall minutes from the run folder's first file to its figures:
+transistors, no mismatch; wall minutes from the run folder's first file to its figures. Every
+edge, width and shift is the CI run of bfa4f05's to the last digit printed (its wall minutes: carry
+18.0, 18.3, 17.5; thresholds 22.5):
 
 | bench | corner | figures | conversions (parts) | wall minutes |
 |---|---|---|---|---|
-| carry | tt | widths of 63, 64, 959, 960: 0.991, 1.008, 0.994, 1.005 LSB; carry_error_lsb 0.009; shifts 62/63 +0.0005, 63/64 +0.0001, 64/65 +0.0003, 958/959 +0.0008, 959/960 +0.0000, 960/961 +0.0005: kick_lsb 0.0008; edge_bracket_lsb 0.036; LSB_conv 1.5904 mV; e(63/64) -712.510 mV, e(959/960) +712.486 mV; trim: code 8, code_change 0 (docs/trim.md) | 18 (6, 6, 6) | 18.0 |
-| carry | ss_cold | widths 0.875, 0.895, 0.881, 0.890; carry_error_lsb 0.125; largest shift +0.0009; edge_bracket_lsb 0.037; LSB_conv 1.6005 mV | 18 (6, 6, 6) | 18.3 |
-| carry | ff_hot | widths 1.102, 1.211, 1.191, 1.124; carry_error_lsb 0.211; largest shift -0.0073 (959/960); edge_bracket_lsb 0.037; LSB_conv 1.5793 mV | 17 (6, 5, 6) | 17.5 |
-| thresholds | tt | widths of 255, 256, 767, 768: 1.061, 1.109, 1.063, 1.105 LSB; d8_width_error_lsb 0.109; kick_lsb 0.0005; edge_bracket_lsb 0.039; LSB_conv 1.5895 mV | 18 (6, 6, 6) | 22.5 |
+| carry | tt | widths of 63, 64, 959, 960: 0.991, 1.008, 0.994, 1.005 LSB; carry_error_lsb 0.009; shifts 62/63 +0.0005, 63/64 +0.0001, 64/65 +0.0003, 958/959 +0.0008, 959/960 +0.0000, 960/961 +0.0005: kick_lsb 0.0008; edge_bracket_lsb 0.036; LSB_conv 1.5904 mV; e(63/64) -712.510 mV, e(959/960) +712.486 mV; trim: code 8, code_change 0 (docs/trim.md) | 18 (6, 6, 6) | 22.4 |
+| carry | ss_cold | widths 0.875, 0.895, 0.881, 0.890; carry_error_lsb 0.125; largest shift +0.0009; edge_bracket_lsb 0.037; LSB_conv 1.6005 mV | 18 (6, 6, 6) | 21.9 |
+| carry | ff_hot | widths 1.102, 1.211, 1.191, 1.124; carry_error_lsb 0.211; largest shift -0.0073 (959/960); edge_bracket_lsb 0.037; LSB_conv 1.5793 mV | 17 (6, 5, 6) | 21.0 |
+| thresholds | tt | widths of 255, 256, 767, 768: 1.061, 1.109, 1.063, 1.105 LSB; d8_width_error_lsb 0.109; kick_lsb 0.0005; edge_bracket_lsb 0.039; LSB_conv 1.5895 mV | 18 (6, 6, 6) | 22.2 |
 
 Rows: carry (0.5 LSB) met at every corner; carry_kick (0.1) and carry_resolution (0.05) met;
 the design target of 0.2 LSB missed at ff_hot by 0.011 (signoff/pending: carry_target_ff_hot),
 where all four codes are wide: the array's own carry error there (+0.126, cdac_carry) and the
 trim switches' leakage, no longer the comparator. At ss_cold all four are narrow (the array's
 -0.128). Every threshold lies within 0.0073 LSB of its settled residue's zero. D8's codes are 6 to 11 % wide of a step: the extracted array's b7 and b6 against b5 and the LSB sub-array (docs/model.md), no longer the comparator; d8_width (0.3), kick (0.1) and thresholds_resolution (0.05) met.
-
-A `signoff sim` of the carry and thresholds benches at tt before (the decks of b60f29d, the
-search's earlier two-reading rule, six or seven ngspice runs on the cores, 16.5 minutes each)
-gave carry_error_lsb 0.011 (widths 0.989, 1.008, 0.994, 1.004) and d8_width_error_lsb 0.109
-(widths of 255, 256, 767, 768: 1.063, 1.109, 1.063, 1.103), kick_lsb 0.0021 and 0.0018: the
-edges within a bracket of the CI run's. Earlier the same day all four benches ran at once (12 to
-13 ngspice runs on the cores, 4.3 minutes a conversion) and were each cut at 25 minutes.
-
-**Stopping and resuming.** ngspice's `stop when time > T` / `resume` with `alter` between, checked
-against uninterrupted runs (work copies of the harness, tt, extracted array, three conversions of
-one DC input, vd = -0.7153 V, largest step 1 ns; 2026-12-26):
-- stopped at 2.46 and 4.46 us (not breakpoints): the time points differ from the stop on; the top
-  plates differ by up to 11.8 uV at the residue readings (1 ns before each comparator clock) and
-  12 uV anywhere 20 ns or more after a clock edge; the residues by up to 6.2 uV; ngspice prints
-  "doAnalyses: Too many iterations without convergence" at each stop;
-- stopped at 2.5 and 4.5 us, breakpoints of the clock's source, as the benches do: the time points
-  are those of the uninterrupted run until 0.6 ns after the stop, then 1e-19 s apart (the resumed
-  time's rounding), and drift apart from there; the top plates differ by up to 4.6 uV at the
-  residue readings and 5.5 uV anywhere settled, the residues by up to 4.2 uV (0.003 LSB); ngspice
-  prints "doAnalyses: pause requested"; the codes are the same.
-The 1e-6 V aimed at is not met: a stop moves the time grid at the 1e-19 s level and the step
-control carries that to a few microvolts, as any other change of the time grid does (the 1 and
-5 ns steps below differ by as much). It is 0.003 LSB, under a tenth of the 0.05 LSB to which the
-edges are bracketed, and the codes do not move.
-
-**Largest step 5 ns** (in place of the converter decks' 1 ns). The carry deck at tt, both ways,
-side by side (signoff sim ... carry --corner tt, 2026-12-26, work copies between 64aace7 and
-d632f0c, the search then aimed 0.4 w either side without the later steering changes), over the
-five conversions both made: conversion 1 (same input) the same code and residues within 1.0 uV;
-conversions 2 to 4 (inputs up to 39 uV apart, each run steering by its own readings) the same
-codes and residues within 7.8 uV once 0.998 times the inputs' difference is taken off; the 63/64
-edge bracketed within [-713.636, -713.588] mV at 1 ns and [-713.638, -713.572] mV at 5 ns. The
-5 ns run made six conversions in the time the 1 ns run made five. Kept.
-
-**Runs** (`signoff sim signoff/elmtap.toml BENCH --corner tt --out /tmp/...`, 2026-12-26, the
-decks of b60f29d, this machine with the two benches side by side (six or seven ngspice runs on the
-eight cores); extracted array, every other block its schematic, transistors, no mismatch):
-
-| bench | corner | figures | conversions (parts) | wall minutes |
-|---|---|---|---|---|
-| carry | tt | widths of 63, 64, 959, 960: 0.989, 1.008, 0.994, 1.004 LSB; carry_error_lsb 0.011; shifts 62/63 +0.0021, 63/64 +0.0000, 64/65 +0.0003, 958/959 +0.0008, 959/960 +0.0000, 960/961 -0.0008: kick_lsb 0.0021; edge_bracket_lsb 0.036; LSB_conv 1.5904 mV; e(63/64) -712.510 mV, e(959/960) +712.486 mV; trim: code 8, code_change 0 (docs/trim.md) | 18 (6, 6, 6) | 16.5 |
-| thresholds | tt | widths of 255, 256, 767, 768: 1.063, 1.109, 1.063, 1.103 LSB; d8_width_error_lsb 0.109; shifts 254/255 -0.0018, 255/256 +0.0002, 256/257 +0.0004, 766/767 +0.0002, 767/768 +0.0005, 768/769 -0.0009: kick_lsb 0.0018; edge_bracket_lsb 0.040; LSB_conv 1.5895 mV | 18 (6, 6, 6) | 16.5 |
-
-Rows at tt: carry (0.5 LSB), carry_kick and kick (0.1), d8_width (0.3), carry_resolution and
-thresholds_resolution (0.05), trim_code_change (0): met. Every threshold lies within 0.0021 LSB
-of its settled residue's zero. D8's codes are 6 to 11 % wide of a step: the extracted array's
-b7 and b6 against b5 and the LSB sub-array (docs/model.md), no longer the comparator.
-
-Earlier the same day all four benches ran at once (carry at tt, ss_cold, ff_hot and thresholds at
-tt: 12 to 13 ngspice runs on the eight cores, 4.3 minutes a conversion): each was cut at its 25
-minutes after five conversions a part. From their records, the edges bracketed to 0.05 LSB: at
-ss_cold 63/64, 64/65 and 959/960 (code 64 0.895 LSB wide, LSB_conv taken as 1.60 mV), at ff_hot
-63/64, 64/65, 959/960 and 960/961 (codes 64 and 960 1.21 and 1.12 LSB wide, LSB_conv 1.579 mV),
-every threshold shift there within 0.007 LSB. The CI run gives the whole figures.

@@ -132,15 +132,16 @@ convergence, which adds to the logic's switching power, so its share errs high (
 ## References
 
 Mean current into the converter from each reference over each 2 us period (a conversion, its
-return and the next track), least and greatest over the convert bench's five periods at each
-corner (inputs -0.80 to +0.80 V, transistors); negative means the converter pushes charge back
-into the source:
+return and the next track), least and greatest over the convert bench's three periods at each
+corner (the first of each of its runs: a conversion from the cold start at +0.31, -0.01 and
++0.67 V, then the next input; transistors); negative means the converter pushes charge back into
+the source:
 
 | corner | Vref | Vref/2 |
 |---|---|---|
-| tt | +0.185 to +0.273 uA | -0.200 to +0.056 uA |
-| ss_cold | +0.205 to +0.284 uA | -0.219 to +0.050 uA |
-| ff_hot | +0.178 to +0.268 uA | -0.153 to +0.099 uA |
+| tt | +0.258 to +0.273 uA | -0.251 to -0.063 uA |
+| ss_cold | +0.268 to +0.284 uA | -0.260 to -0.063 uA |
+| ff_hot | +0.248 to +0.268 uA | -0.219 to -0.018 uA |
 
 vrefh must hold vref/2 within +-0.25 mV while it sources and sinks these currents (and the
 switching charge within each cycle, which the mean does not show).
@@ -192,7 +193,7 @@ picture by layout/cdac.py.
 
 ## Runs
 
-- Sign-off run: `.ci/run` on a clean clone of commit bfa4f05, 2026-12-26 (21:29 UTC), this
+- Sign-off run: `.ci/run` on a clean clone of commit e109437, 2026-12-27 (03:12 UTC), this
   machine (8 cores, ngspice 45): `signoff run signoff/elmtap.toml`, run folders in
   build/signoff/elmtap/spec/ (power: power/tt; convert: convert/CORNER; carry: carry/CORNER;
   thresholds: thresholds/tt; agree: agree/tt_part_K; the model: model/CORNER and

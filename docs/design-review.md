@@ -10,7 +10,7 @@ the run that made them.
 | id | fault | test or run that shows it | state |
 |---|---|---|---|
 | R1 | bit map off by one (nine moves for eight capacitors) | tests/test_logic.py: the synthesised netlist in Icarus against an ideal SAR computed from the input (floor(x + 512)), +100.5 LSB reads 612, 16 inputs; `convert` codes on transistors | logic: passing in CI; convert: run at tt (docs/benches.md), in CI at every corner |
-| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.904 for the whole top node at tt from the convert codes (endpoint gain 1.1063, CI run of bfa4f05), 0.920 from the model's extraction (each side's weights on its own top); the model's SNDR in dBFS against the converter's own full scale; gain and offset before and after trim in docs/datasheet.md | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha) |
+| R2 | clipping near full scale; full scale is +-alpha*Vref | `convert` inputs within +-0.75 V, `agree` within +-0.80 V; alpha 0.9456 for the cdac alone (block run), 0.904 for the whole top node at tt from the convert codes (endpoint gain 1.1063, CI run of e109437), 0.920 from the model's extraction (each side's weights on its own top); the model's SNDR in dBFS against the converter's own full scale; gain and offset before and after trim in docs/datasheet.md | benches in CI; alpha under the plan's 0.93 (pending: budget_alpha) |
 | R3 | model gain is not the transistors' gain | `agree.code_diff_lsb`: the model's codes (its parameters from its own short tt runs inside each agree run) against the transistors' at 16 inputs, +-0.80 V among them (model/agree.py) | in CI; 1 / 1 / 1 / 0 LSB over the four parts (signoff sim agree, 2026-12-25): met at its limit, the model one code steeper at +-0.55 V and beyond |
 | R4 | code-dependent offset lands as DNL at 255/256 and 767/768 | comparator offset against common mode per matched pair (threshold and current factor), block runs; the model takes each sample's own offsets at each decision's common mode; `model.dnl_lsb` over 10 samples | in CI: dnl at most 0.395 LSB over the samples (signoff sim model, 2026-12-25); the corner pattern 0.169 / 0.200 / 0.213 LSB at tt / ss_cold / ff_hot against its 0.2 budget (pending: budget_offset_change) |
 | R5 | first conversion after reset unjudged | `convert` starts cold (bootstrap capacitors at 0 V) and judges its first conversion; tests/test_logic.py: reset is a hold state (sample, valid low, no unknown output) and valid first rises 15 clock edges after the first track starts, whichever clock half the reset is released in | logic: passing; convert: in CI at every corner |
@@ -44,17 +44,17 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 | R16 | convert judged two of four conversions | six inputs (+-0.80 V at the ends) giving every bit from D2 up both values; each conversion judged against the endpoint line of the others, so the extremes are judged too | tests/test_benches.py: the deck's own inputs with any bit D2..D9 stuck at 0 or 1 give more than 2 LSB, and pass with nothing stuck at gains 0.90 to 0.95 | in CI |
 | R17 | sampler_stress drove sample_b ahead of sample | sample_b derived from sample through an sg13g2 inverter, as in the logic; the crossing ss, 1.32 V, 0 C kept as an own row | `sampler_stress` and `sampler_stress_ss_hv` (at = {vdd = [1.32]} on ss_cold), at most 1.5 V | in CI; block runs 1.350 / 1.360 / 1.390 V, 1.434 V at the crossing |
 | R18 | carry loaded by a linear 5 fF | benches/carry.sp (written by benches/gen_carry.py) drives elmtap_core, with the clocked comparator on the top plates, in the logic's timing; each residue is read where the comparator's latch splits | `carry` at every corner; tests/test_benches.py checks the deck against its generator and the forced paths against the bit map | in CI |
-| R19 | well bias settles in 600 ns from vdd | cold starts begin with the comparator's well at vdd (benches/converter_harness.sp); the bias settles within 1 us, decisions meet 8 ns from about 0.5 us (docs/comparator.md) | `comparator_cold` (own row cold_delay, at most 8 ns, ss_cold); `convert` judges its first conversion from that start at every corner | in CI; least reset time stated in docs/datasheet.md |
+| R19 | well bias settles in 600 ns from vdd | cold starts begin with the comparator's well at vdd (benches/converter_harness.sp); the bias settles within 1 us, decisions meet 8 ns from about 0.5 us (docs/comparator.md) | `comparator_cold` (own row cold_delay, at most 8 ns, ss_cold); `convert` judges the first conversion of each of its three runs from that start, at every corner | in CI; least reset time stated in docs/datasheet.md |
 | R20 | two flops a decision | one latch a decision (rtl/sar_logic.sv) | tests/test_logic.py: ten storage elements sample the comparator in the synthesised netlist; the `logic` bench: exactly one plate of each pair moved, every code | in CI |
 | R21 | top-to-LSB coupling adds to the bridge | grounded TopMetal1 shield between the top and LSB nets (layout/cdac.py); bridge resized after the first extraction (5.925 to 6.01 um; 5.99 um since b5's unit was trimmed to 5.68 um, docs/layout.md) | signoff/cdac.toml: DRC, LVS, extraction, row cdac_carry (at most 0.2 LSB at the committed code, every corner); planted fault tests/faults/cdac_shield.patch must fail it | in CI; extracted: 0.474 fF a side (bridge's own fringe 0.300, wiring 0.174 against 0.3) |
 | R22 | vrefh error and P/N top-node difference are DNL | P and N mirrored in the layout: top nodes 16.034 and 16.080 fF (0.046 apart, extracted); vrefh tolerance vref/2 +- 0.25 mV stated at the ports (spice/elmtap_core.sp, docs/elmtap.md) and in docs/datasheet.md | extraction (docs/cdac.md); own rows dnl_vrefh_lo/hi and inl_vrefh_lo/hi (the model over the 10 samples at both limits) | in CI: at most 0.528 LSB DNL and 0.592 INL (signoff sim model, 2026-12-25); the routes between the array and the other blocks carry no estimated load yet (pending: route_loads) |
-| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input; stage 1's integrating nodes held at vss until about 2 ns after the clock's rise (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB: the shift of a decision's threshold where the running converter's decision flips, D8 after each D9 outcome and the D0 edges beside them; thresholds bench, tt) and `carry_kick` (the same at the carry edges; carry bench, every corner) | in CI: carry_kick 0.0008 / 0.0009 / 0.0073 LSB at tt / ss_cold / ff_hot, kick 0.0005 LSB at tt (CI run of bfa4f05, docs/benches.md) |
+| R23 | code-dependent kick | PMOS cascodes between the comparator's pair and its integrating nodes; the driver's ground switch narrowed to 0.55 um to match the vref switch's hold resistance; 6.3 fF from the comparator's reset clock to each input; stage 1's integrating nodes held at vss until about 2 ns after the clock's rise (docs/comparator.md, docs/driver.md) | `kick` (own row, at most 0.1 LSB: the shift of a decision's threshold where the running converter's decision flips, D8 after each D9 outcome and the D0 edges beside them; thresholds bench, tt) and `carry_kick` (the same at the carry edges; carry bench, every corner) | in CI: carry_kick 0.0008 / 0.0009 / 0.0073 LSB at tt / ss_cold / ff_hot, kick 0.0005 LSB at tt (CI run of e109437, docs/benches.md) |
 | R24 | plates below ground at the level shift | cause: the comparator's reset pulled the pair's charge out of the shifted side while its drivers' break-before-make left every bottom plate floating (docs/failures.md); the reset now waits about 3 ns behind the clock's fall, past that gap, and 6.3 fF from the reset clock to each input cancels part of the charge (docs/comparator.md) | `convert` prints the extremes of both top plates and LSB nodes; own row rail_excursion (at most 50 mV, every corner); `kick` prints them too | met: 3.8 / 7.8 / 4.3 mV at tt / ss_cold / ff_hot, extracted array (signoff sim, 2026-12-25; CI run: docs/benches.md); 98 / 104 / 72 mV before the delayed reset |
 | R25 | weights read from the netlist carry no mismatch | benches/weights.sp simulates one array with its trim switches at codes 0, 15 and the committed code in each sample; the model simulates the weights in every run (model/extract.py) | own rows trim_room_low / trim_room_high (needed code 2..13, 10 samples, every corner) and weights_drawn (sigma of a carry error over the samples at least 0.01 LSB: zero if mismatch were not drawn); tests/test_model.py | in CI |
-| R26 | a 16-code trim bench takes 64 minutes | the closed loop read once, at the committed code, inside the carry bench at tt; each code's errors from it, moved by the extracted array's change over the 16 codes in one ngspice session (benches/trim_weights.sp, alterparam and reset; benches/edge_bench.py, docs/trim.md) | row trim_code_change on `carry` at tt; tests/test_trim.py (the pick, garbled output) | in CI; code 8, code_change 0 (CI run of bfa4f05; the closed loop's e_P -0.0085 and e_N +0.0063 LSB at code 8 in `make trim`'s run, docs/trim.md) |
-| R27 | model CI time | each extraction one ngspice session with alterparam and short windows (model/extract.py); agree takes its parameters from short tt runs | run times in docs/benches.md | measured: the model's 13 runs about 19 core minutes (corners 2.0 to 2.1 min, samples 1.2 to 1.5), agree's model part about 4 (signoff sim, 2026-12-25); in the CI run of adcb467 the 13 runs 22.3 core minutes and the whole CI 26.5 minutes wall, 179 core minutes, within its 30 and 200 (docs/benches.md) |
+| R26 | a 16-code trim bench takes 64 minutes | the closed loop read once, at the committed code, inside the carry bench at tt; each code's errors from it, moved by the extracted array's change over the 16 codes in one ngspice session (benches/trim_weights.sp, alterparam and reset; benches/edge_bench.py, docs/trim.md) | row trim_code_change on `carry` at tt; tests/test_trim.py (the pick, garbled output) | in CI; code 8, code_change 0 (CI run of e109437; the closed loop's e_P -0.0085 and e_N +0.0063 LSB at code 8 in `make trim`'s run, docs/trim.md) |
+| R27 | model CI time | each extraction one ngspice session with alterparam and short windows (model/extract.py); the threshold runs in one session a common mode, beside the offsets run (three ngspice runs a model run); agree takes its parameters from short tt runs | run times in docs/benches.md | measured: the model's 13 runs 2.5 to 3.3 minutes each, agree's model part about 2.5 minutes a part, in the CI run of e109437 (98.5 minutes for the whole CI, 560 CPU minutes; the aims of 45 and 300 are not met: pending ci_time) |
 | R28 | output latches close as the flags clear | the code is read from the decision latches; the race left is the gating check of those latches' gates against the flags' clear (docs/logic.md) | `flow_hold` at the slow and fast corners, 5 % derate | in CI: 0.37 ns slow, 0.09 ns fast (signoff sim flow, 2026-12-25), held by the flow's hold repair: thin at the fast corner |
-| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl) | `convert.cm_max_v` (own row, at most 0.70 V, within the comparator bench's 0.72 V) | in CI: cm_max 0.682 V at every corner (CI run of bfa4f05) |
+| R29 | cm_max read at the clock's 50 % rise | the convert, sine and agree benches read each decision's common mode where the latch splits (benches/read_conversions.ctl) | `convert.cm_max_v` (own row, at most 0.70 V, within the comparator bench's 0.72 V) | in CI: cm_max 0.682 V at every corner (CI run of e109437) |
 
 ## Review of stages 2 and 3: decision thresholds (R30, R38, R39)
 

@@ -281,7 +281,10 @@ schematic simulations in the work folders made while designing unless a bench is
   Every run of these starts cold, so three of convert's six conversions, eight of
   agree's sixteen and four of sine's eight come from a cold start, against one a run before. The
   first convert run started at +0.80 V and stopped at 1.9 ns with 'timestep too small' (tt); the
-  inputs were reordered so that no run starts at an end of the range.
+  inputs were reordered so that no run starts at an end of the range. The CI run of e109437 on
+  this machine: 98.5 minutes (rows 90.4, faults 7.7), every figure as before but sine's part 1
+  (0.66 LSB against 0.28) and one agree code (input 3, 449 against 448); its aims of 45 minutes
+  and 300 core minutes stay unmet (signoff/pending: ci_time).
 - **Carry deck indices.** Reading the waveform by array index assumed a 0.1 ns grid while the
   run took 0.05 ns. Fix: measures at times.
 - **Power bench convergence.** The whole converter with the logic on transistors stopped with

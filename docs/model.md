@@ -306,14 +306,11 @@ trial 2.4 to 4.5 s (its operating point about 0.6 s of it). A trial is one trans
 operating point with about 100 time points until the latch splits; a reset (a re-parse of the
 netlist and the kit's models) would add 3 to 4 s to each, which the pipe mode saves. Fewer
 states would cost what the model's form rests on (the table of states above); a coarser
-bracket would cost the 0.01 LSB the runs resolve. On the comparator of 7a048ac the 13 runs add
-about 24 core minutes (3 at the corners, 21 in the samples), agree's four parts about 5 (each
-part runs the threshold runs once at tt): the CI run of adcb467 took 179 core minutes
-(docs/benches.md), so with these about 208, against the plan's 200.
-
-Before this change: a corner 2.0 to 2.1 minutes and a mismatch sample 1.2 to 1.5 minutes in the
-runs of 2026-12-25 (the 13 runs 19.0 core minutes, 9.7 minutes wall at -j 2; the CI run of
-adcb467 22.3 core minutes; agree's four parts about 1.0 core minute each for the model).
+bracket would cost the 0.01 LSB the runs resolve. The threshold runs take two sessions, one a
+common mode, beside the offsets run (model/bench.py): a model run at tt took 2.4 minutes against
+5.7 in one session after the other, with every figure as before (`signoff sim
+signoff/elmtap.toml model --corner tt --samples 0`, 2026-12-27); in the CI run of e109437 the 13
+runs took 2.5 to 3.3 minutes each (docs/benches.md).
 
 ## Not done, and what is known to be rough
 
