@@ -78,9 +78,11 @@ tables:
 # at the other supply or temperature (the locked corners with --at), and each with the other
 # passives (benches/crossings.toml). Three crossings at a time on two cores each, every bench of
 # CROSSING_BENCHES, mismatch samples left out; logs and tables in build/crossings/NAME/.
-# Then crossings-edges: the code-edge benches (carry, thresholds: each about 20 minutes on two
-# cores) at ss_cold_high (ss, 1.32 V, 0 C) and ff_hot_low (ff, 1.08 V, 105 C) only, both benches
-# of a crossing at once (four ngspice runs); logs and tables in build/crossings/NAME-edges/.
+# Then crossings-edges: the code-edge benches (carry, thresholds: three ngspice runs each, 21 to
+# 24 minutes, 2026-12-27) at ss_cold_high (ss, 1.32 V, 0 C) and ff_hot_low (ff, 1.08 V, 105 C)
+# only, both benches of a crossing at once (six ngspice runs); logs and tables in
+# build/crossings/NAME-edges/. signoff sim exits 1 there: the row trim_code_change has a value
+# at tt only.
 CROSSINGS := ss_hot_low:ss_cold:temp=105 ff_hot_low:ff_hot:vdd=1.08 ss_cold_high:ss_cold:vdd=1.32 \
              ff_cold_high:ff_hot:temp=0 ss_bcs:ss_bcs: ff_wcs:ff_wcs:
 CROSSING_BENCHES := comparator sampler_stress sampler_droop

@@ -167,6 +167,20 @@ edge minus the input at which that decision's settled residue (topp - topn 1 ns 
 its comparator clock) is zero, from a straight line through the readings of the conversions on the
 edge's path, in LSB_conv; kick_lsb is the largest |shift| and edge_bracket_lsb the widest bracket.
 
+**The thresholds bench at ss_cold and ff_hot** (`make thresholds-corners`, 2026-12-27 from 04:51
+UTC, commit bc9db7b, beside the code-edge benches at the crossings: nine ngspice runs on the
+cores; extracted array, no mismatch):
+
+| corner | widths of 255, 256, 767, 768 (LSB) | d8_width_error_lsb (0.3) | kick_lsb (0.1) | edge_bracket_lsb (0.05) | LSB_conv | conversions | wall minutes |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.984, 1.032, 0.989, 1.024 | 0.032 | 0.0019 (254/255) | 0.040 | 1.600 mV | 18 | 23.4 |
+| ff_hot | 1.082, 1.248, 1.199, 1.130 | 0.248 | 0.0028 (255/256) | 0.041 | 1.578 mV | 16 | 22.4 |
+
+Every row met at both. At ff_hot all four of D8's codes are wide, as the carry codes are there
+(the array's own error at that corner and the trim switches' leakage, below), and 256 is 0.25 LSB
+wide of a step, within 0.052 LSB of the architecture's 0.3; at ss_cold all four lie within 0.032.
+Every threshold lies within 0.003 LSB of its settled residue's zero.
+
 **Parts.** Each bench's six edges are searched in three ngspice runs side by side, two edges a
 run (the deck's parameter part): a decision's edge and the D0 edge beside it (63/64 and 62/63,
 959/960 and 960/961; 255/256 and 254/255, 767/768 and 768/769), and the two other D0 edges, each

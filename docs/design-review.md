@@ -60,4 +60,4 @@ unless a line says "extracted"; the runs are named in docs/benches.md.
 
 | id | finding, in short | what was done | test or run that shows it | state |
 |---|---|---|---|---|
-| R30, R38, R39 | thresholds moved with plate state | comparator's stage 1 starts after the plates return its clock-edge charge (docs/comparator.md) | carry (every corner) and thresholds (tt) benches: edges where decisions flip | met: shifts at most 0.0073 LSB |
+| R30, R38, R39 | thresholds moved with plate state | comparator's stage 1 starts after the plates return its clock-edge charge (docs/comparator.md) | carry (every corner) and thresholds (tt) benches: edges where decisions flip; thresholds at ss_cold, ff_hot and both at two crossings outside CI | met: shifts at most 0.0073 LSB in CI, 0.037 at the crossings |
