@@ -21,7 +21,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Jobs at a time for each configuration's run. signoff counts a job as one core, but the model,
 # convert, carry and thresholds benches run three ngspice runs each, agree and sine two (one
-# thread each), and a run may take at most 25 minutes. The three carry runs start together and
+# thread each), and the aim is no run over 25 minutes. The three carry runs start together and
 # keep nine runs on the eight cores for 21 to 22 minutes (CI run of e109437); with a fourth job
 # beside them a conversion took 4 minutes of a core instead of 3 (CI run of 3b5dcce), and eleven
 # runs on the cores took 1.7 times as long as two (docs/benches.md). Three jobs keep the cores
