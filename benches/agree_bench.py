@@ -17,7 +17,6 @@ Exits non-zero, with no figure, when a run fails (an error line, or a failed mea
 the latch-split ones that the decisions' search expects), a record is missing, incomplete or
 garbled, or a model simulation fails; "agree bench complete" is its last line otherwise.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -25,25 +24,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import agree_figures  # noqa: E402
-import conversions  # noqa: E402
 import parts  # noqa: E402
 from model.agree import codes  # noqa: E402
 from model.spice import ExtractionError  # noqa: E402
 
 PARTS = (1, 2, 3, 4)
-HALVES = (1, 2)
-# the latch splits on lp or on ln: the measure of the other finds nothing in the last decision
-ALLOWED = ("tl", "tn")
 
 
 def bench():
-    part = os.environ.get("SIGNOFF_PART", "")
-    if not part.isdigit() or int(part) not in PARTS:
-        raise parts.BenchError(f"SIGNOFF_PART is {part!r}, not one of {PARTS}")
-    folder = parts.edge_bench.environment()[2]
-    done = parts.run("agree", folder, {f"half{h}": {"part": int(part), "half": h} for h in HALVES},
-                     ALLOWED)
-    data = [conversions.load(where / "conversions.txt") for where, _ in done.values()]
+    data = parts.halves("agree", PARTS)
     inputs = {}
     for d in data:
         agree_figures.figures(d)                    # refuse a garbled file before simulating
@@ -57,14 +46,5 @@ def bench():
     print("agree bench complete")
 
 
-def main():
-    try:
-        bench()
-    except (parts.BenchError, conversions.FigureError, OSError) as error:
-        print(f"agree_bench: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(parts.main("agree_bench", bench))

@@ -6,10 +6,9 @@ Elmtap convert: six DC inputs, converted two at a time from a cold start, logic 
 * (tests/test_benches.py checks this for every such bit). Inputs 1, 4, 5 at 0.475 V common mode,
 * 2, 3, 6 at 0.425 V. The parameter part picks a run's two: part 1 converts inputs 1 and 2, part
 * 2 inputs 3 and 4, part 3 inputs 5 and 6, each run from its own cold start; the second input is
-* applied during the first conversion's hold. A run starts at one of the three inputs off the
-* ends: from the cold start at +0.80 V (0.875 V on vinp) the transient stopped at 1.9 ns with
-* 'timestep too small' (tt). The bench (benches/convert_bench.py) runs the three
-* parts side by side.
+* applied during the first conversion's hold. No run starts at an end of the range (a cold start
+* there stopped with 'timestep too small': docs/failures.md). The bench (benches/convert_bench.py)
+* runs the three parts side by side.
 * Writes conversions.txt (each conversion's input and code, and the comparator's input common
 * mode where its latch splits at each decision), and prints the extremes of both top plates and
 * both LSB nodes over the run and rail_excursion_mv, the farthest any of them goes below vss or

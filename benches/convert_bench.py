@@ -27,11 +27,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import conversions  # noqa: E402
 import convert_figures  # noqa: E402
 import parts  # noqa: E402
-import trim  # noqa: E402
 
 PARTS = (1, 2, 3)
-# the latch splits on lp or on ln: the measure of the other finds nothing in the last decision
-ALLOWED = ("tl", "tn")
 EXTREMES = {"top_min_v": min, "lsb_min_v": min, "top_max_v": max, "lsb_max_v": max,
             "rail_excursion_mv": max}
 
@@ -52,7 +49,7 @@ def extremes(text, where):
 
 def bench():
     folder = parts.edge_bench.environment()[2]
-    done = parts.run("convert", folder, {f"part{p}": {"part": p} for p in PARTS}, ALLOWED)
+    done = parts.run("convert", folder, {f"part{p}": {"part": p} for p in PARTS}, parts.ALLOWED)
     data = [conversions.load(where / "conversions.txt") for where, _ in done.values()]
     figures = convert_figures.combine(data)
     own = [extremes(text, where) for where, text in done.values()]
@@ -65,14 +62,5 @@ def bench():
     print("convert bench complete")
 
 
-def main():
-    try:
-        bench()
-    except (parts.BenchError, conversions.FigureError, trim.TrimError, OSError) as error:
-        print(f"convert_bench: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(parts.main("convert_bench", bench))

@@ -16,43 +16,22 @@ Exits non-zero, with no figure, when a run fails (an error line, or a failed mea
 the latch-split ones that the decisions' search expects), or a record is missing, incomplete or
 garbled; "sine bench complete" is its last line otherwise.
 """
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import conversions  # noqa: E402
 import parts  # noqa: E402
 import sine_figures  # noqa: E402
 
 PARTS = (1, 2)
-HALVES = (1, 2)
-# the latch splits on lp or on ln: the measure of the other finds nothing in the last decision
-ALLOWED = ("tl", "tn")
 
 
 def bench():
-    part = os.environ.get("SIGNOFF_PART", "")
-    if not part.isdigit() or int(part) not in PARTS:
-        raise parts.BenchError(f"SIGNOFF_PART is {part!r}, not one of {PARTS}")
-    folder = parts.edge_bench.environment()[2]
-    done = parts.run("sine", folder, {f"half{h}": {"part": int(part), "half": h} for h in HALVES},
-                     ALLOWED)
-    figures = sine_figures.combine([conversions.load(where / "conversions.txt")
-                                    for where, _ in done.values()])
+    figures = sine_figures.combine(parts.halves("sine", PARTS))
     print("\n".join(f"{key} = {value:.6g}" for key, value in figures.items()))
     print("sine bench complete")
 
 
-def main():
-    try:
-        bench()
-    except (parts.BenchError, conversions.FigureError, OSError) as error:
-        print(f"sine_bench: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(parts.main("sine_bench", bench))
